@@ -1,0 +1,13 @@
+* Board and mixer: ideal bench elements around DUBLA
+
+* off-chip gate inductor, Q 30 at 1.9 GHz
+.subckt board_lg a b params: lg=20.5n
+l1 a mid {lg}
+r1 mid b {2*3.14159265*1.9e9*lg/30}
+.ends board_lg
+
+* differential mixer input, 1 pF in parallel with 500 ohm
+.subckt mixer_load p n
+c1 p n 1p
+r1 p n 500
+.ends mixer_load

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Calibration bench: the whole DUBLA circuit with its search logic, then an AC run of every code."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dubla import rf  # noqa: E402
+from dubla.spiceio import DataError, read_wrdata  # noqa: E402
+
+F_TONE = 1.9e9
+TONE_DBM = -25.0
+SOURCE_OHM = 100.0
+CLOCK_HZ = 82.944e6
+STOP_US = 2.4
+MAX_STEP = 25e-12
+SETTLE_BAND = 0.05
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "lscale": float(os.environ.get("SIGNOFF_LSCALE", "1.0")),
+            "ramp_us": float(os.environ.get("DUBLA_RAMP_US", "0.2")),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+def includes(env):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    for name in ("spice/coils.spice", "spice/dubla.spice", "spice/search_logic.spice",
+                 "benches/board.spice"):
+        path = ROOT / name
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def tone_amplitude():
+    """Peak EMF of the tone, differential, for TONE_DBM available from SOURCE_OHM."""
+    power = 1e-3 * 10 ** (TONE_DBM / 10)
+    return np.sqrt(8 * power * SOURCE_OHM)
+
+
+def transient_deck(env):
+    ramp = env["ramp_us"] * 1e-6
+    period = 1 / CLOCK_HZ
+    half = tone_amplitude() / 2
+    stop = STOP_US * 1e-6 + ramp - 0.2e-6
+    return f"""* DUBLA calibration transient
+{includes(env)}
+
+* supply ramp from zero; the host releases rst_n once vdd is final
+vsup vdd 0 pwl(0 0 {ramp} {env['vdd']})
+vgnd vss 0 0
+vrst rst_n 0 pwl(0 0 {ramp} 0 {ramp + 100e-12} {env['vdd']})
+vclk clk 0 pulse(0 {env['vdd']} {ramp} 100p 100p {period / 2 - 100e-12} {period})
+
+* tone from the 100 ohm source through the board's Lg
+vrfp srcp 0 sin(0 {half} {F_TONE} 0 0 0)
+vrfn srcn 0 sin(0 {half} {F_TONE} 0 0 180)
+rsp srcp lgp 50
+rsn srcn lgn 50
+xlgp lgp rfp board_lg
+xlgn lgn rfn board_lg
+xmixer outp outn mixer_load
+
+xdut rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla lscale={env['lscale']}
+
+.options method=gear maxord=2
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe) v(xdut.trk1) v(xdut.trk2)
++ v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2) i(vsup)
++ l.xdut.xanalog.xldp.l1#branch l.xdut.xanalog.xldn.l1#branch
+tran 10p {stop} 0 {MAX_STEP} uic
+wrdata transient.dat v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe)
++ v(xdut.trk1) v(xdut.trk2) v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2)
++ i(vsup) l.xdut.xanalog.xldp.l1#branch l.xdut.xanalog.xldn.l1#branch
+echo "transient written"
+.endc
+.end
+"""
+
+
+def ac_deck(env):
+    sources = "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4))
+    loop = []
+    for code in range(16):
+        for bit in range(4):
+            level = env["vdd"] if code >> bit & 1 else 0
+            loop.append(f"alter vb{bit} dc = {level}")
+        loop.append(f"ac lin 3 {F_TONE * 0.999} {F_TONE * 1.001}")
+        loop.append("let gain = v(outp) - v(outn)")
+        loop.append(f"wrdata ac_code{code}.dat gain")
+    body = "\n".join(loop)
+    return f"""* DUBLA receive gain at every code
+{includes(env)}
+
+vsup vdd 0 {env['vdd']}
+vgnd vss 0 0
+{sources}
+vdet det_en 0 0
+vtrk1 trk1 0 0
+vtrk2 trk2 0 0
+vswap swap 0 0
+vstrobe strobe 0 0
+
+* 1 V differential EMF behind 100 ohm
+vrfp srcp 0 dc 0 ac 0.5
+vrfn srcn 0 dc 0 ac 0.5 180
+rsp srcp lgp 50
+rsn srcn lgn 50
+xlgp lgp rfp board_lg
+xlgn lgn rfn board_lg
+xmixer outp outn mixer_load
+
+xdut rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss dubla_analog
++ lscale={env['lscale']}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{body}
+echo "ac written"
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice failed on {deck}; see {log}")
+    if f"{name.split('_')[0]} written" not in text:
+        raise BenchError(f"{deck} stopped before its output was written; see {log}")
+
+
+def first_rise(time, wave, level, after=0.0):
+    above = np.nonzero((wave > level) & (time >= after))[0]
+    if above.size == 0:
+        return None
+    return float(time[above[0]])
+
+
+def smoothed(time, wave, window):
+    """Mean over one window before each point, on a uniform grid."""
+    grid = np.arange(time[0], time[-1], window / 20)
+    values = np.interp(grid, time, wave)
+    kernel = np.ones(20) / 20
+    return grid, np.convolve(values, kernel, mode="same")
+
+
+def settle_time(time, wave, final, band):
+    outside = np.nonzero(np.abs(wave - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        return None
+    return float(time[outside[-1] + 1])
+
+
+def evaluate_transient(env, data):
+    vdd = env["vdd"]
+    time = data["time"] if "time" in data else data.get("frequency")
+    if time is None:
+        raise BenchError("the transient file has no time scale")
+    ramp = env["ramp_us"] * 1e-6
+
+    done_at = first_rise(time, data["v(done)"], vdd / 2, after=ramp)
+    if done_at is None:
+        raise BenchError("done never rose: the search did not finish")
+    bias_ok_at = first_rise(time, data["v(xdut.bias_ok)"], vdd / 2)
+    if bias_ok_at is None:
+        raise BenchError("bias_ok never rose")
+
+    last = time > time[-1] - 20e-9
+    bits = [float(np.mean(data[f"v(code{bit})"][last])) for bit in range(4)]
+    if any(0.1 * vdd < level < 0.9 * vdd for level in bits):
+        raise BenchError(f"code bits are not at a logic level at the end: {bits}")
+    code = sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
+
+    core = data["l.xdut.xanalog.xldp.l1#branch"] + data["l.xdut.xanalog.xldn.l1#branch"]
+    grid, core_mean = smoothed(time, np.abs(core), 1 / F_TONE * 4)
+    final = float(np.mean(core_mean[grid > grid[-1] - 100e-9]))
+    settled_at = settle_time(grid, core_mean, final, SETTLE_BAND)
+    if settled_at is None or final <= 0:
+        raise BenchError("the core current never settled within 5% of its final value")
+
+    after = time > done_at + 50e-9
+    if np.count_nonzero(after) < 10:
+        raise BenchError("too little of the run is left after done to average the power")
+    supply = -data["i(vsup)"][after]
+    power_mw = float(np.trapezoid(supply, time[after]) / (time[after][-1] - time[after][0]) * vdd * 1e3)
+
+    strobe_at = first_rise(time, data["v(xdut.strobe)"], vdd / 2, after=bias_ok_at)
+    if strobe_at is None:
+        raise BenchError("the comparator was never strobed")
+    before = (time > strobe_at - 2e-9) & (time < strobe_at - 0.2e-9)
+    hold1 = float(np.mean(data["v(xdut.xanalog.xcmp.hold1)"][before]))
+    hold2 = float(np.mean(data["v(xdut.xanalog.xcmp.hold2)"][before]))
+
+    return {
+        "final_code": code,
+        "done_us": (done_at - ramp) * 1e6,
+        "bias_ok_us": (bias_ok_at - ramp) * 1e6,
+        "settle_us": (settled_at - ramp) * 1e6,
+        "search_us": (done_at - settled_at) * 1e6,
+        "core_ma": final * 1e3,
+        "power_mw": power_mw,
+        "hold1_v": hold1,
+        "hold2_v": hold2,
+        "hold_diff_mv": (hold1 - hold2) * 1e3,
+    }
+
+
+def evaluate_ac(folder):
+    gains = {}
+    for code in range(16):
+        data = read_wrdata(folder / f"ac_code{code}.dat")
+        if "gain" not in data:
+            raise BenchError(f"ac_code{code}.dat has no gain vector")
+        gains[code] = float(rf.gain_db(rf.at_frequency(data["frequency"], data["gain"], F_TONE)))
+    return gains
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+    vvp = ROOT / "build/rtl/tune_fsm.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    link = folder / "tune_fsm.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(vvp)
+    # same ngspice dialect as signoff's own decks: the kit's models want hsa
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    run_ngspice(folder, "transient_run", transient_deck(env))
+    transient = evaluate_transient(env, read_wrdata(folder / "transient.dat"))
+    run_ngspice(folder, "ac_run", ac_deck(env))
+    gains = evaluate_ac(folder)
+
+    best_code = max(gains, key=gains.get)
+    best_gain = gains[best_code]
+    final_gain = gains[transient["final_code"]]
+    figures = dict(transient)
+    figures.update({
+        "best_code": best_code,
+        "gain_db": final_gain,
+        "best_gain_db": best_gain,
+        "loss_db": best_gain - final_gain,
+        "mid_loss_db": best_gain - gains[8],
+    })
+    for code in range(16):
+        print(f"code {code:2d}: {gains[code]:.3f} dB")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, DataError) as error:
+        print(f"calibration error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""RF measures for the DUBLA LNA benches."""

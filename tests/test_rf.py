@@ -1,0 +1,181 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from dubla import rf
+from dubla.spiceio import DataError, read_wrdata
+
+# the network of tests/cases/rlc_ports.sp
+RSER, RDIFF, LDIFF, CDIFF, CCM = 20.0, 400.0, 4e-9, 1.754e-12, 0.5e-12
+RSOURCE = 100.0
+TEMP_C = 27.0
+
+
+def shunt_differential(freq):
+    w = 2 * np.pi * freq
+    rlc = 1 / (1 / RDIFF + 1 / (1j * w * LDIFF) + 1j * w * CDIFF)
+    return 1 / (1 / rlc + 1j * w * CCM / 2)
+
+
+def half_circuit_s(freq, mode):
+    """S of the half circuit against 50 ohm: series RSER, then a shunt to ground."""
+    w = 2 * np.pi * freq
+    if mode == "dd":
+        shunt = shunt_differential(freq) / 2
+    else:
+        shunt = 1 / (1j * w * CCM)
+    a, b, c, d = 1 + RSER / shunt, RSER, 1 / shunt, 1.0
+    z0 = 50.0
+    den = a + b / z0 + c * z0 + d
+    s = np.empty((freq.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = (a + b / z0 - c * z0 - d) / den
+    s[:, 0, 1] = 2 * (a * d - b * c) / den
+    s[:, 1, 0] = 2 / den
+    s[:, 1, 1] = (-a + b / z0 - c * z0 + d) / den
+    return s
+
+
+def gain_reference(freq):
+    shunt = shunt_differential(freq)
+    return shunt / (RSOURCE + 2 * RSER + shunt)
+
+
+# known answers
+
+def test_resonance_of_the_gain(rlc_run):
+    data = read_wrdata(rlc_run / "gain.dat")
+    fine = np.linspace(1.5e9, 2.3e9, 80001)
+    expected = fine[np.argmax(np.abs(gain_reference(fine)))]
+    assert rf.peak_frequency(data["frequency"], data["g"]) == pytest.approx(expected, rel=2e-3)
+
+
+def test_gain_at_resonance(rlc_run):
+    data = read_wrdata(rlc_run / "gain.dat")
+    measured = rf.gain_db(rf.at_frequency(data["frequency"], data["g"], 1.9e9))
+    expected = rf.gain_db(gain_reference(np.array([1.9e9])))[0]
+    assert measured == pytest.approx(expected, abs=0.01)
+
+
+def test_mixed_mode_against_half_circuits(rlc_run):
+    data = read_wrdata(rlc_run / "sp.dat")
+    sdd, scc = rf.mixed_mode(rf.sparams_from_port_voltages(rf.port_voltages(data)))
+    freq = data["frequency"]
+    np.testing.assert_allclose(sdd, half_circuit_s(freq, "dd"), atol=1e-6)
+    np.testing.assert_allclose(scc, half_circuit_s(freq, "cc"), atol=1e-6)
+
+
+def test_rollett_of_a_lossy_passive_network(rlc_run):
+    data = read_wrdata(rlc_run / "sp.dat")
+    sdd, _ = rf.mixed_mode(rf.sparams_from_port_voltages(rf.port_voltages(data)))
+    k, delta = rf.rollett(sdd)
+    reference = rf.network(data["frequency"], sdd, z0=100.0)
+    np.testing.assert_allclose(k, reference.stability, rtol=1e-9)
+    assert np.all(k > 1) and np.all(delta < 1)
+
+
+def test_noise_figure_of_the_resistors(rlc_run):
+    gain = read_wrdata(rlc_run / "gain.dat")
+    noise = read_wrdata(rlc_run / "noise.dat")
+    g = np.array([rf.at_frequency(gain["frequency"], gain["g"], f) for f in noise["frequency"]])
+    nf = rf.noise_figure_db(noise["onoise_spectrum"], g, RSOURCE, TEMP_C)
+    # 20 ohm a side and 400 ohm across: F = 1 + (T/T0) (40 + 140^2/400) / 100
+    expected = 10 * math.log10(1 + (TEMP_C + 273.15) / 290 * (2 * RSER + (RSOURCE + 2 * RSER) ** 2 / RDIFF) / RSOURCE)
+    np.testing.assert_allclose(nf, expected, atol=0.01)
+
+
+# the same checks catch a factor of 2, a swapped port and a missing sweep
+
+def test_gain_off_by_two_is_caught(rlc_run):
+    data = read_wrdata(rlc_run / "gain.dat")
+    wrong = rf.gain_db(rf.at_frequency(data["frequency"], 2 * data["g"], 1.9e9))
+    expected = rf.gain_db(gain_reference(np.array([1.9e9])))[0]
+    assert wrong != pytest.approx(expected, abs=0.01)
+
+
+def test_swapped_port_is_caught(rlc_run):
+    data = read_wrdata(rlc_run / "sp.dat")
+    v = rf.port_voltages(data)
+    swapped = v[:, [2, 1, 0, 3], :][:, :, [2, 1, 0, 3]]
+    sdd, _ = rf.mixed_mode(rf.sparams_from_port_voltages(swapped))
+    assert not np.allclose(sdd, half_circuit_s(data["frequency"], "dd"), atol=1e-3)
+
+
+def test_gain_sweep_that_misses_the_band_is_an_error(rlc_run):
+    data = read_wrdata(rlc_run / "gain.dat")
+    below = data["frequency"] < 1.5e9
+    with pytest.raises(DataError):
+        rf.at_frequency(data["frequency"][below], data["g"][below], 1.9e9)
+
+
+def test_missing_port_run_is_an_error(rlc_run):
+    data = read_wrdata(rlc_run / "sp.dat")
+    del data["v43"]
+    with pytest.raises(DataError):
+        rf.port_voltages(data)
+
+
+def test_missing_sweep_file_is_an_error(tmp_path):
+    with pytest.raises(DataError):
+        read_wrdata(tmp_path / "gain.dat")
+
+
+def test_peak_at_sweep_edge_is_an_error(rlc_run):
+    data = read_wrdata(rlc_run / "gain.dat")
+    upper = data["frequency"] > 2.0e9
+    with pytest.raises(DataError):
+        rf.peak_frequency(data["frequency"][upper], data["g"][upper])
+
+
+# unreadable input
+
+@pytest.mark.parametrize("text", ["", " frequency g g\n", " frequency g g\n 1e9 0.5\n",
+                                  " frequency g g\n 1e9 0.5 x\n", "1e9 0.5 0.1\n",
+                                  " frequency g g\n 1e9 nan 0\n"])
+def test_garbled_file_is_an_error(tmp_path, text):
+    path = tmp_path / "g.dat"
+    path.write_text(text)
+    with pytest.raises(DataError):
+        read_wrdata(path)
+
+
+def test_command_line_gain(rlc_run):
+    result = subprocess.run([sys.executable, "-m", "dubla", "gain", str(rlc_run / "gain.dat"),
+                             "--vector", "g", "--at", "1.9e9"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    expected = rf.gain_db(gain_reference(np.array([1.9e9])))[0]
+    assert name == "gain_db" and float(value) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("text", [None, "", " frequency g g\n 1e9 1 x\n"])
+def test_command_line_refuses_bad_input(tmp_path, text):
+    path = tmp_path / "gain.dat"
+    if text is not None:
+        path.write_text(text)
+    result = subprocess.run([sys.executable, "-m", "dubla", "gain", str(path), "--vector", "g",
+                             "--at", "1.9e9"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gain_db" not in result.stdout
+    assert "error" in result.stderr
+
+
+@pytest.mark.parametrize("figures", [{0: -9.0, 1: -12.0}, {0: -12.0, 1: -9.0}])
+def test_worst_picks_the_largest_in_either_order(figures):
+    value, key = rf.worst(figures)
+    assert value == -9.0 and figures[key] == -9.0
+
+
+@pytest.mark.parametrize("figures", [{0: 1.3, 1: 1.1}, {0: 1.1, 1: 1.3}])
+def test_worst_picks_the_least_in_either_order(figures):
+    value, key = rf.worst(figures, largest=False)
+    assert value == 1.1 and figures[key] == 1.1
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(DataError):
+        rf.worst({})
+    with pytest.raises(DataError):
+        rf.worst({0: float("nan"), 1: 1.0})
