@@ -18,8 +18,8 @@ F_TONE = 1.9e9
 TONE_DBM = -25.0
 SOURCE_OHM = 100.0
 CLOCK_HZ = 82.944e6
-STOP_US = 2.4
-MAX_STEP = 25e-12
+STOP_US = 2.2
+MAX_STEP = 30e-12
 SETTLE_BAND = 0.05
 
 
@@ -68,10 +68,12 @@ def transient_deck(env):
 {includes(env)}
 
 * supply ramp from zero; the host releases rst_n once vdd is final
+* The clock runs from the start, because the logic's flops take their asynchronous reset
+* only on an edge in simulation, and the clock edges during reset stand in for that.
 vsup vdd 0 pwl(0 0 {ramp} {env['vdd']})
 vgnd vss 0 0
 vrst rst_n 0 pwl(0 0 {ramp} 0 {ramp + 100e-12} {env['vdd']})
-vclk clk 0 pulse(0 {env['vdd']} {ramp} 100p 100p {period / 2 - 100e-12} {period})
+vclk clk 0 pulse(0 {env['vdd']} {period / 2} 100p 100p {period / 2 - 100e-12} {period})
 
 * tone from the 100 ohm source through the board's Lg
 vrfp srcp 0 sin(0 {half} {F_TONE} 0 0 0)
@@ -84,18 +86,17 @@ xmixer outp outn mixer_load
 
 xdut rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla lscale={env['lscale']}
 
-.options method=gear maxord=2
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe) v(xdut.trk1) v(xdut.trk2)
 + v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2) i(vsup)
-+ l.xdut.xanalog.xldp.l1#branch l.xdut.xanalog.xldn.l1#branch
++ l.xdut.xanalog.xlsp.l1#branch l.xdut.xanalog.xlsn.l1#branch
 tran 10p {stop} 0 {MAX_STEP} uic
 wrdata transient.dat v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe)
 + v(xdut.trk1) v(xdut.trk2) v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2)
-+ i(vsup) l.xdut.xanalog.xldp.l1#branch l.xdut.xanalog.xldn.l1#branch
++ i(vsup) l.xdut.xanalog.xlsp.l1#branch l.xdut.xanalog.xlsn.l1#branch
 echo "transient written"
 .endc
 .end
@@ -148,6 +149,25 @@ echo "ac written"
 """
 
 
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 50e-12
+
+
+def cosim_reversals(text):
+    """Backsteps of the analog solver behind the Icarus engine, which must stay tiny.
+
+    A rejected analog step that the co-simulated logic has already passed is reported as a
+    time reversal. The logic then sees its inputs up to that backstep late, which is harmless
+    while the backstep is far shorter than the inputs' edges and the clock's period.
+    """
+    steps = []
+    for line in text.splitlines():
+        match = REVERSAL.match(line.strip())
+        if match:
+            steps.append(float(match.group(1)) - float(match.group(2)))
+    return steps
+
+
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -156,10 +176,16 @@ def run_ngspice(folder, name, text):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+    steps = cosim_reversals(text)
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE) and not REVERSAL.match(line.strip())]
+    if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {deck}; see {log}")
+    if steps and max(steps) > REVERSAL_LIMIT:
+        raise BenchError(f"the analog solver stepped {max(steps) * 1e12:.1f} ps behind the logic; see {log}")
     if f"{name.split('_')[0]} written" not in text:
         raise BenchError(f"{deck} stopped before its output was written; see {log}")
+    return steps
 
 
 def first_rise(time, wave, level, after=0.0):
@@ -170,11 +196,11 @@ def first_rise(time, wave, level, after=0.0):
 
 
 def smoothed(time, wave, window):
-    """Mean over one window before each point, on a uniform grid."""
+    """Mean over the window that ends at each point, on a uniform grid."""
     grid = np.arange(time[0], time[-1], window / 20)
     values = np.interp(grid, time, wave)
     kernel = np.ones(20) / 20
-    return grid, np.convolve(values, kernel, mode="same")
+    return grid[19:], np.convolve(values, kernel, mode="valid")
 
 
 def settle_time(time, wave, final, band):
@@ -206,8 +232,9 @@ def evaluate_transient(env, data):
         raise BenchError(f"code bits are not at a logic level at the end: {bits}")
     code = sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
 
-    core = data["l.xdut.xanalog.xldp.l1#branch"] + data["l.xdut.xanalog.xldn.l1#branch"]
-    grid, core_mean = smoothed(time, np.abs(core), 1 / F_TONE * 4)
+    # the degeneration coils carry the input pair's current and none of the bank's switching
+    core = data["l.xdut.xanalog.xlsp.l1#branch"] + data["l.xdut.xanalog.xlsn.l1#branch"]
+    grid, core_mean = smoothed(time, np.abs(core), 20 / F_TONE)
     final = float(np.mean(core_mean[grid > grid[-1] - 100e-9]))
     settled_at = settle_time(grid, core_mean, final, SETTLE_BAND)
     if settled_at is None or final <= 0:
@@ -219,10 +246,14 @@ def evaluate_transient(env, data):
     supply = -data["i(vsup)"][after]
     power_mw = float(np.trapezoid(supply, time[after]) / (time[after][-1] - time[after][0]) * vdd * 1e3)
 
-    strobe_at = first_rise(time, data["v(xdut.strobe)"], vdd / 2, after=bias_ok_at)
-    if strobe_at is None:
+    # both hold capacitors at the end of the bias wait, where the first track of a neighbour starts
+    if first_rise(time, data["v(xdut.strobe)"], vdd / 2, after=bias_ok_at) is None:
         raise BenchError("the comparator was never strobed")
-    before = (time > strobe_at - 2e-9) & (time < strobe_at - 0.2e-9)
+    tracking = (data["v(xdut.trk1)"] > vdd / 2) & (data["v(xdut.trk2)"] > vdd / 2) & (time > bias_ok_at)
+    if not np.any(tracking):
+        raise BenchError("the two hold capacitors were never tracked together")
+    wait_end = float(time[np.nonzero(tracking)[0][-1]])
+    before = (time > wait_end - 2e-9) & (time < wait_end - 0.2e-9)
     hold1 = float(np.mean(data["v(xdut.xanalog.xcmp.hold1)"][before]))
     hold2 = float(np.mean(data["v(xdut.xanalog.xcmp.hold2)"][before]))
 
@@ -234,6 +265,7 @@ def evaluate_transient(env, data):
         "search_us": (done_at - settled_at) * 1e6,
         "core_ma": final * 1e3,
         "power_mw": power_mw,
+        "wait_end_us": (wait_end - ramp) * 1e6,
         "hold1_v": hold1,
         "hold2_v": hold2,
         "hold_diff_mv": (hold1 - hold2) * 1e3,
@@ -261,10 +293,12 @@ def main():
         link.unlink()
     link.symlink_to(vvp)
     # same ngspice dialect as signoff's own decks: the kit's models want hsa
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
-    run_ngspice(folder, "transient_run", transient_deck(env))
+    steps = run_ngspice(folder, "transient_run", transient_deck(env))
     transient = evaluate_transient(env, read_wrdata(folder / "transient.dat"))
+    transient["cosim_backsteps"] = len(steps)
+    transient["cosim_backstep_ps"] = max(steps, default=0.0) * 1e12
     run_ngspice(folder, "ac_run", ac_deck(env))
     gains = evaluate_ac(folder)
 

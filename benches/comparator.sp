@@ -1,6 +1,6 @@
 DUBLA comparator: input offset by bisection, hold ratio and swap charge sharing
 
-.param vcm=1.0 dv=0 step=0.05
+.param vcm=0.5 dv=0 step=0.05
 .param period=12.056n edge=100p
 
 vsup vdd 0 {vdd}
@@ -48,6 +48,9 @@ while round < 12
   tran 50p 53.7n
   let decision = -1
   meas tran decision find v(cmp) at=$&sample_time
+  set decided = $&decision
+  setplot const
+  let decision = $decided
   if decision > 0.9 * vlogic
     let low = middle
   else
@@ -57,6 +60,7 @@ while round < 12
       let invalid = invalid + 1
     end
   end
+
   let round = round + 1
 end
 
@@ -82,6 +86,9 @@ foreach overdrive -1m 1m
   tran 50p 46.2n
   let decision = -1
   meas tran decision find v(cmp) at=$&read_time
+  set decided = $&decision
+  setplot const
+  let decision = $decided
   if $overdrive < 0
     if decision < 0.9 * vlogic
       let late = late + 1
@@ -107,6 +114,12 @@ meas tran before find spread at=41.9n
 meas tran after find spread at=66.0n
 meas tran first find v(cmp) at=46.1n
 meas tran second find v(cmp) at=70.3n
+set shares = ( $&before $&after $&first $&second )
+setplot const
+let before = $shares[1]
+let after = $shares[2]
+let first = $shares[3]
+let second = $shares[4]
 if before > 0.5 * swing and after > 0 and first < 0.1 * vlogic and second > 0.9 * vlogic
   let share = after / before
   echo "share_factor = $&share"
@@ -124,6 +137,7 @@ alter iprobe_sn acmag = 1
 ac lin 1 1meg 1meg
 let c_sa = imag(1 / v(xdut.inp)) / (2 * pi * 1meg)
 set sa_farads = $&c_sa
+setplot const
 alter cshort_hold = 1e-18
 alter cshort_hold2 = 1e-18
 alter iprobe_sn acmag = 0

@@ -43,12 +43,14 @@ module tune_fsm (
   logic       opening, opening_next;
   logic       first_win, first_win_next;
 
+  logic       bias_seen;
   logic       neighbour_first, neighbour_second;
   logic       at_range_end;
 
   // cmp = 1 means hold 1 above hold 2 with swap low, hold 2 above hold 1 with swap high
   assign neighbour_first  = held_on_two ? cmp : !cmp;
   assign neighbour_second = held_on_two ? !cmp : cmp;
+  assign bias_seen = bias_sync[1];
   assign at_range_end = upward ? (trial == 4'd15) : (trial == 4'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -69,7 +71,7 @@ module tune_fsm (
 
     case (state)
       WAIT_BIAS:
-        if (bias_sync[1]) begin
+        if (bias_seen) begin
           state_next = SETTLE;
           count_next = '0;
         end

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -770 0 1 {name=l9 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l10 sig_type=std_logic lab=strobe_b}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {drives the tail and four reset gates} 260 -770 0 0 0.2 0.2 {}
+T {drives the tail driver} 260 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -680 0 0 {name=MNstrobe_late2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -710 0 1 {name=l13 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 180 -680 0 0 {name=l14 sig_type=std_logic lab=strobe_b}
@@ -189,13 +189,13 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l113 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l114 sig_type=std_logic lab=trk1_on}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l115 sig_type=std_logic lab=hold1}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {track switch, complementary so it conducts from 0.5 V to vdd-0.4 V} 60 -370 0 0 0.2 0.2 {}
+T {track switch, complementary so it conducts from 0.3 V to vdd-0.4 V} 60 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPT1 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l117 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l118 sig_type=std_logic lab=trk1_b}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l119 sig_type=std_logic lab=hold1}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {} 260 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l120 sig_type=std_logic lab=hold1}
+T {own n-well on the hold node, no body effect near mid-rail} 260 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MNT2 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l121 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l122 sig_type=std_logic lab=trk2_on}
@@ -206,21 +206,21 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPT2 W=20 L=0.15 nf=1 mult=1 a
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l125 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l126 sig_type=std_logic lab=trk2_b}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l127 sig_type=std_logic lab=hold2}
-C {devices/lab_pin.sym} 720 -400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {} 760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=CH1a model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l128 sig_type=std_logic lab=hold2}
+T {own n-well on the hold node, no body effect near mid-rail} 760 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=CH1a model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -430 0 0 {name=l129 sig_type=std_logic lab=hold1}
 C {devices/lab_pin.sym} 1100 -370 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {hold 1, 50x the StrongARM input at least} 1140 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CH2a model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CH2a model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -430 0 0 {name=l131 sig_type=std_logic lab=hold2}
 C {devices/lab_pin.sym} 1500 -370 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {hold 2, same units as hold 1} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -400 0 0 {name=CH1b model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -400 0 0 {name=CH1b model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -430 0 0 {name=l133 sig_type=std_logic lab=hold1}
 C {devices/lab_pin.sym} 1300 -370 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {hold 1, 50x the StrongARM input at least} 1340 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -400 0 0 {name=CH2b model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -400 0 0 {name=CH2b model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -430 0 0 {name=l135 sig_type=std_logic lab=hold2}
 C {devices/lab_pin.sym} 1700 -370 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {hold 2, same units as hold 1} 1740 -360 0 0 0.2 0.2 {}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l137 sig_type=std_logic lab=hold1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l138 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l139 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {crossbar, small because its diffusion adds to the StrongARM input} 60 30 0 0 0.2 0.2 {}
+T {crossbar, sized against its diffusion on the StrongARM input} 60 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPX1 W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l141 sig_type=std_logic lab=hold1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l142 sig_type=std_logic lab=swap_on}
@@ -272,156 +272,156 @@ C {devices/lab_pin.sym} 1680 0 0 0 {name=l166 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l167 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l168 sig_type=std_logic lab=hold2}
 T {own n-well on the hold node, no body effect near mid-rail} 1760 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=MPTAILDRV W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 630 0 1 {name=l169 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 1680 600 0 0 {name=l170 sig_type=std_logic lab=strobe_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=MPTAILDRV W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 630 0 1 {name=l169 sig_type=std_logic lab=tail_on_b}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l170 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1720 570 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 600 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {weak on purpose, a slow tail edge kicks the held levels less} 1760 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MNTAILDRV W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 690 0 1 {name=l173 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 1680 720 0 0 {name=l174 sig_type=std_logic lab=strobe_b}
+T {long-L pull-down, a slower tail edge kicks the held levels less} 1760 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MNTAILDRV W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 690 0 1 {name=l173 sig_type=std_logic lab=tail_on_b}
+C {devices/lab_pin.sym} 1680 720 0 0 {name=l174 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1720 750 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 720 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {} 1760 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MTAIL W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l177 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l178 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {tail, sets the evaluation speed} 660 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MINP W=8 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l181 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l182 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l183 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {input pair, 10 um2 for offset} 460 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MINN W=8 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l185 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l186 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l187 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {as MINP} 860 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MLNP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l189 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l190 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l191 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {latch nfet} 460 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MLNN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l193 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l194 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l195 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {as MLNP} 860 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MLPP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l197 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l198 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {latch pfet} 460 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MLPN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l201 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l202 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {as MLPP} 860 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=MRLP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l205 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l206 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1120 170 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 200 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {reset, 1 ns is plenty} 1160 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MRLN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l209 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l210 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {as MRLP} 1360 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=MRDP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 530 0 1 {name=l213 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=l214 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1120 470 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 500 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MTAIL W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l177 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l178 sig_type=std_logic lab=tail_on_b}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {tail, sets the evaluation speed} 660 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MINP W=10 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l181 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l182 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l183 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l184 sig_type=std_logic lab=tail}
+T {input pair, 15 um2 for offset, well on tail for headroom} 460 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MINN W=10 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l185 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l186 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l187 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l188 sig_type=std_logic lab=tail}
+T {as MINP} 860 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MLPP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l189 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l190 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l191 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {latch pfet, minimum L, regenerates in time at ss_hot} 460 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MLPN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l193 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l194 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l195 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {as MLPP} 860 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MLNP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l197 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l198 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {latch nfet, as MLPP} 460 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MLNN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l201 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l202 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 800 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {as MLNP} 860 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MRLP W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l205 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l206 sig_type=std_logic lab=strobe_b}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {reset, a full cycle is available} 1160 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MRLN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l209 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l210 sig_type=std_logic lab=strobe_b}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {as MRLP} 1360 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MRDP W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 470 0 1 {name=l213 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l214 sig_type=std_logic lab=strobe_b}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 500 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {reset of the pair drains} 1160 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRDN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 530 0 1 {name=l217 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=l218 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1320 470 0 1 {name=l219 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 500 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MRDN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 470 0 1 {name=l217 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l218 sig_type=std_logic lab=strobe_b}
+C {devices/lab_pin.sym} 1320 530 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 500 0 1 {name=l220 sig_type=std_logic lab=vss}
 T {as MRDP} 1360 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MPSET W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l221 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l222 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l221 sig_type=std_logic lab=set_n}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l222 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 1720 170 0 1 {name=l223 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l224 sig_type=std_logic lab=vdd}
-T {isolates ln from the latch state} 1760 230 0 0 0.2 0.2 {}
+T {isolates lp from the latch state} 1760 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MNSET W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 290 0 1 {name=l225 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 1680 320 0 0 {name=l226 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1720 290 0 1 {name=l225 sig_type=std_logic lab=set_n}
+C {devices/lab_pin.sym} 1680 320 0 0 {name=l226 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 320 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {} 1760 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MPRST W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 230 0 1 {name=l229 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=l230 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l229 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l230 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 1920 170 0 1 {name=l231 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l232 sig_type=std_logic lab=vdd}
 T {as SET, so ln and lp see equal loads} 1960 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MNRST W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 290 0 1 {name=l233 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 1880 320 0 0 {name=l234 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l233 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 1880 320 0 0 {name=l234 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 1920 350 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 320 0 1 {name=l236 sig_type=std_logic lab=vss}
 T {} 1960 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MPNQa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l237 sig_type=std_logic lab=nq_mid}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l238 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MPNQa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l237 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l238 sig_type=std_logic lab=set_n}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l239 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l240 sig_type=std_logic lab=vdd}
 T {SR latch, holds cmp while the StrongARM resets} 2160 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MPNQb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 350 0 1 {name=l241 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2080 320 0 0 {name=l242 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2120 290 0 1 {name=l243 sig_type=std_logic lab=nq_mid}
-C {devices/lab_pin.sym} 2120 320 0 1 {name=l244 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 200 0 0 {name=MPNQb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=l241 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l242 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 200 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {} 2360 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 320 0 0 {name=MNNQa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 290 0 1 {name=l245 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2080 320 0 0 {name=l246 sig_type=std_logic lab=set_n}
+C {devices/lab_pin.sym} 2120 350 0 1 {name=l247 sig_type=std_logic lab=nq_mid}
+C {devices/lab_pin.sym} 2120 320 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {} 2160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MNNQa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 410 0 1 {name=l245 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2080 440 0 0 {name=l246 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 440 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MNNQb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 410 0 1 {name=l249 sig_type=std_logic lab=nq_mid}
+C {devices/lab_pin.sym} 2080 440 0 0 {name=l250 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l251 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 440 0 1 {name=l252 sig_type=std_logic lab=vss}
 T {} 2160 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 440 0 0 {name=MNNQb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 410 0 1 {name=l249 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2280 440 0 0 {name=l250 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2320 470 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 440 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {} 2360 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MPNQBa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 230 0 1 {name=l253 sig_type=std_logic lab=nqb_mid}
-C {devices/lab_pin.sym} 2480 200 0 0 {name=l254 sig_type=std_logic lab=set}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MPNQBa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l253 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l254 sig_type=std_logic lab=reset_n}
 C {devices/lab_pin.sym} 2520 170 0 1 {name=l255 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l256 sig_type=std_logic lab=vdd}
 T {as NQ} 2560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 320 0 0 {name=MPNQBb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 350 0 1 {name=l257 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2480 320 0 0 {name=l258 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2520 290 0 1 {name=l259 sig_type=std_logic lab=nqb_mid}
-C {devices/lab_pin.sym} 2520 320 0 1 {name=l260 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPNQBb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l257 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l258 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l260 sig_type=std_logic lab=vdd}
+T {} 2760 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 320 0 0 {name=MNNQBa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 290 0 1 {name=l261 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2480 320 0 0 {name=l262 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 2520 350 0 1 {name=l263 sig_type=std_logic lab=nqb_mid}
+C {devices/lab_pin.sym} 2520 320 0 1 {name=l264 sig_type=std_logic lab=vss}
 T {} 2560 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 440 0 0 {name=MNNQBa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 410 0 1 {name=l261 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2480 440 0 0 {name=l262 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 2520 470 0 1 {name=l263 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2520 440 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 440 0 0 {name=MNNQBb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 410 0 1 {name=l265 sig_type=std_logic lab=nqb_mid}
+C {devices/lab_pin.sym} 2480 440 0 0 {name=l266 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2520 470 0 1 {name=l267 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 440 0 1 {name=l268 sig_type=std_logic lab=vss}
 T {} 2560 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 440 0 0 {name=MNNQBb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 410 0 1 {name=l265 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2680 440 0 0 {name=l266 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2720 470 0 1 {name=l267 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2720 440 0 1 {name=l268 sig_type=std_logic lab=vss}
-T {} 2760 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 200 0 0 {name=MPOUT W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 230 0 1 {name=l269 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 2880 200 0 0 {name=l270 sig_type=std_logic lab=qb}

@@ -19,14 +19,14 @@ SWITCH_N = (10, 0.15)
 SWITCH_P = (20, 0.15)
 CROSS_N = (6, 0.15)
 CROSS_P = (12, 0.15)
-INPUT = (8, 1.5, 2)
-LATCH_N = (2, 0.5)
-LATCH_P = (2, 0.5)
-RESET_P = (1, 0.15)
-TAIL = (2, 0.15)
-TAIL_DRIVE_P = (0.5, 2)
-TAIL_DRIVE_N = (0.5, 0.15)
-HOLD_UNIT = (33, 33)
+INPUT = (10, 1.5, 2)
+LATCH_N = (2, 0.15)
+LATCH_P = (2, 0.15)
+RESET_N = (0.5, 0.15)
+TAIL = (8, 0.15)
+TAIL_DRIVE_P = (1, 0.15)
+TAIL_DRIVE_N = (0.5, 0.5)
+HOLD_UNIT = (34, 34)
 SWAP_DELAY_P = (1, 1)
 SWAP_DELAY_N = (0.5, 1)
 STROBE_DELAY_P = (1, 0.5)
@@ -90,11 +90,11 @@ class Sheet:
         self.pfet(f"MP{name}", x + 200, y, a, off, b, well, psize,
                   "own n-well on the hold node, no body effect near mid-rail" if well != "vdd" else "")
 
-    def nor(self, name, x, y, first, second, out, note):
-        self.pfet(f"MP{name}a", x, y, f"{name.lower()}_mid", first, "vdd", "vdd", (4, 0.15), note)
-        self.pfet(f"MP{name}b", x, y + 120, out, second, f"{name.lower()}_mid", "vdd", (4, 0.15), "")
-        self.nfet(f"MN{name}a", x, y + 240, out, first, "vss", "vss", (1, 0.15), "")
-        self.nfet(f"MN{name}b", x + 200, y + 240, out, second, "vss", "vss", (1, 0.15), "")
+    def nand(self, name, x, y, first, second, out, note):
+        self.pfet(f"MP{name}a", x, y, out, first, "vdd", "vdd", (1, 0.15), note)
+        self.pfet(f"MP{name}b", x + 200, y, out, second, "vdd", "vdd", (1, 0.15), "")
+        self.nfet(f"MN{name}a", x, y + 120, out, first, f"{name.lower()}_mid", "vss", (1, 0.15), "")
+        self.nfet(f"MN{name}b", x, y + 240, f"{name.lower()}_mid", second, "vss", "vss", (1, 0.15), "")
 
 def build():
     sheet = Sheet()
@@ -111,7 +111,7 @@ def build():
         sheet.inverter(f"{source}1", x, -800, source, first, "local buffer, small first stage")
         big = (8, 0.15) if source == "strobe_late" else (4, 0.15)
         sheet.inverter(f"{source}2", x + 200, -800, first, second,
-                       "drives the tail and four reset gates" if source == "strobe_late" else "drives the switch gates",
+                       "drives the tail driver" if source == "strobe_late" else "drives the switch gates",
                        pfet=big, nfet=(big[0] // 2, 0.15))
         x += 500
 
@@ -128,9 +128,9 @@ def build():
 
     # track switches
     sheet.transmission_gate("T1", 0, -400, "vin", "hold1", "trk1_on", "trk1_b", SWITCH_N, SWITCH_P,
-                            "track switch, complementary so it conducts from 0.5 V to vdd-0.4 V")
+                            "track switch, complementary so it conducts from 0.3 V to vdd-0.4 V", well="hold1")
     sheet.transmission_gate("T2", 500, -400, "vin", "hold2", "trk2_on", "trk2_b", SWITCH_N, SWITCH_P,
-                            "same as T1, so injection is common to both holds")
+                            "same as T1, so injection is common to both holds", well="hold2")
 
     # hold capacitors
     for unit in range(HOLD_UNITS):
@@ -141,31 +141,31 @@ def build():
 
     # swap crossbar
     sheet.transmission_gate("X1", 0, 0, "hold1", "inp", "swap_b", "swap_on", CROSS_N, CROSS_P,
-                            "crossbar, small because its diffusion adds to the StrongARM input", well="hold1")
+                            "crossbar, sized against its diffusion on the StrongARM input", well="hold1")
     sheet.transmission_gate("X2", 500, 0, "hold2", "inn", "swap_b", "swap_on", CROSS_N, CROSS_P, "as X1", well="hold2")
     sheet.transmission_gate("X3", 1000, 0, "hold1", "inn", "swap_on", "swap_b", CROSS_N, CROSS_P, "as X1", well="hold1")
     sheet.transmission_gate("X4", 1500, 0, "hold2", "inp", "swap_on", "swap_b", CROSS_N, CROSS_P, "as X1", well="hold2")
 
-    # StrongARM
-    sheet.inverter("TAILDRV", 1700, 600, "strobe_b", "tail_on", "weak on purpose, a slow tail edge kicks the held levels less",
+    # StrongARM, pfet input for detector levels from 0.3 V up
+    sheet.inverter("TAILDRV", 1700, 600, "clk", "tail_on_b", "long-L pull-down, a slower tail edge kicks the held levels less",
                    pfet=TAIL_DRIVE_P, nfet=TAIL_DRIVE_N)
-    sheet.nfet("MTAIL", 600, 800, "tail", "tail_on", "vss", "vss", TAIL, "tail, sets the evaluation speed")
-    sheet.nfet("MINP", 400, 600, "dp", "inp", "tail", "vss", INPUT, "input pair, 10 um2 for offset")
-    sheet.nfet("MINN", 800, 600, "dn", "inn", "tail", "vss", INPUT, "as MINP")
-    sheet.nfet("MLNP", 400, 400, "ln", "lp", "dp", "vss", LATCH_N, "latch nfet")
-    sheet.nfet("MLNN", 800, 400, "lp", "ln", "dn", "vss", LATCH_N, "as MLNP")
-    sheet.pfet("MLPP", 400, 200, "ln", "lp", "vdd", "vdd", LATCH_P, "latch pfet")
-    sheet.pfet("MLPN", 800, 200, "lp", "ln", "vdd", "vdd", LATCH_P, "as MLPP")
-    sheet.pfet("MRLP", 1100, 200, "ln", "clk", "vdd", "vdd", RESET_P, "reset, 1 ns is plenty")
-    sheet.pfet("MRLN", 1300, 200, "lp", "clk", "vdd", "vdd", RESET_P, "as MRLP")
-    sheet.pfet("MRDP", 1100, 500, "dp", "clk", "vdd", "vdd", RESET_P, "reset of the pair drains")
-    sheet.pfet("MRDN", 1300, 500, "dn", "clk", "vdd", "vdd", RESET_P, "as MRDP")
+    sheet.pfet("MTAIL", 600, 200, "tail", "tail_on_b", "vdd", "vdd", TAIL, "tail, sets the evaluation speed")
+    sheet.pfet("MINP", 400, 400, "dp", "inp", "tail", "tail", INPUT, "input pair, 15 um2 for offset, well on tail for headroom")
+    sheet.pfet("MINN", 800, 400, "dn", "inn", "tail", "tail", INPUT, "as MINP")
+    sheet.pfet("MLPP", 400, 600, "ln", "lp", "dp", "vdd", LATCH_P, "latch pfet, minimum L, regenerates in time at ss_hot")
+    sheet.pfet("MLPN", 800, 600, "lp", "ln", "dn", "vdd", LATCH_P, "as MLPP")
+    sheet.nfet("MLNP", 400, 800, "ln", "lp", "vss", "vss", LATCH_N, "latch nfet, as MLPP")
+    sheet.nfet("MLNN", 800, 800, "lp", "ln", "vss", "vss", LATCH_N, "as MLNP")
+    sheet.nfet("MRLP", 1100, 800, "ln", "strobe_b", "vss", "vss", RESET_N, "reset, a full cycle is available")
+    sheet.nfet("MRLN", 1300, 800, "lp", "strobe_b", "vss", "vss", RESET_N, "as MRLP")
+    sheet.nfet("MRDP", 1100, 500, "dp", "strobe_b", "vss", "vss", RESET_N, "reset of the pair drains")
+    sheet.nfet("MRDN", 1300, 500, "dn", "strobe_b", "vss", "vss", RESET_N, "as MRDP")
 
-    # SR latch and output
-    sheet.inverter("SET", 1700, 200, "ln", "set", "isolates ln from the latch state", pfet=(1, 0.15), nfet=(0.5, 0.15))
-    sheet.inverter("RST", 1900, 200, "lp", "rst", "as SET, so ln and lp see equal loads", pfet=(1, 0.15), nfet=(0.5, 0.15))
-    sheet.nor("NQ", 2100, 200, "rst", "qb", "q", "SR latch, holds cmp while the StrongARM resets")
-    sheet.nor("NQB", 2500, 200, "set", "q", "qb", "as NQ")
+    # SR latch and output; lp rises when inp is above inn
+    sheet.inverter("SET", 1700, 200, "lp", "set_n", "isolates lp from the latch state", pfet=(1, 0.15), nfet=(0.5, 0.15))
+    sheet.inverter("RST", 1900, 200, "ln", "reset_n", "as SET, so ln and lp see equal loads", pfet=(1, 0.15), nfet=(0.5, 0.15))
+    sheet.nand("NQ", 2100, 200, "set_n", "qb", "q", "SR latch, holds cmp while the StrongARM resets")
+    sheet.nand("NQB", 2500, 200, "reset_n", "q", "qb", "as NQ")
     sheet.inverter("OUT", 2900, 200, "qb", "cmp", "output buffer")
     sheet.inverter("DUM", 3100, 200, "q", "q_load", "dummy load, keeps q and qb alike")
 
