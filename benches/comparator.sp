@@ -1,7 +1,6 @@
 DUBLA comparator: input offset by bisection, hold ratio and swap charge sharing
 
 .param vcm=0.5 dv=0 step=0.05
-.param period=12.056n edge=100p
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0

@@ -54,8 +54,8 @@ hold capacitors   2 x cap_mim_m3_1 34 x 34 um    4.8 pF each nominal, 5.4 pF wit
 track switches    nfet 10/0.15, pfet 20/0.15     pfet well on the hold node, no body effect
 crossbar          nfet 6/0.15, pfet 12/0.15      pfet well on the hold node, as above
 input pair        pfet 10/1.5, nf 2 (15 um2)     offset; well on the tail for headroom
-latch             nfet and pfet 2/0.5            latch mismatch divided by the pair gain
-tail              pfet 8/0.15, weak driver       slow tail edge to limit kickback
+latch             nfet and pfet 2/0.15           minimum L, so it regenerates in time at ss_hot
+tail              pfet 8/0.15                    driven through a long-L pull-down, slower edge
 reset             nfet 0.5/0.15                  a full clock cycle is available
 ================= ============================== ====================================================
 
@@ -63,7 +63,7 @@ The crossbar is the part to watch. Near mid-rail both devices of a transmission 
 and the StrongARM kicks its inputs by up to 140 mV when the tail turns on. The input then
 recovers through the crossbar, and any mismatch in its resistance turns the common kick into a
 differential error that the StrongARM integrates. We put the crossbar pfets' wells on their hold
-node, which removes the body effect, and slow the tail edge with a weak driver. Note that a well
+node, which removes the body effect, and slow the tail edge with a long-L driver. Note that a well
 on a hold node also means that ``vin`` more than about 0.5 V above a hold forward-biases the
 track pfet's junction, so the detector must stay within its range while a level is held.
 
@@ -78,4 +78,30 @@ seen by the second comparison over the difference before the first one, from a t
 50 mV) and ``hold_ratio`` (from AC at 1 MHz: hold 1 capacitance over the StrongARM input
 capacitance in differential mode, both holds shorted, StrongARM in reset).
 
-RESULTS_TABLE
+Results for 30 mismatch samples of the schematic, with the held level at 0.5 V, are below. A
+run takes about 8 s of CPU time on one thread at tt.
+
+======== ================ ============== ========== ===============
+corner   offset sigma, mV share_factor   hold_ratio late_decisions
+======== ================ ============== ========== ===============
+tt       3.49             1.033 - 1.039  12 - 13    0 in 30
+ss_hot   2.86             1.026 - 1.028  26 - 29    1 in 6 of 30
+ss_cold  no result        no result      no result  no result
+ff_cold  3.65             1.056 - 1.063  6.4 - 6.6  0 in 30
+======== ================ ============== ========== ===============
+
+The offset meets the specification's 5 mV at tt, ss_hot and ff_cold, but is above the 1.5 mV
+that the tie window budget allows. Several things are not right yet:
+
+- At ss_cold the StrongARM does not resolve at 0.5 V. The pair drains are pulled below ground
+  when the reset ends and do not recover within the strobe, so every run fails.
+- At tt the comparator works with held levels from 0.3 V to 0.5 V and fails at 0.65 V and above,
+  while the detector's level ranges from about 0.3 V to 1.2 V over corners and amplitudes.
+- The share factor is above 1, so the swap adds 3 to 6% to the held difference instead of
+  removing some. The held levels move at the swap by more than ordinary charge sharing would
+  explain, and the cause is not known.
+- The AC figures (StrongARM input 0.2 to 1.7 pF, hold node 5.9 to 11 pF) are far above what the
+  device sizes give, so ``hold_ratio`` is not trustworthy. Only the transient share factor
+  should be used for the hold path.
+- A held difference of 50 mV reaches only about 46 mV after three cycles of tracking through
+  1 kohm, which means the hold node settles more slowly than 4.8 pF would.
