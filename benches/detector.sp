@@ -63,9 +63,11 @@ meas tran ripple_pp pp v(xcmp.hold1) from=280n to=300n
 let idle = -1
 let idle_supply = vdetsup#branch + videt#branch
 meas tran idle avg idle_supply from=450n to=500n
+let active = -1
+meas tran active avg idle_supply from=280n to=300n
 
-let measured = (level_low gt 0) + (level_mid gt 0) + (level_high gt 0) + (ripple_pp ge 0) + (idle gt -1)
-if measured < 5
+let measured = (level_low gt 0) + (level_mid gt 0) + (level_high gt 0) + (ripple_pp ge 0) + (idle gt -1) + (active gt 0)
+if measured < 6
   echo "detector error: a level measure failed"
   let failed = 1
 end
@@ -84,12 +86,14 @@ if failed = 0
   let ripple_mv = ripple_pp * 1e3
   let settle_ns = (t_leave - 200.1n) * 1e9
   let idle_ua = idle * 1e6
+  let active_ua = active * 1e6
   let level_mid_v = level_mid
   echo "level_mid_v = $&level_mid_v"
   echo "slope_mv_db = $&slope_mv_db"
   echo "ripple_mv = $&ripple_mv"
   echo "settle_ns = $&settle_ns"
   echo "idle_ua = $&idle_ua"
+  echo "active_ua = $&active_ua"
   if slope_mv_db > 0
     let tie_window_db = (offset_budget / share + ripple_mv) / slope_mv_db
     echo "tie_window_db = $&tie_window_db"

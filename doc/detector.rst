@@ -7,13 +7,13 @@ and share a source node (rect), so the node rides on whichever side is
 higher and acts as a full-wave peak detector on C1. A replica pair (M10,
 M11) with its gates at vdd carries the same current density with no RF, so
 the difference between rect and repl is the rectified amplitude alone. Each
-side goes through the same res_high_po and MIM low pass into a degenerated
-nfet pair (M14, M15), whose replica-side drain carries the output. A wide
-nfet follower (M18) drives vdet and the comparator's hold capacitors.
+side goes through the same res_high_po and MIM low pass into the gain
+stage, whose replica-side drain (gain) carries the output. A wide nfet
+follower (M18) drives vdet and the comparator's hold capacitors.
 
-Because both inputs of the pair see the same follower, filter and supply,
-vdd drift and the stage's own offset shift every code by the same amount,
-and the search only compares codes.
+Because both inputs of the gain stage see the same follower, filter and
+supply, the stage's own offset shifts every code by the same amount, and
+the search only compares codes.
 
 ==========  =========  ====================================================
 Port        Direction  Function
@@ -25,26 +25,71 @@ vdet        out        level that rises with the RF amplitude
 vdd, vss    supply
 ==========  =========  ====================================================
 
-Currents are mirrored from M7: 5 uA in each follower sink, 40 uA in each
-tail of the gain stage and 150 uA in the output follower, about 250 uA in
-all. With det_en low, M5 opens the ibias path and M6 grounds the mirror
-gate, so no branch carries current.
+Gain stage
+----------
+
+Two nfet pairs share the load R4 (about 15 kohm). M21/M22 (80/0.5) have
+no degeneration and run in weak inversion, which gives the most gain for a
+given drop across R4. They are fully steered once the rectified difference
+passes roughly 150 mV, so a second pair M14/M15 (20/0.5) with 3.9 kohm of
+degeneration between its two tails keeps the slope up to about 300 mV a
+side. Against the rectifier's 7.5 mV/dB, the bench slope at tt implies a
+gain of about 6 from the filtered difference to vdet.
+
+The tails are not mirrored from idet. In weak inversion the gain is the
+drop I*R4 divided by a few nVT, and a constant-gm current times a
+res_high_po resistor falls to under half its tt value at ss_cold, where
+the first cut lost its slope. The tails therefore copy the current in R5
+(about 60 kohm) into the diode M24, which is (vdd - Vgs) / R5, about 20 uA
+at tt. That current is highest where Vgs is low, so the drop across R4
+varies far less over the corners, and the level at vdet moves less too
+because the follower's Vgs and the load drop now partly cancel. The
+followers' sinks (M12, M13) and the output follower's sink (M19) still
+come from idet.
+
+Enable
+------
+
+Every analog branch hangs from vdd_sw, which the header M20 (60/0.15)
+connects to vdd while det_en is high. With det_en low, M20 is off, M25
+grounds vdd_sw, M5 opens the idet path and M6 grounds the mirror gate.
+What remains is the header's own leakage, 11 nA at ss_hot. See
+failures/detector-idle-current.rst for why the header and M25 are needed.
+
+Currents at tt by mirror ratio, detector enabled:
+
+====================  =======
+Branch                Current
+====================  =======
+rectifier sinks       2 x 15 uA
+M21/M22 tail          120 uA
+M14/M15 tails         2 x 30 uA
+R5 and M24            20 uA
+output follower       150 uA
+idet diode            10 uA
+====================  =======
+
+The bench reads 383 uA from vdd and idet together at tt, 209 uA at
+ss_cold and 441 uA at ff_cold. The detector is off in receive.
 
 Hand numbers
 ------------
 
-A follower rectifier moves by at most A/n for a peak amplitude A, so at
-100 mV a side its slope is at most 0.115 * 100 / 1.2 = 9.6 mV/dB. The
-followers here run near weak inversion and reach about 7 mV/dB at tt,
-because at 100 mV the peak detector is not yet far into its large-signal
-region. The gain stage therefore needs about 4.4 from the filtered level to
-vdet. Its gain is R4 / (R3 + 2/gm) times the follower's 0.85, and the
-degeneration R3 keeps it linear over about 100 mV of input at tt.
+A follower rectifier moves by at most A/n for a peak amplitude A, and with
+weak-inversion followers the rectified difference grows as
+nVT ln I0(A/nVT). In runs with a plain capacitive load the filter output
+moved by about 7.5 mV/dB at 100 mV a side and 28 mV/dB at 300 mV. A slope
+of 30 mV/dB at vdet at 100 mV therefore needs a gain of 4 or more at every
+corner, and the 300 mV case needs at least 1.1 where the stage is already
+compressing.
 
-The filter (R1 about 5.3 kohm, C3 0.29 pF plus the 0.34 pF gate of M14)
-has a time constant near 3 ns and takes the 3.8 GHz ripple on rect down by
-about 70. The output follower's 1/gm is near 300 ohm, so with a 5 pF hold
-capacitor and the comparator's track switch the last pole is a few ns.
+C1 is small on purpose (72 fF). The 15 uA sink discharges it by up to
+I / (2f C), about 55 mV, between peaks, and R1 with C3 and the pair gates
+(about 2 ns) followed by the gain node takes the ripple far below the
+budget. Settling is set by the peak detector (nVT / I against the rect
+node), the gain node (R4 against the drains of both pairs and the M18
+gate) and the follower into the hold capacitor. The comparator's track
+switch adds its own resistance (see the last section).
 
 Results
 -------
@@ -55,29 +100,44 @@ with the comparator cell. Both hold capacitors track for the first 150 ns,
 then hold 1 alone. The tone steps from -0.5 dB to 0 dB to +0.5 dB around
 100 mV a side, and all levels are read on hold 1. settle_ns is the time
 after the 0.5 dB step until hold 1 stays within 1 mV of its final level.
-The window is (3.8 / 0.96 + ripple) / slope. The last two columns repeat the
+The window is (3.8 / 0.96 + ripple) / slope. Idle is the supply and idet
+current 50 to 100 ns after det_en falls. The last two columns repeat the
 run around 300 mV a side.
 
-=========  ======  =======  =========  =========  ======  ======  =====  ========  =========
-Corner     Cin fF  Level V  Slope      Ripple mV  Settle  Window  Idle   Slope at  Level at
-                            mV/dB      (p-p)      ns      dB      uA     300 mV    300 mV V
-=========  ======  =======  =========  =========  ======  ======  =====  ========  =========
-tt         14.8    0.479    33.8       0.005      31.7    0.117   0.52   46.5      1.009
-ss_hot     14.8    0.306    27.2       0.029      38.8    0.147   0.70   52.8      0.796
-ss_cold    14.7    0.647    22.0       0.147      50.3    0.187   0.44   10.6      0.840
-ff_cold    14.7    0.782    37.8       0.001      25.3    0.105   0.35   21.5      1.236
-=========  ======  =======  =========  =========  ======  ======  =====  ========  =========
+Figures from ``signoff sim signoff/dubla.toml detector --corner X``:
+
+=========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
+Corner     Cin fF  Level V  Slope  Ripple  Settle  Window  Idle uA  Active  Slope at  Level at
+                            mV/dB  mV p-p  ns      dB               uA      300 mV    300 mV V
+=========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
+tt         13.95   0.404    46.1   0.006   17.2    0.086   0.0068   383     40.4      0.964
+ss_hot     14.04   0.307    33.6   0.003   19.2    0.118   0.0112   309     40.2      0.788
+ss_cold    14.12   0.417    41.0   0.002   23.5    0.097   0.00004  209     18.1      0.803
+ff_cold    13.62   0.550    61.3   0.010   15.7    0.065   0.0024   441     37.7      1.151
+=========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
 
 Cin is taken from an AC run at 1.9 GHz with the detector on and includes
 the 5 fF wire estimate on each tap. The RF tank is tuned with it.
 
-Open items
-----------
+Output range and open items
+---------------------------
 
-The slope is below 30 mV/dB at ss_hot and ss_cold, and the settling is
-longer than the 36 ns of a search step at ss_hot and ss_cold. At ss_cold
-the stage also compresses above about 200 mV a side (10.6 mV/dB at 300 mV),
-because the load drop R4 * I is smaller where the mirrored current is
-lowest. At ss_hot the level at 100 mV is 0.31 V, below the 0.5 V at which
-the comparator's track switches are specified. The idle current of 0.35 to
-0.70 uA is leakage with every branch off and was not traced further.
+At 100 mV a side vdet sits between 0.31 V (ss_hot) and 0.55 V (ff_cold).
+Around 300 mV a side it reaches 0.79 V to 1.15 V.
+
+The slope at 300 mV a side is low at ss_cold (18.1 mV/dB). With a plain
+4.4 pF load in place of the comparator it is 22 mV/dB, so the gain stage
+itself compresses there (a gain of 0.8 where both pairs are mostly
+steered, because the tail currents are lowest at ss_cold), and the
+comparator's track switch costs the rest. A DC run of the T1 devices as
+drawn now (nfet 10/0.15, pfet 20/0.15, bulk at vdd) at ss_cold gave about
+0.34 kohm at 0.6 V, 1 kohm at 0.7 V, 8 kohm at 0.8 V and 80 kohm at
+0.9 V, so a level near 0.8 V settles slowly on the 4.4 pF hold. At tt the
+same switch peaks near 1 kohm at 1.0 V, and at ss_hot near 2 kohm at
+0.9 V. At 0.6 V and below it is about 0.35 kohm or less at every corner.
+The LNA's gain is lowest at the ss corners, so they are the least likely
+to see 300 mV a side.
+
+The (vdd - Vgs) / R5 tail current makes the gain depend on vdd. Over a
+search this is common to both compared codes, and vdd is settled before
+rst_n is released.

@@ -125,36 +125,45 @@ DETECTOR_PORTS = [("outp", "in"), ("outn", "in"), ("det_en", "in"), ("ibias", "i
                   ("vdet", "out"), ("vdd", "inout"), ("vss", "inout")]
 
 DETECTOR = [
-    # enable buffer
+    # enable buffer and supply header
     pfet("M1", "en_b", "det_en", "vdd", 1, 0.15, "enable inverter"),
     nfet("M2", "en_b", "det_en", "vss", 0.5, 0.15, "enable inverter"),
     pfet("M3", "en", "en_b", "vdd", 1, 0.15, "enable inverter"),
     nfet("M4", "en", "en_b", "vss", 0.5, 0.15, "enable inverter"),
+    pfet("M20", "vdd_sw", "en_b", "vdd", 60, 0.15, "header for every analog branch, about 50 ohm at 0.4 mA", nf=6),
+    nfet("M25", "vdd_sw", "en_b", "vss", 1, 0.15,
+         "grounds vdd_sw when disabled, so no node is left charging through a follower in weak inversion"),
     nfet("M5", "ibias", "en", "nb", 2, 0.15, "cuts idet when disabled"),
-    nfet("M6", "nb", "en_b", "vss", 0.5, 0.15, "grounds the mirror gate, every branch off"),
+    nfet("M6", "nb", "en_b", "vss", 0.5, 0.15, "grounds the mirror gate when disabled"),
     nfet("M7", "nb", "nb", "vss", 2, 1, "mirror diode for idet, 10 uA"),
     # rectifier and replica
-    nfet("M8", "vdd", "outp", "rect", 10, 0.15, "follower near weak inversion at 2.5 uA, about 12 fF on outp", nf=2),
-    nfet("M9", "vdd", "outn", "rect", 10, 0.15, "as M8, on outn", nf=2),
-    nfet("M10", "vdd", "vdd", "repl", 10, 0.15, "replica of M8 with no RF", nf=2),
-    nfet("M11", "vdd", "vdd", "repl", 10, 0.15, "replica of M9 with no RF", nf=2),
-    nfet("M12", "rect", "nb", "vss", 1, 1, "5 uA rectifier sink, low droop between peaks"),
-    nfet("M13", "repl", "nb", "vss", 1, 1, "5 uA replica sink, same density"),
-    mim("C1", "rect", "vss", 10, 10, "0.2 pF peak hold"),
-    mim("C2", "repl", "vss", 10, 10, "0.2 pF, matches C1"),
-    res("R1", "rect", "filt", 0.35, 5, "about 5.3 kohm, with C3 and the M14 gate a 3 ns pole"),
-    res("R2", "repl", "filt_r", 0.35, 5, "matches R1"),
-    mim("C3", "filt", "vss", 12, 12, "0.29 pF"),
-    mim("C4", "filt_r", "vss", 12, 12, "matches C3"),
+    nfet("M8", "vdd_sw", "outp", "rect", 9, 0.15, "follower in weak inversion, about 9 fF on outp", nf=2),
+    nfet("M9", "vdd_sw", "outn", "rect", 9, 0.15, "as M8, on outn", nf=2),
+    nfet("M10", "vdd_sw", "vdd", "repl", 9, 0.15, "replica of M8 with no RF, gate at the tank DC", nf=2),
+    nfet("M11", "vdd_sw", "vdd", "repl", 9, 0.15, "replica of M9", nf=2),
+    nfet("M12", "rect", "nb", "vss", 3, 1, "15 uA rectifier sink, sets the peak detector time constant at ss_cold"),
+    nfet("M13", "repl", "nb", "vss", 3, 1, "15 uA replica sink, same density"),
+    mim("C1", "rect", "vss", 6, 6, "72 fF peak hold, the filter does the rest"),
+    mim("C2", "repl", "vss", 6, 6, "matches C1"),
+    res("R1", "rect", "filt", 0.35, 3, "about 3.9 kohm, with C3 and the pair gates a 2 ns pole"),
+    res("R2", "repl", "filt_r", 0.35, 3, "matches R1"),
+    mim("C3", "filt", "vss", 6, 6, "72 fF"),
+    mim("C4", "filt_r", "vss", 6, 6, "matches C3"),
+    # tail reference, (vdd - Vgs) / R
+    res("R5", "vdd_sw", "nref", 0.35, 60, "about 60 kohm, 20 uA at tt; more current at ss_cold than the constant-gm mirror gives"),
+    nfet("M24", "nref", "nref", "vss", 4, 1, "tail mirror diode, same density as M7"),
     # gain stage
-    nfet("M14", "vdd", "filt", "tail1", 80, 0.5, "wide for gm near weak inversion, drain at vdd to stay saturated", nf=8),
-    nfet("M15", "gain", "filt_r", "tail2", 80, 0.5, "matches M14", nf=8),
-    res("R3", "tail1", "tail2", 0.35, 0.3, "about 1 kohm degeneration, sets the linear range"),
-    nfet("M16", "tail1", "nb", "vss", 8, 1, "40 uA tail"),
-    nfet("M17", "tail2", "nb", "vss", 8, 1, "40 uA tail"),
-    res("R4", "vdd", "gain", 0.35, 19.5, "about 19 kohm load, gain near 4.4 to vdet"),
+    nfet("M21", "vdd_sw", "filt", "tail3", 80, 0.5, "undegenerated pair, weak inversion for most gain per volt of load drop", nf=8),
+    nfet("M22", "gain", "filt_r", "tail3", 80, 0.5, "matches M21", nf=8),
+    nfet("M23", "tail3", "nref", "vss", 24, 1, "120 uA tail at tt", nf=4),
+    nfet("M14", "vdd_sw", "filt", "tail1", 20, 0.5, "degenerated pair, keeps some gain once M21/M22 are fully steered", nf=2),
+    nfet("M15", "gain", "filt_r", "tail2", 20, 0.5, "matches M14", nf=2),
+    res("R3", "tail1", "tail2", 0.35, 3, "about 3.9 kohm, keeps M14/M15 linear to about 300 mV a side"),
+    nfet("M16", "tail1", "nref", "vss", 6, 1, "30 uA tail"),
+    nfet("M17", "tail2", "nref", "vss", 6, 1, "30 uA tail"),
+    res("R4", "vdd_sw", "gain", 0.35, 14, "about 15 kohm load shared by both pairs"),
     # output follower
-    nfet("M18", "vdd", "gain", "vdet", 200, 0.15, "wide for low Vgs and 1/gm near 300 ohm into the hold capacitor", nf=20),
+    nfet("M18", "vdd_sw", "gain", "vdet", 200, 0.15, "wide for low Vgs and 1/gm near 300 ohm into the hold capacitor", nf=20),
     nfet("M19", "vdet", "nb", "vss", 30, 1, "150 uA follower sink", nf=3),
     wire("C5", "vdet", "20f"),
     wire("C6", "outp", "5f"),
@@ -165,7 +174,7 @@ DETECTOR = [
 def main():
     write_schematic(HERE / "bias.sch", BIAS_PORTS, BIAS, "bias: constant-gm reference, start-up, mirrors, bias_ok")
     write_schematic(HERE / "detector.sch", DETECTOR_PORTS, DETECTOR,
-                    "detector: follower rectifier, replica, filter, gain stage")
+                    "detector: header, follower rectifier, replica, filter, two-pair gain stage")
     return 0
 
 
