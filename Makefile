@@ -7,7 +7,7 @@ CELLS := lna_core cap_bank bias detector comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist rtl test check calibrate signoff ramp20 iip3 clean
+.PHONY: all netlist rtl test check calibrate signoff ramp20 iip3 detector plots clean
 
 all: netlist rtl
 
@@ -55,6 +55,20 @@ ramp20: all
 
 iip3: all
 	signoff sim signoff/dubla.toml iip3 --corner tt
+
+# detector slope and the tie window it implies, at every corner (no row reads this bench)
+detector: all
+	@mkdir -p doc/records
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim signoff/dubla.toml detector --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
+	done | tee doc/records/detector.txt
+
+# datasheet plots from the last runs of the calibration and rf benches at tt
+plots:
+	$(PYTHON) -m dubla.plots calibration build/signoff/dubla.sim.calibration/spec/calibration/tt_lscale_0.9/transient.dat \
+	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, schematic"
+	$(PYTHON) -m dubla.plots gain build/signoff/dubla.sim.rf/spec/rf/tt doc/gain_codes_tt.png \
+	    --title "Gain from source EMF at every code, tt, lscale 1.0, schematic"
 
 clean:
 	rm -rf $(BUILD)

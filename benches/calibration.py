@@ -2,6 +2,7 @@
 """Calibration bench: the whole DUBLA circuit with its search logic, then an AC run of every code."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -313,6 +314,8 @@ def main():
         "loss_db": best_gain - final_gain,
         "mid_loss_db": best_gain - gains[8],
     })
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for code in range(16):
         print(f"code {code:2d}: {gains[code]:.3f} dB")
     for name, value in figures.items():

@@ -14,25 +14,30 @@ JUNCTIONS = (
 NFET_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PFET_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 
-# Device sizes in um
-SWITCH_N = (10, 0.15)
-SWITCH_P = (20, 0.15)
-CROSS_N = (6, 0.15)
-CROSS_P = (12, 0.15)
-INPUT = (10, 1.5, 2)
-LATCH_N = (2, 0.15)
+# Device sizes in um: (W, L) or (W, L, nf)
+TRACK = (12, 0.15)
+BOOT_TRACK = (10, 10)
+BOOT_CROSS = (6, 6)
+BOOT_SMALL = (1, 0.15)
+CROSS = (2, 0.15)
+PAIR_N = (4, 0.5, 2)
+PAIR_P = (8, 0.5, 2)
+TAIL_N = (4, 0.15)
+TAIL_P = (8, 0.15)
+PRECHARGE_P = (1, 0.15)
+PRECHARGE_N = (1, 0.15)
+FOLD = (2, 0.5)
+RELEASE = (2, 0.3)
+LATCH_N = (1, 0.15)
 LATCH_P = (2, 0.15)
-RESET_N = (0.5, 0.15)
-TAIL = (8, 0.15)
-TAIL_DRIVE_P = (1, 0.15)
-TAIL_DRIVE_N = (0.5, 0.5)
-HOLD_UNIT = (34, 34)
-SWAP_DELAY_P = (1, 1)
-SWAP_DELAY_N = (0.5, 1)
+LATCH_TAIL = (4, 0.15)
+HOLD_UNIT = (32, 32)
+HOLD_UNITS = 2
+DELAY_P = (1, 1)
+DELAY_N = (0.5, 1)
 STROBE_DELAY_P = (1, 0.5)
 STROBE_DELAY_N = (0.5, 0.5)
-HOLD_UNITS = 2
-WIRE_FF = {"vin": 20, "hold1": 10, "hold2": 10, "inp": 2, "inn": 2, "clk": 5}
+WIRE_FF = {"vin": 20, "hold1": 10, "hold2": 10, "inp": 2, "inn": 2, "clk": 5, "clk_b": 5}
 
 
 class Sheet:
@@ -83,18 +88,31 @@ class Sheet:
 
     def inverter(self, name, x, y, source, out, note, pfet=(2, 0.15), nfet=(1, 0.15)):
         self.pfet(f"MP{name}", x, y, out, source, "vdd", "vdd", pfet, note)
-        self.nfet(f"MN{name}", x, y + 120, out, source, "vss", "vss", nfet, "")
+        self.nfet(f"MN{name}", x, y + 120, out, source, "vss", "vss", nfet, "pull-down of the inverter above")
 
-    def transmission_gate(self, name, x, y, a, b, on, off, nsize, psize, note, well="vdd"):
-        self.nfet(f"MN{name}", x, y, a, on, b, "vss", nsize, note)
-        self.pfet(f"MP{name}", x + 200, y, a, off, b, well, psize,
-                  "own n-well on the hold node, no body effect near mid-rail" if well != "vdd" else "")
+    def bootstrap(self, name, x, y, on, off, size, note):
+        """Drives {name}_g to vin + vdd while on is high and to ground while off is high."""
+        prefix = name.lower()
+        boot, top, bottom, pgate = f"{prefix}_g", f"{prefix}_top", f"{prefix}_bot", f"{prefix}_x"
+        self.mim(f"CB{name}", x, y, top, bottom, size, note)
+        self.nfet(f"MB{name}1", x + 200, y, bottom, off, "vss", "vss", BOOT_SMALL, "empties the bottom plate while off")
+        self.pfet(f"MB{name}2", x + 400, y, "vdd", boot, top, top, BOOT_SMALL, "charges the top plate to vdd while off")
+        self.nfet(f"MB{name}3", x + 600, y, f"{prefix}_c", off, "vss", "vss", BOOT_SMALL, "pulls the switch gate low")
+        self.nfet(f"MB{name}4", x + 800, y, boot, "vdd", f"{prefix}_c", "vss", BOOT_SMALL,
+                  "cascode, keeps the boosted gate off MB3's drain")
+        self.nfet(f"MB{name}5", x + 1000, y, bottom, boot, "vin", "vss", BOOT_SMALL, "puts vin under the capacitor while on")
+        self.pfet(f"MB{name}6", x + 1200, y, boot, pgate, top, top, BOOT_SMALL, "lifts the switch gate to vin + vdd")
+        self.pfet(f"MB{name}7", x + 1400, y, pgate, boot, top, top, BOOT_SMALL, "turns MB6 off while off")
+        self.nfet(f"MB{name}8", x + 1600, y, pgate, on, bottom, "vss", BOOT_SMALL, "turns MB6 on at the start")
+        self.nfet(f"MB{name}9", x + 1800, y, pgate, boot, bottom, "vss", BOOT_SMALL, "keeps MB6 on once the gate is up")
+        return boot
 
     def nand(self, name, x, y, first, second, out, note):
         self.pfet(f"MP{name}a", x, y, out, first, "vdd", "vdd", (1, 0.15), note)
-        self.pfet(f"MP{name}b", x + 200, y, out, second, "vdd", "vdd", (1, 0.15), "")
-        self.nfet(f"MN{name}a", x, y + 120, out, first, f"{name.lower()}_mid", "vss", (1, 0.15), "")
-        self.nfet(f"MN{name}b", x, y + 240, f"{name.lower()}_mid", second, "vss", "vss", (1, 0.15), "")
+        self.pfet(f"MP{name}b", x + 200, y, out, second, "vdd", "vdd", (1, 0.15), "NAND pull-up, minimum")
+        self.nfet(f"MN{name}a", x, y + 120, out, first, f"{name.lower()}_mid", "vss", (1, 0.15), "NAND stack, minimum")
+        self.nfet(f"MN{name}b", x, y + 240, f"{name.lower()}_mid", second, "vss", "vss", (1, 0.15), "NAND stack, minimum")
+
 
 def build():
     sheet = Sheet()
@@ -105,74 +123,96 @@ def build():
         sheet.port(kind, -400, row * 40, net)
 
     # logic input buffers
-    x = 0
-    for source, first, second in [("strobe_late", "strobe_b", "clk"), ("trk1", "trk1_b", "trk1_on"),
-                                  ("trk2", "trk2_b", "trk2_on"), ("swap_late", "swap_b", "swap_on")]:
+    sheet.inverter("clkb", 0, -800, "strobe_late", "clk_b", "drives the P tail, latch tail and P precharge",
+                   pfet=(4, 0.15), nfet=(2, 0.15))
+    sheet.inverter("clk", 200, -800, "clk_b", "clk", "drives the N tail and N precharge", pfet=(4, 0.15), nfet=(2, 0.15))
+    x = 500
+    for source, first, second in [("trk1", "trk1_b", "trk1_on"), ("trk2", "trk2_b", "trk2_on"),
+                                  ("swap_late", "swap_b", "swap_on")]:
         sheet.inverter(f"{source}1", x, -800, source, first, "local buffer, small first stage")
-        big = (8, 0.15) if source == "strobe_late" else (4, 0.15)
-        sheet.inverter(f"{source}2", x + 200, -800, first, second,
-                       "drives the tail driver" if source == "strobe_late" else "drives the switch gates",
-                       pfet=big, nfet=(big[0] // 2, 0.15))
+        sheet.inverter(f"{source}2", x + 200, -800, first, second, "drives the switch gates",
+                       pfet=(4, 0.15), nfet=(2, 0.15))
         x += 500
 
     # strobe and swap delays
-    sheet.note(x, -1000, "trk and strobe change on one clock edge, so the StrongARM starts only once the track switch is open")
-    sheet.inverter("strobed1", x, -800, "strobe", "strobe_d1", "long L for delay", pfet=STROBE_DELAY_P, nfet=STROBE_DELAY_N)
-    sheet.inverter("strobed2", x + 200, -800, "strobe_d1", "strobe_late", "as strobed1", pfet=STROBE_DELAY_P, nfet=STROBE_DELAY_N)
-    x += 500
-    sheet.note(x, -900, "swap and strobe change on one clock edge, so the crossbar moves only once the StrongARM is back in reset")
-    chain = ["swap", "swap_d1", "swap_d2", "swap_d3", "swap_late"]
+    sheet.note(x, -1000, "trk and strobe change on one clock edge, so the comparator starts only once the hold "
+                         "switch is open and its step has passed the crossbar")
+    chain = ["strobe", "strobe_d1", "strobe_d2", "strobe_d3", "strobe_late"]
     for stage in range(4):
+        sheet.inverter(f"strobed{stage + 1}", x + 200 * stage, -800, chain[stage], chain[stage + 1],
+                       "long L for delay", pfet=STROBE_DELAY_P, nfet=STROBE_DELAY_N)
+    x += 1000
+    sheet.note(x, -900, "swap and strobe change on one clock edge, so the crossbar moves only once the comparator is back in reset")
+    chain = ["swap", "swap_d1", "swap_d2", "swap_d3", "swap_d4", "swap_d5", "swap_late"]
+    for stage in range(6):
         sheet.inverter(f"swapd{stage + 1}", x + 200 * stage, -800, chain[stage], chain[stage + 1],
-                       "long L for delay" if stage == 0 else "", pfet=SWAP_DELAY_P, nfet=SWAP_DELAY_N)
+                       "long L for delay", pfet=DELAY_P, nfet=DELAY_N)
 
     # track switches
-    sheet.transmission_gate("T1", 0, -400, "vin", "hold1", "trk1_on", "trk1_b", SWITCH_N, SWITCH_P,
-                            "track switch, complementary so it conducts from 0.3 V to vdd-0.4 V", well="hold1")
-    sheet.transmission_gate("T2", 500, -400, "vin", "hold2", "trk2_on", "trk2_b", SWITCH_N, SWITCH_P,
-                            "same as T1, so injection is common to both holds", well="hold2")
+    # track switches, bootstrapped: a plain gate is nearly off at 0.8 V with 1.62 V at -40 C
+    gate = sheet.bootstrap("T1", 400, -600, "trk1_on", "trk1_b", BOOT_TRACK, "boot capacitor, 10x the switch gate")
+    sheet.nfet("MNT1", 0, -600, "vin", gate, "hold1", "vss", TRACK, "track switch, 50 to 80 ohm from 0.3 to 1.3 V")
+    gate = sheet.bootstrap("T2", 400, -400, "trk2_on", "trk2_b", BOOT_TRACK, "as CBT1")
+    sheet.nfet("MNT2", 0, -400, "vin", gate, "hold2", "vss", TRACK, "as MNT1, so injection is common to both holds")
 
     # hold capacitors
     for unit in range(HOLD_UNITS):
-        sheet.mim(f"CH1{'ab'[unit]}", 1100 + unit * 200, -400, "hold1", "vss", HOLD_UNIT,
-                  "hold 1, 50x the StrongARM input at least")
-        sheet.mim(f"CH2{'ab'[unit]}", 1500 + unit * 200, -400, "hold2", "vss", HOLD_UNIT,
+        sheet.mim(f"CH1{'ab'[unit]}", 2600 + unit * 200, -500, "hold1", "vss", HOLD_UNIT,
+                  "hold 1, at most 5 pF with cap high, 50x the comparator input")
+        sheet.mim(f"CH2{'ab'[unit]}", 3000 + unit * 200, -500, "hold2", "vss", HOLD_UNIT,
                   "hold 2, same units as hold 1")
 
-    # swap crossbar
-    sheet.transmission_gate("X1", 0, 0, "hold1", "inp", "swap_b", "swap_on", CROSS_N, CROSS_P,
-                            "crossbar, sized against its diffusion on the StrongARM input", well="hold1")
-    sheet.transmission_gate("X2", 500, 0, "hold2", "inn", "swap_b", "swap_on", CROSS_N, CROSS_P, "as X1", well="hold2")
-    sheet.transmission_gate("X3", 1000, 0, "hold1", "inn", "swap_on", "swap_b", CROSS_N, CROSS_P, "as X1", well="hold1")
-    sheet.transmission_gate("X4", 1500, 0, "hold2", "inp", "swap_on", "swap_b", CROSS_N, CROSS_P, "as X1", well="hold2")
+    # swap crossbar, bootstrapped from vin like the track switches so that a step on a hold reaches
+    # the comparator within the strobe delay at mid-rail; the holds are within mV of each other,
+    # so a brief overlap of the two phases moves no charge worth counting
+    straight = sheet.bootstrap("XA", 400, -200, "swap_b", "swap_on", BOOT_CROSS, "boot capacitor, 4x the two gates")
+    crossed = sheet.bootstrap("XB", 400, 0, "swap_on", "swap_b", BOOT_CROSS, "as CBXA")
+    sheet.nfet("MX1", 0, -200, "hold1", straight, "inp", "vss", CROSS, "crossbar, small: its diffusion loads the input")
+    sheet.nfet("MX2", 200, -200, "hold2", straight, "inn", "vss", CROSS, "as MX1")
+    sheet.nfet("MX3", 0, 0, "hold1", crossed, "inn", "vss", CROSS, "as MX1")
+    sheet.nfet("MX4", 200, 0, "hold2", crossed, "inp", "vss", CROSS, "as MX1")
 
-    # StrongARM, pfet input for detector levels from 0.3 V up
-    sheet.inverter("TAILDRV", 1700, 600, "clk", "tail_on_b", "long-L pull-down, a slower tail edge kicks the held levels less",
-                   pfet=TAIL_DRIVE_P, nfet=TAIL_DRIVE_N)
-    sheet.pfet("MTAIL", 600, 200, "tail", "tail_on_b", "vdd", "vdd", TAIL, "tail, sets the evaluation speed")
-    sheet.pfet("MINP", 400, 400, "dp", "inp", "tail", "tail", INPUT, "input pair, 15 um2 for offset, well on tail for headroom")
-    sheet.pfet("MINN", 800, 400, "dn", "inn", "tail", "tail", INPUT, "as MINP")
-    sheet.pfet("MLPP", 400, 600, "ln", "lp", "dp", "vdd", LATCH_P, "latch pfet, minimum L, regenerates in time at ss_hot")
-    sheet.pfet("MLPN", 800, 600, "lp", "ln", "dn", "vdd", LATCH_P, "as MLPP")
-    sheet.nfet("MLNP", 400, 800, "ln", "lp", "vss", "vss", LATCH_N, "latch nfet, as MLPP")
-    sheet.nfet("MLNN", 800, 800, "lp", "ln", "vss", "vss", LATCH_N, "as MLNP")
-    sheet.nfet("MRLP", 1100, 800, "ln", "strobe_b", "vss", "vss", RESET_N, "reset, a full cycle is available")
-    sheet.nfet("MRLN", 1300, 800, "lp", "strobe_b", "vss", "vss", RESET_N, "as MRLP")
-    sheet.nfet("MRDP", 1100, 500, "dp", "strobe_b", "vss", "vss", RESET_N, "reset of the pair drains")
-    sheet.nfet("MRDN", 1300, 500, "dn", "strobe_b", "vss", "vss", RESET_N, "as MRDP")
+    # first stage, N half: fn1 and fn2 start at vdd and fall, fn1 faster when inp is above inn
+    sheet.nfet("MTN", 600, 700, "tn", "clk", "vss", "vss", TAIL_N, "N tail")
+    sheet.nfet("MN1", 400, 500, "fn1", "inp", "tn", "vss", PAIR_N, "N pair, works from about 0.7 V up, L for matching")
+    sheet.nfet("MN2", 800, 500, "fn2", "inn", "tn", "vss", PAIR_N, "as MN1")
+    sheet.pfet("MCN1", 400, 300, "fn1", "clk", "vdd", "vdd", PRECHARGE_P, "precharge, a full cycle is available")
+    sheet.pfet("MCN2", 800, 300, "fn2", "clk", "vdd", "vdd", PRECHARGE_P, "as MCN1")
 
-    # SR latch and output; lp rises when inp is above inn
-    sheet.inverter("SET", 1700, 200, "lp", "set_n", "isolates lp from the latch state", pfet=(1, 0.15), nfet=(0.5, 0.15))
-    sheet.inverter("RST", 1900, 200, "ln", "reset_n", "as SET, so ln and lp see equal loads", pfet=(1, 0.15), nfet=(0.5, 0.15))
-    sheet.nand("NQ", 2100, 200, "set_n", "qb", "q", "SR latch, holds cmp while the StrongARM resets")
-    sheet.nand("NQB", 2500, 200, "reset_n", "q", "qb", "as NQ")
-    sheet.inverter("OUT", 2900, 200, "qb", "cmp", "output buffer")
-    sheet.inverter("DUM", 3100, 200, "q", "q_load", "dummy load, keeps q and qb alike")
+    # first stage, P half: fp1 and fp2 start at ground and rise, fp2 faster when inp is above inn
+    sheet.pfet("MTP", 1300, 300, "tp", "clk_b", "vdd", "vdd", TAIL_P, "P tail")
+    sheet.pfet("MP1", 1100, 500, "fp1", "inp", "tp", "tp", PAIR_P,
+               "P pair, works up to about 0.9 V, well on the tail for headroom")
+    sheet.pfet("MP2", 1500, 500, "fp2", "inn", "tp", "tp", PAIR_P, "as MP1")
+    sheet.nfet("MCP1", 1100, 700, "fp1", "clk_b", "vss", "vss", PRECHARGE_N, "discharge, a full cycle is available")
+    sheet.nfet("MCP2", 1500, 700, "fp2", "clk_b", "vss", "vss", PRECHARGE_N, "as MCP1")
+
+    # P half folded onto the N nodes with the same sign
+    sheet.nfet("MF1", 1900, 500, "fn2", "fp1", "vss", "vss", FOLD, "folds fp1 onto fn2, L for matching")
+    sheet.nfet("MF2", 2100, 500, "fn1", "fp2", "vss", "vss", FOLD, "as MF1, fp2 onto fn1")
+
+    # second stage: o1 and o2 held at ground until fn1 or fn2 falls; o1 rises when inp is above inn
+    sheet.pfet("MTL", 2700, 300, "tl", "clk_b", "vdd", "vdd", LATCH_TAIL, "latch tail")
+    sheet.pfet("MLP1", 2500, 500, "o1", "o2", "tl", "vdd", LATCH_P, "latch pfet, minimum L for speed at ss_hot")
+    sheet.pfet("MLP2", 2900, 500, "o2", "o1", "tl", "vdd", LATCH_P, "as MLP1")
+    sheet.nfet("MLN1", 2500, 700, "o1", "o2", "vss", "vss", LATCH_N, "latch nfet, minimum L")
+    sheet.nfet("MLN2", 2900, 700, "o2", "o1", "vss", "vss", LATCH_N, "as MLN1")
+    sheet.nfet("MR1", 3100, 700, "o1", "fn1", "vss", "vss", RELEASE, "holds o1 low until fn1 falls, L for matching")
+    sheet.nfet("MR2", 3300, 700, "o2", "fn2", "vss", "vss", RELEASE, "as MR1")
+
+    # SR latch and output
+    sheet.inverter("SET", 1700, 1000, "o1", "set_n", "isolates o1 from the latch state", pfet=(1, 0.15), nfet=(0.5, 0.15))
+    sheet.inverter("RST", 1900, 1000, "o2", "reset_n", "as SET, so o1 and o2 see equal loads",
+                   pfet=(1, 0.15), nfet=(0.5, 0.15))
+    sheet.nand("NQ", 2100, 1000, "set_n", "qb", "q", "SR latch, holds cmp while the comparator resets")
+    sheet.nand("NQB", 2500, 1000, "reset_n", "q", "qb", "as NQ")
+    sheet.inverter("OUT", 2900, 1000, "qb", "cmp", "output buffer")
+    sheet.inverter("DUM", 3100, 1000, "q", "q_load", "dummy load, keeps q and qb alike")
 
     # wire estimates
     for index, (net, femto) in enumerate(WIRE_FF.items()):
-        sheet.wire_load(f"CW{index}", 3500 + index * 120, 0, net, f"{femto}f")
-    sheet.note(3500, 80, "wire estimates")
+        sheet.wire_load(f"CW{index}", 3700 + index * 120, 0, net, f"{femto}f")
+    sheet.note(3700, 80, "wire estimates")
     return sheet
 
 

@@ -28,7 +28,18 @@ On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, ngspice, xs
 | the main job: the whole circuit calibrating itself at the typical corner, printing the final code, gain, loss and search time for lscale 0.9, 1.0 and 1.1 | `make calibrate` |
 | the tests: Python tests, then `signoff run` on every configuration in signoff/, then the open items | `make check` (CI runs `.ci/run`, which installs the packages and calls it) |
 
-`make ramp20` repeats the calibration at tt with a 20 us supply ramp and writes its record to doc/records/. `make iip3` runs the two-tone bench.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make netlist`, `make rtl` | netlists the xschem cells into build/xschem/, compiles tune_fsm for Icarus |
+| `make test` | the Python tests alone (RF measures against an RLC of known resonance, the search logic's smoke cases) |
+| `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
+| `make detector` | the detector bench at every corner (slope and tie window); record in doc/records/detector.txt |
+| `make iip3` | the two-tone bench at tt (a stretch row) |
+| `make plots` | the datasheet plots in doc/ from the last calibration and rf runs |
+
+The design is described in doc/: the LNA core (lna_core.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search (search.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
 
 ## Sign-off
 
