@@ -7,7 +7,7 @@ CELLS := lna_core cap_bank bias detector comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist rtl test check calibrate signoff ramp20 iip3 detector plots clean
+.PHONY: all netlist rtl test check calibrate signoff ramp20 iip3 detector plots cputime clean
 
 all: netlist rtl
 
@@ -49,7 +49,7 @@ signoff: check
 # slow supply ramp: the host releases rst_n at the end of a 20 us ramp
 ramp20: all
 	@mkdir -p doc/records
-	DUBLA_RAMP_US=20 signoff sim signoff/dubla.toml calibration --corner tt --at lscale=1.0 > doc/records/ramp20_tt.txt 2>&1; \
+	signoff sim signoff/dubla.toml calibration_ramp20 --corner tt > doc/records/ramp20_tt.txt 2>&1; \
 	    echo "exit status $$?" >> doc/records/ramp20_tt.txt
 	@tail -n 20 doc/records/ramp20_tt.txt
 
@@ -62,6 +62,16 @@ detector: all
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	    signoff sim signoff/dubla.toml detector --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
 	done | tee doc/records/detector.txt
+
+# CPU time of one run of each deck bench at tt, on one thread
+cputime: all
+	@mkdir -p doc/records
+	@for bench in rf startup iip3 detector; do \
+	    /usr/bin/time -f "$$bench, one run at tt: %U s user, %S s system" \
+	        signoff sim signoff/dubla.toml $$bench --corner tt -j 1 > /dev/null; \
+	done 2>&1 | tee doc/records/cputime.txt
+	@/usr/bin/time -f "comparator, 30 samples at tt: %U s user, %S s system" \
+	    signoff sim signoff/dubla.toml comparator --corner tt -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
 
 # datasheet plots from the last runs of the calibration and rf benches at tt
 plots:

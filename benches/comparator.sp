@@ -20,8 +20,8 @@ vswap swap 0 pwl(0 0 20.06n 0 20.16n {vdd})
 xdut vin trk1 trk2 swap strobe cmp vdd vss comparator
 .option noinit
 .ic v(xdut.hold1)={vcm} v(xdut.hold2)={vcm} v(xdut.t1_bot)={vcm} v(xdut.t2_bot)={vcm} v(xdut.t1_x)={vcm} v(xdut.t2_x)={vcm}
-.ic v(xdut.t1_top)={vcm+vdd} v(xdut.t2_top)={vcm+vdd} v(xdut.t1_g)={vcm+vdd} v(xdut.t2_g)={vcm+vdd}
-.ic v(xdut.xa_bot)={vcm} v(xdut.xa_x)={vcm} v(xdut.xa_top)={vcm+vdd} v(xdut.xa_g)={vcm+vdd}
+.ic v(xdut.t1_top)={vcm+0.85*vdd} v(xdut.t2_top)={vcm+0.85*vdd} v(xdut.t1_g)={vcm+0.85*vdd} v(xdut.t2_g)={vcm+0.85*vdd}
+.ic v(xdut.xa_bot)={vcm} v(xdut.xa_x)={vcm} v(xdut.xa_top)={vcm+0.85*vdd} v(xdut.xa_g)={vcm+0.85*vdd}
 
 * ideal sources on both inputs and on hold 1 for the capacitance run, behind 1 Tohm otherwise
 vprobe probe 0 pwl(0 {vcm} 3n {vcm} 3.1n {vcm+0.01} 12n {vcm+0.01} 12.1n {vcm})
@@ -45,13 +45,14 @@ let sample_time = strobe_rise + 6n
 * runs at one level differ only in source waveforms, which alter changes without reloading the
 * models; only a new level needs alterparam and reset, for the initial conditions
 
-* offset at 0.8 V, 9 halvings of 100 mV at the source
+* offset at 0.8 V, 8 halvings of 100 mV at the source; the readback below makes the figure exact
+* to the held difference, so the last interval only has to be small against the spread
 let vcm = 0.8
 let low = -50m
 let high = 50m
 let invalid = 0
 let round = 0
-while round < 9
+while round < 8
   let middle = (low + high) / 2
   let top = vcm + middle
   alter @vlevel[pwl] = [ 0 $&vcm 2.5n $&vcm 2.6n $&top ]
@@ -119,13 +120,14 @@ end
 echo "late_decisions = $&late"
 
 * swap sharing and tracking: hold 2 opens, restarts its switch and tracks a 50 mV step for three
-* cycles, then one comparison, a reset cycle, the swap and the second comparison
+* cycles, opens a cycle before the first comparison, then the swap comes on the strobe's falling
+* edge as in the search logic and the second comparison follows
 let top = vcm + 50m
-alter @vlevel[pwl] = [ 0 $&vcm 3n $&vcm 3.1n $&top ]
-alter @vtrk2[pwl] = [ 0 $&vlogic 2n $&vlogic 2.1n 0 6.04n 0 6.14n $&vlogic 42.2n $&vlogic 42.3n 0 ]
-alter @vstrobe[pwl] = [ 0 0 42.2n 0 42.3n $&vlogic 54.26n $&vlogic 54.36n 0 78.38n 0 78.48n $&vlogic ]
-alter @vswap[pwl] = [ 0 0 66.32n 0 66.42n $&vlogic ]
-tran 50p 82.6n
+alter @vlevel[pwl] = [ 0 $&vcm 2.5n $&vcm 2.6n $&top ]
+alter @vtrk2[pwl] = [ 0 $&vlogic 2n $&vlogic 2.1n 0 3.0n 0 3.1n $&vlogic 39.2n $&vlogic 39.3n 0 ]
+alter @vstrobe[pwl] = [ 0 0 51.26n 0 51.36n $&vlogic 63.32n $&vlogic 63.42n 0 75.38n 0 75.48n $&vlogic ]
+alter @vswap[pwl] = [ 0 0 63.32n 0 63.42n $&vlogic ]
+tran 50p 79.6n
 let settled = -1
 let before = -1
 let after = -1
@@ -133,11 +135,11 @@ let first = -1
 let second = -1
 let spread = v(xdut.hold2) - v(xdut.hold1)
 let behind = v(level) - v(xdut.hold2)
-meas tran settled find behind at=42.1n
-meas tran before find spread at=66.1n
-meas tran after find spread at=78.2n
-meas tran first find v(cmp) at=46.4n
-meas tran second find v(cmp) at=82.5n
+meas tran settled find behind at=39.1n
+meas tran before find spread at=51.1n
+meas tran after find spread at=75.2n
+meas tran first find v(cmp) at=55.4n
+meas tran second find v(cmp) at=79.5n
 set shares = ( $&settled $&before $&after $&first $&second )
 setplot const
 let settled = $shares[1]
@@ -157,9 +159,10 @@ end
 alter @vtrk2[pwl] = [ 0 $&vlogic 8n $&vlogic 8.1n 0 ]
 
 * at each level: for the ends of the detector range, a full and correct level 4 ns after strobe
-* with hold 2 5 mV below and above hold 1; then the input and hold capacitances from the charge
-* that ideal sources deliver for a 10 mV step in reset (2.5 ns) and 12 ns after strobe (16 ns),
-* when the comparator has settled and draws under 1% of that charge without a step
+* with hold 2 15 mV below and above hold 1, about four offset sigmas of the one pair that works
+* there; then the input and hold capacitances from the charge that ideal sources deliver for a
+* 10 mV step in reset (2.5 ns) and 12 ns after strobe (16 ns), when the comparator has settled
+* and draws under 1% of that charge without a step
 let wrong = 0
 let c_in = 0
 let c_hold = 0
@@ -169,7 +172,7 @@ foreach level 0.8 0.3 1.3
     alterparam vcm = $level
     reset
     save v(cmp)
-    foreach apart -5m 5m
+    foreach apart -15m 15m
       let top = $level + $apart
       alter @vlevel[pwl] = [ 0 $level 2.5n $level 2.6n $&top ]
       tran 50p 12.2n

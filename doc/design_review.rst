@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The last column names the test or run that covers each case. Where that run has not yet met its limit, the row stands in the pending list.
+The DUBLA architecture was reviewed before design work by reviewers who had only the specification, the locked limits and that plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The last column names the test or run that covers each case. Where that run has not yet met its limit, the row stands in the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ Input match. Re(Zin) = gm*Ls/Cin is 36 ohm with Ls at 0.45 nH, and the series lo
 
 Gain. With the input matched, each side delivers a current of gm*vgs = omega_T/(2*omega*Rs) per volt of EMF, and the differential output is omega_T/omega * R/(2*Rs), with R the tank resistance a side. The coil alone is Q*omega*L = 188 ohm, in parallel with 250 ohm from the mixer, so R is about 107 ohm before the bank and device losses. That gives 7.2 times or 17.2 dB by hand against 16.8 dB simulated at the best code.
 
-Tank and bank. The load coil is 1.97 nH a side, so the tank needs 3.56 pF a side at 1.9 GHz. The mixer load gives 2 pF of it, the bank at code 7.5 about 1.2 pF and the rest comes from M2, the wiring, the detector (30 fF, estimated) and the coil itself. One bank unit is an 8.5 um MIM on each side (151 fF), a 40 um series switch (23 ohm on) between the two bottom plates, and 1 um switches to vss that only set the DC level. The units are repeated 1, 2, 4 and 8 times for b0..b3. When a unit is off, its bottom plates are pulled to the off rail (vdd) through about 100 kohm, which reverse-biases the switch junctions and keeps their capacitance low. The off rail and the gate drive come from separate inverters because of the latch described in the failure notes. The step is 1.3% of f per code near code 8 and the range is -8% and +13.5% at tt, a little short of the -10% and +16% in the plan. The units are larger than the plan's first guess because the switch and junction capacitance of the off units takes a share of every step.
+Tank and bank. The load coil is 1.97 nH a side, so the tank needs 3.56 pF a side at 1.9 GHz. The mixer load gives 2 pF of it, the bank at code 7.5 about 1.2 pF and the rest comes from M2, the wiring, the detector (30 fF, estimated) and the coil itself. One bank unit is an 8.5 um MIM on each side (151 fF), a 40 um series switch (23 ohm on) between the two bottom plates, and 1 um switches to vss that only set the DC level. The units are repeated 1, 2, 4 and 8 times for b0..b3. When a unit is off, its bottom plates are pulled to the off rail (vdd) through about 100 kohm, which reverse-biases the switch junctions and keeps their capacitance low. The off rail and the gate drive come from separate inverters because of the latch described in the failure notes. The step is 1.3% of f per code near code 8 and the range is -8% and +13.5% at tt, a little short of the -10% and +16% that the DUBLA architecture (Blocks) allows for. The units are larger than the plan's first guess because the switch and junction capacitance of the off units takes a share of every step.
 
 The node of a unit that turns off charges through its pull-up with a time constant of about 19 ns (100 kohm against the MIM and the junction). The switch is off from the first instant, and only the junction capacitance, a small part of an off unit, follows that ramp. After the three cycles of a search step the remaining error is well below 0.1% of f.
 

@@ -20,10 +20,10 @@ BOOT_TRACK = (10, 10)
 BOOT_CROSS = (6, 6)
 BOOT_SMALL = (1, 0.15)
 CROSS = (2, 0.15)
-PAIR_N = (4, 0.5, 2)
-PAIR_P = (8, 0.5, 2)
-TAIL_N = (4, 0.15)
-TAIL_P = (8, 0.15)
+PAIR_N = (6, 0.5, 2)
+PAIR_P = (10, 0.5, 2)
+TAIL_N = (1, 1)
+TAIL_P = (4, 0.5)
 PRECHARGE_P = (1, 0.15)
 PRECHARGE_N = (1, 0.15)
 FOLD = (2, 0.5)
@@ -148,10 +148,9 @@ def build():
         sheet.inverter(f"swapd{stage + 1}", x + 200 * stage, -800, chain[stage], chain[stage + 1],
                        "long L for delay", pfet=DELAY_P, nfet=DELAY_N)
 
-    # track switches
     # track switches, bootstrapped: a plain gate is nearly off at 0.8 V with 1.62 V at -40 C
     gate = sheet.bootstrap("T1", 400, -600, "trk1_on", "trk1_b", BOOT_TRACK, "boot capacitor, 10x the switch gate")
-    sheet.nfet("MNT1", 0, -600, "vin", gate, "hold1", "vss", TRACK, "track switch, 50 to 80 ohm from 0.3 to 1.3 V")
+    sheet.nfet("MNT1", 0, -600, "vin", gate, "hold1", "vss", TRACK, "track switch, 50 to 110 ohm from 0.3 to 1.3 V")
     gate = sheet.bootstrap("T2", 400, -400, "trk2_on", "trk2_b", BOOT_TRACK, "as CBT1")
     sheet.nfet("MNT2", 0, -400, "vin", gate, "hold2", "vss", TRACK, "as MNT1, so injection is common to both holds")
 
@@ -173,14 +172,14 @@ def build():
     sheet.nfet("MX4", 200, 0, "hold2", crossed, "inp", "vss", CROSS, "as MX1")
 
     # first stage, N half: fn1 and fn2 start at vdd and fall, fn1 faster when inp is above inn
-    sheet.nfet("MTN", 600, 700, "tn", "clk", "vss", "vss", TAIL_N, "N tail")
+    sheet.nfet("MTN", 600, 700, "tn", "clk", "vss", "vss", TAIL_N, "N tail, long L so the pair keeps its gain with 1.3 V on its gates")
     sheet.nfet("MN1", 400, 500, "fn1", "inp", "tn", "vss", PAIR_N, "N pair, works from about 0.7 V up, L for matching")
     sheet.nfet("MN2", 800, 500, "fn2", "inn", "tn", "vss", PAIR_N, "as MN1")
     sheet.pfet("MCN1", 400, 300, "fn1", "clk", "vdd", "vdd", PRECHARGE_P, "precharge, a full cycle is available")
     sheet.pfet("MCN2", 800, 300, "fn2", "clk", "vdd", "vdd", PRECHARGE_P, "as MCN1")
 
     # first stage, P half: fp1 and fp2 start at ground and rise, fp2 faster when inp is above inn
-    sheet.pfet("MTP", 1300, 300, "tp", "clk_b", "vdd", "vdd", TAIL_P, "P tail")
+    sheet.pfet("MTP", 1300, 300, "tp", "clk_b", "vdd", "vdd", TAIL_P, "P tail, long L so the pair keeps its gain with 0.3 V on its gates")
     sheet.pfet("MP1", 1100, 500, "fp1", "inp", "tp", "tp", PAIR_P,
                "P pair, works up to about 0.9 V, well on the tail for headroom")
     sheet.pfet("MP2", 1500, 500, "fp2", "inn", "tp", "tp", PAIR_P, "as MP1")

@@ -10,3 +10,10 @@ cycles, because both of its devices were weak at 1.0 V from a 1.62 V supply. We 
 input pair with its well on the tail, reset to ground, and a NAND SR latch, and put the track
 switch pfets in n-wells on their hold nodes. The pfet StrongARM works from 0.3 V to 0.5 V at tt
 but not at 0.65 V and above, so the two designs do not yet cover the detector's whole range.
+
+The pfet StrongARM was then replaced by a double-tail comparator whose first stage has an nfet
+pair and a pfet pair in parallel, the pfet half folded onto the nfet half's nodes by two nfets.
+Only the pfet half conducts at 0.3 V and only the nfet half at 1.3 V. It decides correctly with
+15 mV between the holds at 0.3 V and 1.3 V and is bisected at 0.8 V in every bench run. The
+pfet StrongARM's failure at ss_cold (pair drains left below ground after reset) went with it and
+was not pursued further.
