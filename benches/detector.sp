@@ -26,8 +26,10 @@ rlna ilna 0 5k
 
 * both holds track to 150 ns, then hold 1 alone, as in a search step
 vdet_en det_en 0 pwl(0 {vdd} 400n {vdd} {400n+edge} 0)
-vtrk1 trk1 0 pwl(0 {vdd} 390n {vdd} {390n+edge} 0)
-vtrk2 trk2 0 pwl(0 {vdd} 150n {vdd} {150n+edge} 0)
+* track lines rise after the start, as the search logic drives them, so the
+* bootstrapped track switches charge their boot capacitors first
+vtrk1 trk1 0 pwl(0 0 5n 0 {5n+edge} {vdd} 390n {vdd} {390n+edge} 0)
+vtrk2 trk2 0 pwl(0 0 5n 0 {5n+edge} {vdd} 150n {vdd} {150n+edge} 0)
 vswap swap 0 0
 vstrobe strobe 0 0
 xcmp vdet trk1 trk2 swap strobe cmp vdd 0 comparator

@@ -104,16 +104,16 @@ The window is (3.8 / 0.96 + ripple) / slope. Idle is the supply and idet
 current 50 to 100 ns after det_en falls. The last two columns repeat the
 run around 300 mV a side.
 
-Figures from ``signoff sim signoff/dubla.toml detector --corner X``:
+Figures from ``make detector`` (``signoff sim signoff/dubla.toml detector`` at each corner), the record in doc/records/detector.txt, on the design of commit 26900b9, with the bench's track lines rising 5 ns after the start (doc/failures/detector-bench-boot-switch.rst):
 
 =========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
 Corner     Cin fF  Level V  Slope  Ripple  Settle  Window  Idle uA  Active  Slope at  Level at
                             mV/dB  mV p-p  ns      dB               uA      300 mV    300 mV V
 =========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
-tt         13.95   0.404    46.1   0.006   17.2    0.086   0.0068   383     40.4      0.964
-ss_hot     14.04   0.307    33.6   0.003   19.2    0.118   0.0112   309     40.2      0.788
-ss_cold    14.12   0.417    41.0   0.002   23.5    0.097   0.00004  209     18.1      0.803
-ff_cold    13.62   0.550    61.3   0.010   15.7    0.065   0.0024   441     37.7      1.151
+tt         13.95   0.404    46.1   0.008   16.8    0.086   0.0068   383     40.4      0.964
+ss_hot     14.04   0.307    33.6   0.004   18.3    0.118   0.0112   309     40.2      0.788
+ss_cold    14.12   0.417    41.0   0.003   22.2    0.097   0.00004  209     19.8      0.805
+ff_cold    13.62   0.550    61.3   0.012   15.4    0.065   0.0024   441     37.7      1.151
 =========  ======  =======  =====  ======  ======  ======  =======  ======  ========  ========
 
 Cin is taken from an AC run at 1.9 GHz with the detector on and includes
@@ -125,18 +125,14 @@ Output range and open items
 At 100 mV a side vdet sits between 0.31 V (ss_hot) and 0.55 V (ff_cold).
 Around 300 mV a side it reaches 0.79 V to 1.15 V.
 
-The slope at 300 mV a side is low at ss_cold (18.1 mV/dB). With a plain
-4.4 pF load in place of the comparator it is 22 mV/dB, so the gain stage
-itself compresses there (a gain of 0.8 where both pairs are mostly
-steered, because the tail currents are lowest at ss_cold), and the
-comparator's track switch costs the rest. A DC run of the T1 devices as
-drawn now (nfet 10/0.15, pfet 20/0.15, bulk at vdd) at ss_cold gave about
-0.34 kohm at 0.6 V, 1 kohm at 0.7 V, 8 kohm at 0.8 V and 80 kohm at
-0.9 V, so a level near 0.8 V settles slowly on the 4.4 pF hold. At tt the
-same switch peaks near 1 kohm at 1.0 V, and at ss_hot near 2 kohm at
-0.9 V. At 0.6 V and below it is about 0.35 kohm or less at every corner.
+The slope at 300 mV a side is low at ss_cold (19.8 mV/dB). With a plain
+4.4 pF load in place of the comparator it was 22 mV/dB in an earlier run,
+so the gain stage itself compresses there (a gain of 0.8 where both pairs
+are mostly steered, because the tail currents are lowest at ss_cold).
 The LNA's gain is lowest at the ss corners, so they are the least likely
-to see 300 mV a side.
+to see 300 mV a side. The comparator's track switches are now
+bootstrapped nfets with 50 to 110 ohm over the whole output range, so
+they no longer slow the settling near 0.8 V.
 
 The (vdd - Vgs) / R5 tail current makes the gain depend on vdd. Over a
 search this is common to both compared codes, and vdd is settled before

@@ -39,7 +39,7 @@ Bias
 
 M3 is three 5 um fingers of the same device as M1 (60 fingers), so the mirror ratio is 1/20 by construction and 120 uA in gives 2.4 mA a side at equal Vds. Each gate gets its bias through about 18 kohm of res_high_po, and a 1.85 pF MIM on the mirror node shunts the noise of M3 and of the bias cell before it reaches the gates.
 
-The cascode gates sit on their own node (vcas), set by a res_high_po divider to 0.88 vdd and held at RF ground by a 1.85 pF MIM. We did not tie them to vdd, because M1 would then sit at about 1.1 V of Vds against 0.73 V on M3, and at L 0.15 um channel-length modulation alone adds about 30% to the core current. At 0.88 vdd M1 sees about 0.72 V, close to M3. The operating point at tt gives 4.65 mA for the core (2.33 mA a side and 11 uA in the divider) with an ideal 120 uA into ibias.
+The cascode gates sit on their own node (vcas), set by a res_high_po divider to 0.88 vdd and held at RF ground by a 1.85 pF MIM. We did not tie them to vdd, because M1 would then sit at about 1.1 V of Vds against 0.73 V on M3, and at L 0.15 um channel-length modulation alone adds about 30% to the core current. At 0.88 vdd M1 sees about 0.72 V, close to M3. The operating point at tt gives 4.65 mA for the core (2.33 mA a side and 11 uA in the divider) with an ideal 120 uA into ibias, in a scratch operating-point run made while the bias cell was being designed. With the bias cell the operating point gives 4.73 mA at tt (startup bench, CI run of commit 26900b9).
 
 How the sizes were found
 ------------------------
@@ -50,7 +50,7 @@ Input match. Re(Zin) = gm*Ls/Cin is 36 ohm with Ls at 0.45 nH, and the series lo
 
 Gain. With the input matched, each side delivers a current of gm*vgs = omega_T/(2*omega*Rs) per volt of EMF, and the differential output is omega_T/omega * R/(2*Rs), with R the tank resistance a side. The coil alone is Q*omega*L = 188 ohm, in parallel with 250 ohm from the mixer, so R is about 107 ohm before the bank and device losses. That gives 7.2 times or 17.2 dB by hand against 16.8 dB simulated at the best code.
 
-Tank and bank. The load coil is 1.97 nH a side, so the tank needs 3.56 pF a side at 1.9 GHz. The mixer load gives 2 pF of it, the bank at code 7.5 about 1.2 pF and the rest comes from M2, the wiring, the detector (30 fF, estimated) and the coil itself. One bank unit is an 8.5 um MIM on each side (151 fF), a 40 um series switch (23 ohm on) between the two bottom plates, and 1 um switches to vss that only set the DC level. The units are repeated 1, 2, 4 and 8 times for b0..b3. When a unit is off, its bottom plates are pulled to the off rail (vdd) through about 100 kohm, which reverse-biases the switch junctions and keeps their capacitance low. The off rail and the gate drive come from separate inverters because of the latch described in the failure notes. The step is 1.3% of f per code near code 8 and the range is -8% and +13.5% at tt, a little short of the -10% and +16% that the DUBLA architecture (Blocks) allows for. The units are larger than the plan's first guess because the switch and junction capacitance of the off units takes a share of every step.
+Tank and bank. The load coil is 1.97 nH a side, so the tank needs 3.56 pF a side at 1.9 GHz. The mixer load gives 2 pF of it, the bank at code 7.5 about 1.2 pF and the rest comes from M2, the wiring, the detector (14 fF a side, from its own bench) and the coil itself. One bank unit is an 8.5 um MIM on each side (151 fF), a 40 um series switch (23 ohm on) between the two bottom plates, and 1 um switches to vss that only set the DC level. The units are repeated 1, 2, 4 and 8 times for b0..b3. When a unit is off, its bottom plates are pulled to the off rail (vdd) through about 100 kohm, which reverse-biases the switch junctions and keeps their capacitance low. The off rail and the gate drive come from separate inverters because of the latch described in the failure notes. The step is 1.3% of f per code near code 8 and the range is -8% and +13.5% at tt, a little short of the -10% and +16% that the DUBLA architecture (Blocks) allows for. The units are larger than the plan's first guess because the switch and junction capacitance of the off units takes a share of every step.
 
 The node of a unit that turns off charges through its pull-up with a time constant of about 19 ns (100 kohm against the MIM and the junction). The switch is off from the first instant, and only the junction capacitance, a small part of an off unit, follows that ramp. After the three cycles of a search step the remaining error is well below 0.1% of f.
 
@@ -59,66 +59,8 @@ Stability. The mixer load is absent in common mode, so the common-mode tank reso
 Results
 -------
 
-The rf bench (benches/rf.sp with benches/rf_post.py) runs all 16 codes at each corner on the schematic netlists, with an ideal 120 uA into ibias. Figures are from one `signoff sim` run per corner.
+The rf bench (benches/rf.sp with benches/rf_post.py) runs all 16 codes at each corner on the schematic netlists, with the bias cell and the detector switched off as in receive. Its figures at every corner, from the CI run of commit 26900b9, are in the datasheet (doc/datasheet.rst, RF path at every code). In that run the best code's gain at 1.9 GHz was 16.93 dB at tt and 15.12 dB at ss_cold, and the worst S11 was -15.0 dB (ss_cold).
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - limit
-   * - gain_max_db (best code, 1.9 GHz)
-     - 16.76
-     - 15.84
-     - 16.82
-     - 19.27
-     - 12 (calibrated code, calibration bench)
-   * - nf_db (worst code)
-     - 1.59
-     - 1.97
-     - 1.27
-     - 1.12
-     - 4.5
-   * - s11_db (worst code)
-     - -18.2
-     - -16.8
-     - -17.0
-     - -24.7
-     - -8
-   * - k_min (k_min_dd, k_min_cc)
-     - 4.65 (16.4, 4.65)
-     - 6.52 (27.2, 6.52)
-     - 5.97 (23.5, 5.97)
-     - 3.19 (10.5, 3.19)
-     - 1
-   * - delta_max
-     - 0.988
-     - 0.988
-     - 0.988
-     - 0.989
-     - 1
-   * - f_code0_ghz, f_code8_ghz, f_code15_ghz
-     - 2.141, 1.886, 1.732
-     - 2.140, 1.854, 1.687
-     - 2.141, 1.848, 1.680
-     - 2.151, 1.920, 1.774
-     -
-   * - range_lo_pct, range_hi_pct
-     - -8.2, 13.5
-     - -9.0, 15.4
-     - -9.1, 15.8
-     - -7.6, 12.0
-     -
-   * - core current, mA (operating point)
-     - 4.65
-     - 4.30
-     - 3.84
-     - 5.41
-     -
-
-The iip3 bench drives two tones (1.895 and 1.905 GHz) at code 8 and reads the third-order products from exact FFT bins over 400 ns. At -30 dBm a tone it prints iip3_dbm = 1.5 (gain 16.9 dB, products 63 dB down). The same deck at -24 dBm gave 0.5 dBm, so the products follow the expected 3:1 slope to within about 1 dB.
+The iip3 bench drives two tones (1.895 and 1.905 GHz) at code 8 and reads the third-order products from exact FFT bins over 400 ns. At -30 dBm a tone it printed iip3_dbm = 2.97 in the CI run of commit 26900b9, with the bias cell in place. An earlier run of the same deck at -24 dBm a tone, with an ideal bias current, gave 0.5 dBm against 1.5 dBm at -30 dBm, so the products follow the expected 3:1 slope to within about 1 dB.
 
 The noise figure is a .noise estimate. It leaves out induced gate noise and so reads low.

@@ -17,7 +17,29 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the CI run of commit 26900b9 (`bash .ci/run` on a clean clone, 2026-12-23), simulated on the schematic netlists: no block is drawn yet, so nothing here is from an extracted layout or from the model. Each row holds at the four corners of the specification (tt 1.8 V 27 C; ss 1.62 V 85 C and -40 C with resistors and capacitors high; ff 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. The verdict was SIGNOFF OPEN: every transistor row is met, and the model, logic and flow rows and the layouts stand in signoff/pending as not built yet.
+
+| row | limit | worst (where) | range over corners | source |
+|---|---|---|---|---|
+| gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.61 dB (ss_cold, lscale 0.9) | 14.61 to 19.98 dB | schematic |
+| noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.98 dB (ss_hot) | 1.12 to 1.98 dB | schematic |
+| S11 at 1.9 GHz, worst code | <= -8 dB | -15.0 dB (ss_cold) | -25.4 to -15.0 dB | schematic |
+| Rollett K, 0.1 to 10 GHz, worse of differential and common mode | > 1 | 3.15 (ff_cold) | 3.15 to 7.03 | schematic |
+| Rollett abs(Delta), same sweep | < 1 | 0.989 (ff_cold) | 0.988 to 0.989 | schematic |
+| function_tt: calibrated gain below the best code's, tt | <= 0.5 dB | 0 dB | 0 dB at all three lscale | schematic |
+| search_loss, every corner | <= 0.5 dB | 0.078 dB (ss_cold, lscale 0.9) | 0 to 0.078 dB | schematic |
+| search_time, from bias settling | <= 1.5 us | 0.50 us (ff_cold, lscale 0.9) | 0.19 to 0.50 us | schematic |
+| mid-code loss (reported, stretch) | none | 1.65 dB (ss_hot, lscale 1.1) | 0 to 1.65 dB | schematic |
+| comparator offset sigma, 30 samples | <= 5 mV | 3.32 mV (ss_hot) | 2.39 to 3.32 mV | schematic |
+| bias settling after the supply ramp | <= 2 us | 0.56 us (ss_hot) | 0.11 to 0.56 us | schematic |
+| receive power, 1.8 V, 27 C | <= 12 mW | 9.72 mW | 9.72 mW at all three lscale | schematic |
+| IIP3 at tt (stretch) | >= -10 dBm | 2.97 dBm | | schematic |
+| search_loss_model, search_time_model, model_agreement | | not built | | pending |
+| logic_bench, logic_reset, flow rows | | not built | | pending |
+
+At tt the search leaves the middle code as it must: it ends at code 11 for lscale 0.9, 8 for 1.0 and 5 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 13.0 mW.
+
+CPU time in that run: the whole of `signoff run` took 3,258 s of user time (54 CPU-minutes) and 509 s of wall time on 8 cores, and the whole CI 8 min 37 s of wall time. A calibration run took 188 to 212 s of CPU (its cpu_s figure), within the 4-minute budget. One run at tt of the other benches, from `make cputime` on the same design (doc/records/cputime.txt): rf 15 s, startup 2 s, iip3 56 s, detector 86 s, and the comparator 6.2 s a mismatch sample (185 s for 30).
 
 ## Running it
 
@@ -39,7 +61,7 @@ Other targets:
 | `make iip3` | the two-tone bench at tt (a stretch row) |
 | `make plots` | the datasheet plots in doc/ from the last calibration and rf runs |
 
-The design is described in doc/: the LNA core (lna_core.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search (search.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
+The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search (search.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
 
 ## Sign-off
 
