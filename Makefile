@@ -73,11 +73,12 @@ cputime: all
 	@/usr/bin/time -f "comparator, 30 samples at tt: %U s user, %S s system" \
 	    signoff sim signoff/dubla.toml comparator --corner tt -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
 
-# datasheet plots from the last runs of the calibration and rf benches at tt
+# datasheet plots from the last whole signoff run (make check)
+RUN := build/signoff/dubla/spec
 plots:
-	$(PYTHON) -m dubla.plots calibration build/signoff/dubla.sim.calibration/spec/calibration/tt_lscale_0.9/transient.dat \
+	$(PYTHON) -m dubla.plots calibration $(RUN)/calibration/tt_lscale_0.9/transient.dat \
 	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, schematic"
-	$(PYTHON) -m dubla.plots gain build/signoff/dubla.sim.rf/spec/rf/tt doc/gain_codes_tt.png \
+	$(PYTHON) -m dubla.plots gain $(RUN)/rf/tt doc/gain_codes_tt.png \
 	    --title "Gain from source EMF at every code, tt, lscale 1.0, schematic"
 
 clean:

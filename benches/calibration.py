@@ -213,11 +213,17 @@ def settle_time(time, wave, final, band):
     return float(time[outside[-1] + 1])
 
 
+TRANSIENT_VECTORS = ["time", "v(done)", "v(xdut.bias_ok)", "v(xdut.strobe)", "v(xdut.trk1)", "v(xdut.trk2)",
+                     "v(xdut.xanalog.xcmp.hold1)", "v(xdut.xanalog.xcmp.hold2)", "i(vsup)",
+                     "l.xdut.xanalog.xlsp.l1#branch", "l.xdut.xanalog.xlsn.l1#branch"]
+
+
 def evaluate_transient(env, data):
+    missing = [name for name in TRANSIENT_VECTORS + [f"v(code{bit})" for bit in range(4)] if name not in data]
+    if missing:
+        raise BenchError(f"the transient file lacks {' '.join(missing)}")
     vdd = env["vdd"]
-    time = data["time"] if "time" in data else data.get("frequency")
-    if time is None:
-        raise BenchError("the transient file has no time scale")
+    time = data["time"]
     ramp = env["ramp_us"] * 1e-6
 
     done_at = first_rise(time, data["v(done)"], vdd / 2, after=ramp)

@@ -31,7 +31,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The second hold capacitor starts its first track from 0 V and keeps a few mV of that step after 3 cycles, which biases the first comparison against the neighbour.
      - medium
      - Code 8 is tracked onto both hold capacitors during the bias wait.
-     - calibration bench (hold1_v and hold2_v at the end of the wait, equal at every corner), doc/calibration_tt.png
+     - calibration bench (hold1_v and hold2_v at the end of the wait, equal at every corner and lscale in the CI run of 26900b9, 0.40 to 1.01 V), doc/calibration_tt.png
    * - 5
      - At the swap each hold capacitor shares charge with the StrongARM input that held the other level. With 60 to 100 fF against 1 pF the second comparison sees only 0.82 to 0.92 of the difference.
      - medium

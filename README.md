@@ -59,7 +59,7 @@ Other targets:
 | `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
 | `make detector` | the detector bench at every corner (slope and tie window); record in doc/records/detector.txt |
 | `make iip3` | the two-tone bench at tt (a stretch row) |
-| `make plots` | the datasheet plots in doc/ from the last calibration and rf runs |
+| `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`) |
 
 The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search (search.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
 
