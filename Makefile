@@ -14,9 +14,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 LAYOUTS := lna_core cap_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout venv test check calibrate signoff ramp20 iip3 detector crossings plots pictures cputime clean
+.PHONY: all netlist rtl layout model venv test check calibrate signoff ramp20 iip3 detector crossings plots pictures cputime flow model-records clean
 
-all: venv netlist rtl layout
+all: venv netlist rtl layout model
 
 venv: $(VENV)/.installed
 
@@ -37,7 +37,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # the comparator's StrongARM is a schematic of its own, netlisted into comparator.spice
 $(BUILD)/xschem/comparator.spice: xschem/strongarm.sch xschem/strongarm.sym
 
-rtl: $(BUILD)/rtl/tune_fsm.vvp
+rtl: $(BUILD)/rtl/tune_fsm.vvp $(BUILD)/rtl/search_levels.vvp
+
+# Verilog-A model of the RF path, compiled for ngspice's OSDI
+model: $(BUILD)/model/dubla_lna.osdi
+
+$(BUILD)/model/dubla_lna.osdi: model/dubla_lna.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 # drawn blocks: each script places the kit's devices, wires them and writes .mag and GDS here,
 # then Magic extracts the capacitance and the parallel fingers are folded for the IP's benches
@@ -58,6 +65,11 @@ $(BUILD)/layout/%.pex.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layou
 $(BUILD)/rtl/tune_fsm.vvp: rtl/tune_fsm.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $<
+
+# the search logic against a file of detector levels, for the model bench
+$(BUILD)/rtl/search_levels.vvp: benches/search_levels.sv benches/hold_path.sv rtl/tune_fsm.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s search_levels -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -128,12 +140,26 @@ plots:
 	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, extracted core and bank"
 	$(PYTHON) -m dubla.plots gain $(RUN)/rf/tt doc/gain_codes_tt.png \
 	    --title "Gain from source EMF at every code, tt, lscale 1.0, extracted core and bank"
+	$(PYTHON) -m dubla.plots match $(RUN)/rf/tt doc/s11_nf_tt.png \
+	    --title "S11 and noise figure (.noise, no induced gate noise) at every code, tt, extracted core and bank"
+	$(PYTHON) -m dubla.plots tuning $(RUN)/model doc/tuning_model.png \
+	    --title "Gain at 1.9 GHz against code: Verilog-A model and extracted transistors, plain corners"
+
+# long records on the Verilog-A model, from the parameters fitted in the last whole signoff run
+model-records: model
+	@mkdir -p doc/records
+	$(PYTHON) -m dubla.records $(RUN)/model doc/records --work $(BUILD)/records
+	@head -n 25 doc/records/model_tuning.txt
 
 # pictures of the drawn blocks from the built GDS, with the klayout Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/lna_core.gds doc/lna_core_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/cap_bank.gds doc/cap_bank_layout.png
+
+# tune_fsm through the stock OpenROAD flow into build/flow/work, with its slack and violations
+flow:
+	python3 benches/flow.py
 
 clean:
 	rm -rf $(BUILD)

@@ -73,8 +73,12 @@ foreach apart -{step} {step}
 end"""
 
 
-def offset_block(tag, level):
-    """Bisection of the source step at one level, then the held difference at the flip point."""
+def offset_block(tag, level, read_after=5.0):
+    """Bisection of the source step at one level, then the held difference at the flip point.
+
+    Each decision is read read_after ns after the strobe edge at 5.1 ns.
+    """
+    read = 5.1 + read_after
     return f"""
 * offset at {level} V
 let low = -{BISECTION_SPAN}
@@ -85,9 +89,9 @@ while round < {BISECTION_ROUNDS}
   let middle = (low + high) / 2
   let top = {level} + middle
   alter @vlevel[pwl] = [ 0 {level} 1.4n {level} 1.5n $&top ]
-  tran 50p 10.2n
+  tran 50p {read + 0.1:.4g}n
   let decision = -1
-  meas tran decision find v(cmp) at=10.1n
+  meas tran decision find v(cmp) at={read:.4g}n
   set decided = $&decision
   setplot const
   let decision = $decided
@@ -124,16 +128,20 @@ echo "{tag}_late = $&late"
 """
 
 
-def share_block(tag, level):
-    """Hold 2 restarts its switch and tracks a 50 mV step, then two comparisons around the swap."""
+def share_block(tag, level, read_after=None):
+    """Hold 2 restarts its switch and tracks a 50 mV step, then two comparisons around the swap.
+
+    By default the decisions are read 7.9 and 6.0 ns after their strobe edges, else both read_after ns.
+    """
     top = level + 0.05
+    first_read, second_read = (59.3, 81.5) if read_after is None else (51.36 + read_after, 75.48 + read_after)
     return f"""
 * swap sharing and tracking at {level} V
 alter @vlevel[pwl] = [ 0 {level} 2.5n {level} 2.6n {top} ]
 alter @vtrk2[pwl] = [ 0 $&vlogic 2n $&vlogic 2.1n 0 3.0n 0 3.1n $&vlogic 39.2n $&vlogic 39.3n 0 ]
 alter @vstrobe[pwl] = [ 0 0 51.26n 0 51.36n $&vlogic 63.32n $&vlogic 63.42n 0 75.38n 0 75.48n $&vlogic ]
 alter @vswap[pwl] = [ 0 0 63.32n 0 63.42n $&vlogic ]
-tran 50p 81.6n
+tran 50p {second_read + 0.1:.4g}n
 let settled = -1
 let before = -1
 let after = -1
@@ -144,8 +152,8 @@ let behind = v(level) - v(xdut.hold2)
 meas tran settled find behind at=39.1n
 meas tran before find spread at=51.1n
 meas tran after find spread at=75.2n
-meas tran first find v(cmp) at=59.3n
-meas tran second find v(cmp) at=81.5n
+meas tran first find v(cmp) at={first_read:.4g}n
+meas tran second find v(cmp) at={second_read:.4g}n
 set shares = ( $&settled $&before $&after $&first $&second )
 setplot const
 echo "{tag}_settled = $shares[1]"
@@ -212,17 +220,22 @@ save v(cmp) v(level) v(xdut.hold1) v(xdut.hold2)
 """
 
 
-def deck(env, low, high):
-    vdd = env["vdd"]
-    plan = []
-    for index, (tag, level, blocks) in enumerate([
-            ("low", low, (offset_block, share_block, capacitance_block)),
+def bench_plan(low, high):
+    """Levels of the comparator bench, each with the runs made at it."""
+    return [("low", low, (offset_block, share_block, capacitance_block)),
             ("high", high, (offset_block, capacitance_block)),
             ("below", round(low - RANGE_HEADROOM, 4), (range_block,)),
-            ("above", round(high + RANGE_HEADROOM, 4), (range_block,))]):
-        plan.append(level_start(level, index == 0))
-        plan.extend(block(tag, level) for block in blocks)
-    control = "".join(plan)
+            ("above", round(high + RANGE_HEADROOM, 4), (range_block,))]
+
+
+def deck(env, plan):
+    vdd = env["vdd"]
+    low = plan[0][1]
+    control = []
+    for index, (tag, level, blocks) in enumerate(plan):
+        control.append(level_start(level, index == 0))
+        control.extend(block(tag, level) for block in blocks)
+    control = "".join(control)
     return f"""* DUBLA comparator bench
 .include {env['header']}
 .include {env['netlist']}
@@ -283,43 +296,52 @@ def parse(text):
     return values
 
 
+def need(values, name):
+    if name not in values:
+        raise BenchError(f"the deck printed no {name}")
+    return values[name]
+
+
+def offset_of(values, tag, level):
+    """Input offset in mV at one level, and the count of late decisions there."""
+    if need(values, f"{tag}_invalid") > 0:
+        raise BenchError(f"cmp was not a full logic level in {values[tag + '_invalid']:.0f} comparisons at {level} V")
+    if abs(need(values, f"{tag}_flip")) > BISECTION_SPAN - 0.5e-3 or need(values, f"{tag}_held") == -1:
+        raise BenchError(f"the offset at {level} V lies outside the bisection range, or its readback failed")
+    # cmp = 1 means hold 1 above hold 2, so the offset is the hold 1 excess at the flip point
+    return -1000 * values[f"{tag}_held"], need(values, f"{tag}_late")
+
+
+def share_of(values, tag, vlogic):
+    """Share factor of the swap, and the track error of hold 2 in mV."""
+    settled, before, after = (need(values, f"{tag}_{name}") for name in ("settled", "before", "after"))
+    first, second = need(values, f"{tag}_first"), need(values, f"{tag}_second")
+    if settled == -1 or before < 0.025 or after <= 0 or first > 0.1 * vlogic or second < 0.9 * vlogic:
+        raise BenchError(f"the swap run gave settled={settled} before={before} after={after} cmp={first} then {second}")
+    return after / before, 1000 * abs(settled)
+
+
 def figures(values, low, high, vlogic):
     """Turns the deck's raw readings into the bench's figures; raises on anything missing or void."""
-    def need(name):
-        if name not in values:
-            raise BenchError(f"the deck printed no {name}")
-        return values[name]
-
     result = {}
     offsets = {}
     late = 0
     for tag, level in (("low", low), ("high", high)):
-        if need(f"{tag}_invalid") > 0:
-            raise BenchError(f"cmp was not a full logic level in {need(tag + '_invalid'):.0f} comparisons at {level} V")
-        if abs(need(f"{tag}_flip")) > BISECTION_SPAN - 0.5e-3 or need(f"{tag}_held") == -1:
-            raise BenchError(f"the offset at {level} V lies outside the bisection range, or its readback failed")
-        # cmp = 1 means hold 1 above hold 2, so the offset is the hold 1 excess at the flip point
-        offsets[tag] = -1000 * need(f"{tag}_held")
-        late += need(f"{tag}_late")
+        offsets[tag], late_here = offset_of(values, tag, level)
+        late += late_here
     result["offset_mv"] = max(offsets.values(), key=abs)
     result["offset_low_mv"] = offsets["low"]
     result["offset_high_mv"] = offsets["high"]
     result["late_decisions"] = late
+    result["share_factor"], result["track_error_mv"] = share_of(values, "low", vlogic)
 
-    settled, before, after = need("low_settled"), need("low_before"), need("low_after")
-    first, second = need("low_first"), need("low_second")
-    if settled == -1 or before < 0.025 or after <= 0 or first > 0.1 * vlogic or second < 0.9 * vlogic:
-        raise BenchError(f"the swap run gave settled={settled} before={before} after={after} cmp={first} then {second}")
-    result["share_factor"] = after / before
-    result["track_error_mv"] = 1000 * abs(settled)
-
-    result["range_failures"] = need("below_wrong") + need("above_wrong")
+    result["range_failures"] = need(values, "below_wrong") + need(values, "above_wrong")
 
     inputs, holds = [], []
     for tag in ("low", "high"):
-        c_reset = abs(need(f"{tag}_q_reset")) / 0.01
-        c_eval = abs(need(f"{tag}_q_eval")) / 0.01
-        c_hold = abs(need(f"{tag}_q_hold")) / 0.01
+        c_reset = abs(need(values, f"{tag}_q_reset")) / 0.01
+        c_eval = abs(need(values, f"{tag}_q_eval")) / 0.01
+        c_hold = abs(need(values, f"{tag}_q_hold")) / 0.01
         if c_reset < 1e-15 or c_eval < 1e-15 or c_hold < 1e-12:
             raise BenchError(f"the capacitance run at {tag} gave no charge")
         inputs.append(max(c_reset, c_eval))
@@ -337,7 +359,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
     path = folder / "comparator_run.sp"
-    path.write_text(deck(env, low, high))
+    path.write_text(deck(env, bench_plan(low, high)))
     log = folder / "comparator_run.log"
     with log.open("w") as handle:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,

@@ -9,6 +9,10 @@ nfets so the square law holds well enough for the constant-gm relation, and
 L = 2 um on every pfet so the mirror outputs hold their current as vdd
 moves.
 
+The schematic reads from left to right: the start-up branch, the loop, the
+mirror outputs and the bias_ok chain. The outputs hang from one vgp line
+below the loop's pfets, and the start-up pull-down M7 reaches vgp by label.
+
 All outputs are copies of the loop pfet, on the shared gate vgp:
 
 ============  ============  ==================================================

@@ -15,6 +15,12 @@ Because both inputs of the gain stage see the same follower, filter and
 supply, the stage's own offset shifts every code by the same amount, and
 the search only compares codes.
 
+The schematic reads from left to right: enable and header, the idet
+mirror, the rectifier and the replica (drawn alike), the tail reference,
+the gain stage and the output follower. The two gain pairs are mirror
+images of each other around their shared load R4, and the bias lines nb
+and nref reach the far sinks by label.
+
 ==========  =========  ====================================================
 Port        Direction  Function
 ==========  =========  ====================================================

@@ -1,5 +1,6 @@
-"""Datasheet plots from bench outputs: the calibration waveform and the gain of every code."""
+"""Datasheet plots from bench outputs: calibration, gain, S11 and noise of every code, and the tuning curve."""
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -55,18 +56,66 @@ def gain_by_code(folder, output, title):
     figure.savefig(output, dpi=90)
 
 
+def match_and_noise(folder, output, title, temp_c=27.0):
+    figure, (s11_axis, nf_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for code in range(16):
+        color = plt.cm.viridis(code / 15)
+        ports = read_wrdata(Path(folder) / f"sp_code{code}.dat")
+        freq = ports["frequency"]
+        band = (freq > 1.0e9) & (freq < 3.0e9)
+        sdd, _ = rf.mixed_mode(rf.sparams_from_port_voltages(rf.port_voltages(ports)))
+        s11_axis.plot(freq[band] / 1e9, rf.s_db(sdd[band, 0, 0]), lw=0.8, color=color)
+        noise = read_wrdata(Path(folder) / f"noise_code{code}.dat")
+        gain = read_wrdata(Path(folder) / f"gain_code{code}.dat")
+        points = noise["frequency"]
+        gains = np.array([rf.at_frequency(gain["frequency"], gain["g"], f) for f in points])
+        nf_axis.plot(points / 1e9, rf.noise_figure_db(noise["onoise_spectrum"], gains, 100.0, temp_c),
+                     lw=0.8, marker=".", color=color)
+    for axis, label in ((s11_axis, "differential S11 (dB)"), (nf_axis, "noise figure (dB)")):
+        axis.axvline(1.9, color="k", lw=0.5, ls="--")
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def tuning(folder, output, title, corners=("tt", "ss_hot", "ss_cold", "ff_cold")):
+    figure, axes = plt.subplots(2, 2, sharex=True, figsize=(8, 5.5))
+    codes = np.arange(16)
+    for axis, corner in zip(axes.flat, corners):
+        path = Path(folder) / corner / "model.json"
+        if not path.is_file():
+            raise DataError(f"{path}: no such file")
+        report = json.loads(path.read_text())
+        for lscale, style in (("0.9", ":"), ("1.0", "-"), ("1.1", "--")):
+            axis.plot(codes, report["model_gain_db"][lscale], ls=style, color="C0", lw=1,
+                      label=f"model, lscale {lscale}")
+        axis.plot(codes, report["transistor_gain_db"], "o", color="C1", ms=3.5, label="transistors, lscale 1.0")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("bank code")
+        axis.set_xticks(range(0, 16, 3))
+    for axis in axes[:, 0]:
+        axis.set_ylabel("gain at 1.9 GHz (dB)")
+    axes[0, 0].legend(fontsize=7, loc="lower center")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubla.plots")
-    parser.add_argument("kind", choices=["calibration", "gain"])
-    parser.add_argument("source", help="transient.dat, or the rf run's folder")
+    parser.add_argument("kind", choices=["calibration", "gain", "match", "tuning"])
+    parser.add_argument("source", help="transient.dat, the rf run's folder, or the model bench's")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        if args.kind == "calibration":
-            calibration(args.source, args.output, args.title)
-        else:
-            gain_by_code(args.source, args.output, args.title)
+        plot = {"calibration": calibration, "gain": gain_by_code, "match": match_and_noise, "tuning": tuning}
+        plot[args.kind](args.source, args.output, args.title)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

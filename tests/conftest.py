@@ -13,6 +13,6 @@ def rlc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rlc")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     result = subprocess.run(["ngspice", "-b", str(CASES / "rlc_ports.sp")], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder

@@ -65,9 +65,9 @@ N -100 -170 -100 -130 {lab=dp}
 N 100 -170 100 -130 {lab=dn}
 C {lab_pin.sym} -200 -170 0 0 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 200 -170 0 1 {name=l18 sig_type=std_logic lab=dn}
-C {sky130_fd_pr/nfet_01v8.sym} -120 -100 0 0 {name=MN1 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -100 0 0 {name=MN1 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -100 -100 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -100 0 1 {name=MN2 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -100 0 1 {name=MN2 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
 N -140 -100 -140 -40 {lab=inp}
 N -140 -40 -180 -40 {lab=inp}
@@ -221,7 +221,7 @@ N 1220 190 1220 210 {lab=q_load}
 N 1220 210 1220 230 {lab=q_load}
 N 1220 210 1260 210 {lab=q_load}
 C {lab_pin.sym} 1260 210 0 1 {name=l90 sig_type=std_logic lab=q_load}
-T {MN1, MN2: 8 um2 each, about 1.7 mV of pair offset; L 0.5 for matching} -300 -60 0 0 0.2 0.2 {}
+T {MN1, MN2: low-Vt, so the pair works from 0.55 V up at ss_cold; 8 um2 each, L 0.5 for matching} -300 -60 0 0 0.2 0.2 {}
 T {MTN: long and narrow, so the pair keeps its gain with 1.25 V on its gates} 20 20 0 0 0.2 0.2 {}
 T {MLN1, MLN2: L 0.3, their mismatch is divided by the pair's gain} -420 -250 0 0 0.2 0.2 {}
 T {MLP1, MLP2: minimum L for regeneration speed} -420 -350 0 0 0.2 0.2 {}

@@ -1,0 +1,52 @@
+Model
+=====
+
+model/dubla_lna.va is a continuous-time Verilog-A model of the RF path, from the source EMF to the loaded output, with the bank code as an input voltage (0 to 15 V, rounded and clamped inside). OpenVAF compiles it for ngspice (``make model``), and every run of signoff/dubla.toml loads it through its ``[spice] osdi`` key. We use it to carry the tuning curve across mismatch samples and lscale values without a transistor transient for each, and for the long records.
+
+Equations
+---------
+
+The model is the half circuit of the differential LNA, written twice. Each side has a series input network and a parallel output tank:
+
+* input: the source's 50 ohm, the board's Lg with its Q of 30, a resistance omega_T*Ls + rg, then Lg + Ls and Cgs in series, with omega_T = gm/Cgs. The real part that the input pair presents is therefore omega_T*Ls, as in the circuit.
+* transconductance: the drain current is gm times the voltage across Cgs.
+* output: a conductance G0 + Gu*code and a capacitance C0 + Cu*code to AC ground, in parallel with the load coil (lscale times 1.90 nH) and its series loss for a Q of 8 at 1.9 GHz.
+
+The tuning curve is binary by construction, and the tank's conductance grows with code because the switches' loss does. Board, source and coil values are read from the SPICE files that the transistor benches use, so the model cannot drift from them.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - where it comes from
+   * - rs, lg, qlg
+     - source resistance a side, board inductor and its Q
+     - benches/board.spice
+   * - ls, lt, qt
+     - degeneration coil, load coil and its Q
+     - spice/coils.spice
+   * - cgs, gm, rg
+     - input capacitance, transconductance, the input's real part beyond omega_T*Ls
+     - the core's Y-parameters at code 0
+   * - c0, cu, g0, gu
+     - output node capacitance and conductance at code 0, and their step per code
+     - the output node's admittance at codes 0 and 15, less the load coil
+   * - lscale
+     - load coil tolerance
+     - set by the bench (0.9, 1.0, 1.1)
+
+Fitting
+-------
+
+The model bench (benches/model.py, a command bench with samples = 30 at the four corners) runs one ngspice session of the RF path at lscale 1: the extracted lna_core and cap_bank, the bias cell, the detector's input (off, as in receive), the coils, the board's Lg, the 100 ohm source and the mixer load. Zero-volt sources at the core's input and output pins sense its port currents. Two excitations at codes 0 and 15, the EMF and then a differential test current into the output node, give the core's two-port Y-parameters and the admittance of the whole output node. We take Cgs from the input reactance less omega*Ls, gm from the current gain Y21/Y11, and rg from what the real part holds beyond omega_T*Ls. rg comes out a few ohms negative at most corners, because the gate wiring's capacitance shunts the input and lowers its real part. The node's admittance less the load coil gives C0 and G0 at code 0 and, with code 15, Cu and Gu. The same session runs the AC gain at all 16 codes, against which the model is judged.
+
+Y12 of the cascode is left out, and the fit is made at 1.9 GHz only, so the model is exact at codes 0 and 15 and at the tone, and approximate elsewhere. The bank's own departure from a binary ladder, and any conductance that is not linear in code, show up as the gain error at the middle codes.
+
+Search on the model
+-------------------
+
+The same bench then measures the detector level against tone amplitude on transistors (the detector and bias cell alone, five amplitudes from 2 dB above to 9 dB below the best code's, 30 ns each) and the comparator's offset and swap share factor at the best code's held level (the comparator bench's own runs, with each decision read 5.5 ns after the strobe edge, which is when the search logic's timing constraints expect cmp). The model's gain at each code gives the tone amplitude on the outputs, the detector's curve turns it into a held level (piecewise linear in dB), and benches/search_levels.sv runs tune_fsm in Icarus with benches/hold_path.sv, which applies the sample's offset and share factor, for lscale 0.9, 1.0 and 1.1. The bench prints the worst search_loss_db against the model's best code and the worst search_us, counted from bias_ok. bias_ok rises before the core current settles at every corner (calibration bench), so this time is an upper bound of the specification's time from bias settling.
