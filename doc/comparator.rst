@@ -65,9 +65,11 @@ Once ``dp`` and ``dn`` have fallen by a threshold, the latch nfets ``MLN1`` and 
 and the cross-coupled pair regenerates. ``lp`` falls when ``inp`` is higher, its inverter sets
 the NOR latch and ``cmp`` goes to 1.
 
-The nfet pair works from about 0.7 V up at the ss corners and the pfet pair up to about 0.7 V at
-ss_cold, so at 0.2 V only the pfet pair decides, at 1.25 V only the nfet pair, and near the
-middle both add. The pfet pair cannot work on ``dp`` and ``dn`` directly, because they start
+The nfet pair is low-Vt and works from about 0.55 V up at ss_cold, and the pfet pair up to about
+0.7 V, so at 0.2 V only the pfet pair decides, at 1.25 V only the nfet pair, and near the middle
+both add. With a standard-Vt nfet pair the gap between the two ranges sat at 0.55 to 0.65 V at
+ss_cold, where a decision with 50 mV between the holds took 8 to 10 ns. The model bench found it,
+because at ss_cold the best code's held level lies there. The pfet pair cannot work on ``dp`` and ``dn`` directly, because they start
 at vdd and a pfet can only pull them up. Its current therefore reaches the latch through ``fp``,
 ``fn`` and the fold devices ``MF1`` and ``MF2``. Since ``fp`` and ``fn`` start from ground, the
 fold threshold adds some delay at ss_cold, but the fold mismatch is divided by the gain from the
@@ -197,17 +199,18 @@ the initial conditions follow it.
 Results
 -------
 
-Results for 30 mismatch samples of the schematic per corner, from the CI run of commit 7d6ec34,
-are below. The two end columns are population sigmas of ``offset_low_mv`` and ``offset_high_mv``.
+Results for 30 mismatch samples of the schematic per corner, from the CI run of commit c5ed3d1,
+with the low-Vt nfet pair, are below. The two end columns are population sigmas of
+``offset_low_mv`` and ``offset_high_mv``.
 
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 corner   sigma,   low end, high     share_factor,   hold_ratio c_in_ff,   late /  CPU a run, s
          mV       mV       end, mV  least           least      ff, most   range
 ======== ======== ======== ======== =============== ========== ========== ======= =============
-tt       2.15     1.89     1.34     0.979           63.4       163        0 / 0   6.3 to 7.7
-ss_hot   2.21     1.91     1.38     0.982           67.4       172        0 / 0   5.9 to 6.7
-ss_cold  2.19     1.89     1.39     0.984           79.6       146        30 / 0  5.8 to 7.9
-ff_cold  2.22     1.91     1.35     0.975           52.3       175        0 / 0   10.0 to 11.8
+tt       2.37     1.54     2.03     0.979           60.4       171        0 / 0   6.8 to 10.1
+ss_hot   2.58     1.64     2.22     0.982           67.3       173        0 / 0   6.4 to 10.2
+ss_cold  2.41     1.55     2.08     0.984           74.3       156        30 / 0  6.4 to 9.1
+ff_cold  2.55     1.41     2.30     0.976           49.2       186        0 / 0   10.7 to 14.3
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 
 The offset column is the sigma of ``offset_mv``, the signed larger of the two ends, which is what
@@ -222,10 +225,11 @@ times of 0.73, 0.51 and 0.51 us.
 Open items:
 
 - At ss_cold every sample is late at the low end of the held levels (0.40 V, where the pfet pair
-  works alone): with 1 mV of overdrive ``cmp`` is not a full level 4 ns after ``strobe``. The
-  search logic samples ``cmp`` 12 ns after ``strobe``, and a comparison that is still undecided
-  can only turn a win into a tie, because a neighbour must win both comparisons. The time to a
-  full level at 1 mV has not been measured.
-- A run at ff_cold takes 10.0 to 11.8 s of CPU, over the 10 s budget.
-- The offset at the lowest held level (about 1.9 mV sigma) is set mostly by the pfet pair. A
-  smaller one needs a larger pfet pair and, with it, larger holds.
+  works alone): with 1 mV of overdrive ``cmp`` is not a full level 4 ns after ``strobe``. Near
+  0.55 to 0.6 V at ss_cold a decision with a few mV can take more than 5.5 ns, the half period
+  that the flow's constraints allow ``cmp``. The search logic samples ``cmp`` 12 ns after
+  ``strobe``, and a comparison that is still undecided can only turn a win into a tie, because a
+  neighbour must win both comparisons.
+- A run at ff_cold takes 10.7 to 14.3 s of CPU, over the 10 s budget.
+- At ff_cold the holds are 49.2 times the input capacitance, just short of the 50 budgeted,
+  because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.976.

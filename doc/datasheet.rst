@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 7d6ec34 on a clean clone. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. No figure comes from the model, which is not built yet. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit c5ed3d1 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -105,6 +105,10 @@ abs(Delta) sits near 0.99 close to 10 GHz, where both ports reflect almost fully
 
 The curves run from code 0 (dark, highest peak frequency) to code 15 (light).
 
+.. image:: s11_nf_tt.png
+
+S11 and the noise figure at tt for every code, from the same run. The match hardly moves with the code, because the cascode isolates the input from the tank.
+
 Calibration
 -----------
 
@@ -186,27 +190,95 @@ Bias, detector and comparator
      - 0.065
      - 0.15 or less
    * - comparator offset sigma, 30 samples (mV)
-     - 2.15
-     - 2.21
-     - 2.19
-     - 2.22
+     - 2.37
+     - 2.58
+     - 2.41
+     - 2.55
      - 5 or less
    * - hold capacitance over comparator input capacitance
-     - 63 to 64
+     - 60 to 61
      - 67 to 69
-     - 80
-     - 52 to 53
-     - 50 or more
+     - 74 to 75
+     - 49.2 to 49.6
+     - 50 or more (budget)
    * - difference left after the swap
      - 0.979 to 0.980
      - 0.982 to 0.983
      - 0.984 to 0.985
-     - 0.975 to 0.976
+     - 0.976 to 0.977
      - 0.96 or more
 
-The detector figures come from its own bench (``make detector``, record in doc/records/detector.txt, run on the circuits of commit 7d6ec34), which no row reads. At ff_cold bias_ok rises 60 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. At ss_cold a comparison with 1 mV of overdrive at the low end (0.40 V) is not a full level 4 ns after strobe in any sample; the logic reads it 12 ns after strobe.
+The detector figures come from its own bench (``make detector``, record in doc/records/detector.txt, run on the circuits of commit 7d6ec34), which no row reads. At ff_cold bias_ok rises 60 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The bias and detector rows come from the run of commit 7d6ec34 (startup bench in its CI run, detector bench by ``make detector``); their circuits have not changed since. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. Its nfet pair is low-Vt, which raises its input capacitance, so at ff_cold the hold capacitors are 49.2 to 49.6 times it, just short of the 50 budgeted. At ss_cold a comparison with 1 mV of overdrive at the low end (0.40 V) is not a full level 4 ns after strobe in any sample; the logic reads it 12 ns after strobe.
 
 Two-tone IIP3 at tt is 3.98 dBm (stretch row, at least -10 dBm).
+
+Model
+-----
+
+The Verilog-A model (model/dubla_lna.va) is fitted in every corner and mismatch sample to the extracted core and bank, then compared with them over all 16 codes at 1.9 GHz. The largest error is at code 11 in every corner and sample, where the bank's steps depart most from a straight line between codes 0 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - largest gain error, plain corner (dB, code)
+     - 0.018 (11)
+     - 0.025 (11)
+     - 0.025 (11)
+     - 0.010 (11)
+     - 1 or less
+   * - largest gain error, 30 samples (dB)
+     - 0.018 to 0.019
+     - 0.024 to 0.026
+     - 0.024 to 0.026
+     - 0.010 to 0.011
+     - 1 or less
+   * - search loss on the model, lscale 0.9 to 1.1, 30 samples (dB)
+     - 0 to 0.047
+     - 0 to 0.037
+     - 0 to 0.053
+     - 0 to 0.048
+     - 0.5 or less
+   * - search time from bias_ok, 30 samples (us)
+     - 0.88 to 0.95
+     - 0.95 to 1.02
+     - 0.95
+     - 0.88
+     - 1.5 or less
+   * - fitted gm (mS) / f_T (GHz), plain
+     - 26.6 / 10.4
+     - 23.0 / 8.9
+     - 21.1 / 8.1
+     - 37.8 / 15.3
+     -
+   * - fitted C0 (pF) / Cu (fF) / G0 (mS) / Gu (uS), plain
+     - 2.77 / 123 / 4.37 / 26
+     - 2.79 / 141 / 4.23 / 53
+     - 2.79 / 141 / 4.24 / 35
+     - 2.75 / 106 / 4.55 / 9
+     -
+   * - detector slope at the best code, samples (mV/dB)
+     - 59 to 69
+     - 44 to 52
+     - 41 to 51
+     - 54 to 67
+     - 30 or more (budget)
+
+C0, Cu, G0 and Gu are per side, with the mixer load and the detector input inside. The search on the model uses the sample's own detector curve, comparator offset and swap share factor on transistors. Its time is counted from bias_ok, which rises 0.20 to 0.29 us before the core current settles in the calibration bench, so it overstates the specified time from bias settling.
+
+.. image:: tuning_model.png
+
+The model's tuning curve over all samples and corners, as peak frequency against code, is in doc/records/model_tuning.txt, and its gain and S11 against frequency at tt in doc/records/model_frequency.txt (``make model-records``, from the parameters of the same CI run). At tt the model's S11 at 1.9 GHz is -11.6 dB at codes 7 and 8, against -11.7 dB at the worst code from the rf bench.
+
+Search logic
+------------
+
+tune_fsm passes its self-checking testbench (7,258 searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and 124 cycles) and its reset test (300 resets at seeded cycles of a search, and every output known from the first clock edge), both in Icarus. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 198 cells (4,755 um2 of core) with no violation. With a 5% on-chip variation derate the setup slack is 0.854 ns at the slow Liberty corner and 4.353 ns at the fast one, and the hold slack 0.640 and 0.162 ns.
 
 Layout
 ------

@@ -49,4 +49,13 @@ Y12 of the cascode is left out, and the fit is made at 1.9 GHz only, so the mode
 Search on the model
 -------------------
 
-The same bench then measures the detector level against tone amplitude on transistors (the detector and bias cell alone, five amplitudes from 2 dB above to 9 dB below the best code's, 30 ns each) and the comparator's offset and swap share factor at the best code's held level (the comparator bench's own runs, with each decision read 5.5 ns after the strobe edge, which is when the search logic's timing constraints expect cmp). The model's gain at each code gives the tone amplitude on the outputs, the detector's curve turns it into a held level (piecewise linear in dB), and benches/search_levels.sv runs tune_fsm in Icarus with benches/hold_path.sv, which applies the sample's offset and share factor, for lscale 0.9, 1.0 and 1.1. The bench prints the worst search_loss_db against the model's best code and the worst search_us, counted from bias_ok. bias_ok rises before the core current settles at every corner (calibration bench), so this time is an upper bound of the specification's time from bias settling.
+The same bench then measures the detector level against tone amplitude on transistors (the detector and bias cell alone, five amplitudes from 2 dB above to 9 dB below the best code's, 30 ns each) and the comparator's offset and swap share factor at the best code's held level (the comparator bench's own runs, with each decision read 5.5 ns after the strobe edge, which is when the search logic's timing constraints expect cmp). The model's gain at each code gives the tone amplitude on the outputs, the detector's curve turns it into a held level (piecewise linear in dB), and benches/search_levels.sv runs tune_fsm in Icarus with benches/hold_path.sv, which applies the sample's offset and share factor, for lscale 0.9, 1.0 and 1.1. The bench prints the worst search_loss_db against the model's best code and the worst search_us, counted from bias_ok. bias_ok rises 0.20 to 0.29 us before the core current settles at every corner (calibration bench), so this time is an upper bound of the specification's time from bias settling.
+
+Results
+-------
+
+In the CI run of commit c5ed3d1 the model's largest gain error against the extracted core and bank, over the 16 codes, was 0.018 dB at tt, 0.025 dB at ss_hot and ss_cold and 0.010 dB at ff_cold, always at code 11, and within 0.002 dB of those figures in every one of the 30 samples (limit 1 dB). The search on the model lost at most 0.053 dB (ss_cold) and ended at most 1.02 us after bias_ok (ss_hot). A run took 8.4 to 16.5 s of CPU, against a budget of 30 s, and the model alone under 0.05 s of it; the detector transient and the comparator's runs take most of the rest.
+
+The planted bank weight slip (bit 3's units on bit 2's driver, in the bank's schematic and layout alike) leaves codes 0 and 15, and so the fit, unchanged, and moves codes 4 to 11 by eight units: model_agreement then reads 3.20 to 5.18 dB at the four corners and fails, as it must. At tt the largest error, 3.77 dB, sits at code 7 (a ``signoff sim`` of the patched copy).
+
+``make model-records`` writes the tuning curve of every sample and corner (doc/records/model_tuning.txt) and the gain and S11 against frequency at tt (doc/records/model_frequency.txt) from the parameters of the last whole signoff run.

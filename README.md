@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 7d6ec34 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. Nothing here comes from the model, which is not built yet. Each row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. The verdict of signoff/dubla.toml was SIGNOFF OPEN: every transistor row is met, and the model, logic and flow rows stand in signoff/pending as not built yet. signoff/lna_core.toml and signoff/cap_bank.toml gave SIGNOFF PASS.
+All figures come from the CI run of commit c5ed3d1 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets that no row reads.
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
@@ -30,21 +30,28 @@ All figures come from the CI run of commit 7d6ec34 (`bash .ci/run` on a clean cl
 | search_loss, every corner | <= 0.5 dB | 0.005 dB (ss_hot, lscale 1.1) | 0 to 0.005 dB | extracted core and bank |
 | search_time, from bias settling | <= 1.5 us | 0.70 us (tt, lscale 1.1) | 0.37 to 0.70 us | extracted core and bank |
 | mid-code loss (reported, stretch) | none | 2.19 dB (ss_hot, lscale 1.1) | 0 to 2.19 dB | extracted core and bank |
-| comparator offset sigma, 30 samples | <= 5 mV | 2.22 mV (ff_cold) | 2.15 to 2.22 mV | schematic |
+| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.053 dB (ss_cold, sample 5) | 0 to 0.053 dB | model, with the sample's detector and comparator on transistors |
+| search_time_model, from bias_ok | <= 1.5 us | 1.02 us (ss_hot) | 0.88 to 1.02 us | model with tune_fsm in Icarus |
+| model_agreement, largest error over the 16 codes | <= 1 dB | 0.025 dB (ss_hot, code 11) | 0.010 to 0.025 dB, always at code 11 | model against extracted core and bank |
+| comparator offset sigma, 30 samples | <= 5 mV | 2.58 mV (ss_hot) | 2.37 to 2.58 mV | schematic |
 | comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | schematic |
 | bias settling after the supply ramp | <= 2 us | 0.59 us (ss_hot) | 0.12 to 0.59 us | schematic bias, extracted core |
 | receive power, 1.8 V, 27 C | <= 12 mW | 10.50 mW | 10.50 mW at all three lscale | extracted core and bank |
 | IIP3 at tt (stretch) | >= -10 dBm | 3.98 dBm | | extracted core and bank |
-| search_loss_model, search_time_model, model_agreement | | not built | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | pending |
+| logic_bench: failures of the self-checking bench | 0 | 0 in 7,258 searches | | RTL in Icarus |
+| logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
+| flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
+| setup slack slow / fast, 5% derate | >= 0 | 0.854 / 4.353 ns | | routed tune_fsm, 198 cells |
+| hold slack slow / fast, 5% derate | >= 0 | 0.640 / 0.162 ns | | routed tune_fsm |
+| flow derate | >= 5% | 5% | | measured on the routed paths |
 
-The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The planted layout slip (one finger group of M1p off its drain net) fails LVS, and the planted start-up fault fails bias_settling, as they must. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
+The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The four planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 5,386 failing searches, and the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
 
-CPU time in that run: the whole of `signoff run signoff/dubla.toml` took 3,790 s of user time (63 CPU-minutes) and 547 s of wall time on 8 cores, lna_core.toml and cap_bank.toml 17 and 19 s, and the whole CI 10 min 6 s of wall time. A calibration run took 206 to 239 s of CPU (its cpu_s figure), within the 4-minute budget, and a comparator run 5.8 to 11.8 s, over the 10 s budget at ff_cold (10.0 to 11.8 s). One run at tt of the other benches, from `make cputime` on the same commit (doc/records/cputime.txt): rf 35 s, startup 3 s, iip3 70 s, detector 119 s, and the comparator 6.9 s a mismatch sample (206 s for 30).
+CPU time in that run: the whole of `signoff run signoff/dubla.toml` took 5,950 s of user time (99 CPU-minutes) and 879 s of wall time on 8 cores, lna_core.toml and cap_bank.toml 18 and 19 s, and the whole CI 946 s (15 min 46 s) of wall time. Each bench's run, from its cpu_s figure or its own timing in that run: calibration 245 to 278 s (over its 4-minute budget, listed in signoff/pending), model 8.4 to 16.5 s (budget 30 s), comparator 6.4 to 14.3 s (over its 10 s budget at ff_cold), flow 146 s of user time for the flow itself; the logic bench took 5.3 s in a direct run of benches/logic.py (not timed in CI). One run at tt of the deck benches, from `make cputime` on the circuits of commit 7d6ec34 (doc/records/cputime.txt): rf 35 s, startup 3 s, iip3 70 s, detector 119 s.
 
 ## Running it
 
-On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and signoff on the path), from the repository's root. Both commands first install the Python packages of requirements.txt into build/venv and put it first on PATH, so nothing needs installing by hand.
+On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`, and ngspice, xschem, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, OpenROAD, Yosys and signoff on the path), from the repository's root. Both commands first install the Python packages of requirements.txt into build/venv and put it first on PATH, so nothing needs installing by hand.
 
 | what | command |
 |---|---|
@@ -55,17 +62,19 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make netlist`, `make rtl` | netlists the xschem cells into build/xschem/, compiles tune_fsm for Icarus |
+| `make netlist`, `make rtl`, `make model` | netlists the xschem cells into build/xschem/, compiles tune_fsm and the model bench's search top for Icarus, compiles the Verilog-A model with OpenVAF |
 | `make layout` | draws lna_core and cap_bank in Magic into build/layout/, extracts their capacitance and folds parallel fingers into build/layout/CELL.pex.spice |
 | `make pictures` | the layout PNGs in doc/ from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and one calibration at x_ff_hot_low; record in doc/records/crossings.txt |
-| `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's smoke cases) |
+| `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's testbench, reset test and search-levels cases, the flow bench's report parsing) |
+| `make flow` | tune_fsm through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/ (violations, setup and hold slack at the slow and fast Liberty corners) |
+| `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
 | `make iip3` | the two-tone bench at tt (a stretch row) |
-| `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`) |
+| `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
 
-The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), the cap bank (cap_bank.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search (search.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
+The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), the cap bank (cap_bank.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search and its testbench (search.rst), the Verilog-A model (model.rst), the flow of the search logic (flow.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
 
 ## Sign-off
 
@@ -79,10 +88,12 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | layout/ | Magic Tcl for lna_core and cap_bank, the extraction script, the finger folding, the layout pictures |
 | spice/ | hand-written top level (dubla.spice), coil models (coils.spice), the search logic's co-simulation wrapper |
 | rtl/ | tune_fsm.sv, the search controller |
-| benches/ | ngspice decks, the calibration and comparator command benches, the crossing corners |
-| dubla/ | Python RF measures (gain, S-parameters, mixed-mode stability, noise figure) |
+| model/ | dubla_lna.va, the Verilog-A model of the RF path |
+| flow/ | the OpenROAD flow's configuration, constraints and report scripts for tune_fsm |
+| benches/ | ngspice decks, the calibration, comparator, model, logic and flow command benches, the hold path model and search top for Icarus, the crossing corners |
+| dubla/ | Python RF measures (gain, S-parameters, mixed-mode stability, noise figure), the model's fitting, the model records, the plots |
 | signoff/ | the three configurations, the locked limits, the pending list |
-| tests/ | Python tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Python tests, the search logic's testbench and reset test in tests/rtl/, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, design review, failure notes, records |
 
 Python packages are listed in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest).
