@@ -293,7 +293,9 @@ def main():
     for lscale in LSCALES:
         gains = model_gain[lscale]
         held = [detector.level(model.amplitude(gain)) for gain in gains]
-        final, cycles = search(folder, model.tag(lscale), held, offset_mv, share)
+        # the comparator bench's offset is the excess on hold 1 (the plus input) that it takes to flip,
+        # while hold_path adds its offset to the plus input
+        final, cycles = search(folder, model.tag(lscale), held, -offset_mv, share)
         finals[lscale] = final
         losses[lscale] = max(gains) - gains[final]
         times[lscale] = cycles / CLOCK_HZ * 1e6
