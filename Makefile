@@ -135,6 +135,7 @@ cputime: all
 
 # datasheet plots from the last whole signoff run (make check)
 RUN := build/signoff/dubla/spec
+RUN_NAME ?= $(RUN)
 plots:
 	$(PYTHON) -m dubla.plots calibration $(RUN)/calibration/tt_lscale_0.9/transient.dat \
 	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, extracted core and bank"
@@ -148,7 +149,7 @@ plots:
 # long records on the Verilog-A model, from the parameters fitted in the last whole signoff run
 model-records: model
 	@mkdir -p doc/records
-	$(PYTHON) -m dubla.records $(RUN)/model doc/records --work $(BUILD)/records
+	$(PYTHON) -m dubla.records $(RUN)/model doc/records --work $(BUILD)/records --name "$(RUN_NAME)"
 	@head -n 25 doc/records/model_tuning.txt
 
 # pictures of the drawn blocks from the built GDS, with the klayout Python module

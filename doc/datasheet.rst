@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit c5ed3d1 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit fc754c9 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
