@@ -22,9 +22,9 @@ from dubla.spiceio import DataError, read_wrdata  # noqa: E402
 LSCALES = (0.9, 1.0, 1.1)
 CLOCK_HZ = 82.944e6
 
-# The logic samples cmp on the clock edge after the one that raises strobe, 12.06 ns later, less
-# about half a nanosecond for strobe's own flop. The flow budgets cmp tighter, half a period.
-LOGIC_READ_NS = 11.5
+# The flow's constraints let cmp arrive 9.8 ns after the clock edge that raises strobe, and
+# strobe rises about half a nanosecond after that edge
+LOGIC_READ_NS = 9.3
 
 # tone amplitudes for the detector run, in dB against the best code's amplitude at lscale 1
 DETECTOR_STEPS_DB = (2.0, 0.0, -2.0, -5.0, -9.0)

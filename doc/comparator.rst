@@ -226,10 +226,10 @@ Open items:
 
 - At ss_cold every sample is late at the low end of the held levels (0.40 V, where the pfet pair
   works alone): with 1 mV of overdrive ``cmp`` is not a full level 4 ns after ``strobe``. Near
-  0.55 to 0.6 V at ss_cold a decision with a few mV can take more than 5.5 ns, the half period
-  that the flow's constraints allow ``cmp``. The search logic samples ``cmp`` 12 ns after
-  ``strobe``, and a comparison that is still undecided can only turn a win into a tie, because a
-  neighbour must win both comparisons.
+  0.55 V at ss_cold a decision with a few mV takes up to 9 ns. The flow constrains ``cmp`` at
+  9.8 ns after the clock edge that raises ``strobe``, and a comparison that is still undecided
+  at the sampling edge can only turn a win into a tie, because a neighbour must win both
+  comparisons.
 - A run at ff_cold takes 11.4 to 14.9 s of CPU, over the 10 s budget.
 - At ff_cold the holds are 49.2 times the input capacitance, just short of the 50 budgeted,
   because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.976.

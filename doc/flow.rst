@@ -55,8 +55,8 @@ rst_n       max delay of one period, no hold      released at any phase, and har
                                                   register is idle in WAIT_BIAS while bias_ok is low
 bias_ok     max delay of one period, no hold      asynchronous, it only enters the two-flop
                                                   synchroniser
-cmp         input delay 6.028 ns max, 0 min       the comparator settles half a period after strobe
-                                                  and may change right after the clock edge
+cmp         input delay 9.8 ns max, 0 min         the comparator decides up to 9 ns after strobe at
+                                                  ss_cold, and may change right after the edge
 outputs     output delay 2.4 ns max, 0 min        the bank and hold switches settle over several
                                                   cycles, so only the skew is bounded
 =========== ===================================== ==================================================

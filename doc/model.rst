@@ -49,7 +49,7 @@ Y12 of the cascode is left out, and the fit is made at 1.9 GHz only, so the mode
 Search on the model
 -------------------
 
-The same bench then measures the detector level against tone amplitude on transistors (the detector and bias cell alone, five amplitudes from 2 dB above to 9 dB below the best code's, 30 ns each) and the comparator's offset and swap share factor at the best code's held level (the comparator bench's own runs, with each decision read 5.5 ns after the strobe edge, which is when the search logic's timing constraints expect cmp). The model's gain at each code gives the tone amplitude on the outputs, the detector's curve turns it into a held level (piecewise linear in dB), and benches/search_levels.sv runs tune_fsm in Icarus with benches/hold_path.sv, which applies the sample's offset and share factor, for lscale 0.9, 1.0 and 1.1. The bench prints the worst search_loss_db against the model's best code and the worst search_us, counted from bias_ok. bias_ok rises 0.20 to 0.29 us before the core current settles at every corner (calibration bench), so this time is an upper bound of the specification's time from bias settling.
+The same bench then measures the detector level against tone amplitude on transistors (the detector and bias cell alone, five amplitudes from 2 dB above to 9 dB below the best code's, 30 ns each) and the comparator's offset and swap share factor at the best code's held level (the comparator bench's own runs, with each decision read 9.3 ns after the strobe edge, which is when the search logic's timing constraints let cmp arrive). The model's gain at each code gives the tone amplitude on the outputs, the detector's curve turns it into a held level (piecewise linear in dB), and benches/search_levels.sv runs tune_fsm in Icarus with benches/hold_path.sv, which applies the sample's offset and share factor, for lscale 0.9, 1.0 and 1.1. The bench prints the worst search_loss_db against the model's best code and the worst search_us, counted from bias_ok. bias_ok rises 0.20 to 0.29 us before the core current settles at every corner (calibration bench), so this time is an upper bound of the specification's time from bias settling.
 
 Results
 -------

@@ -45,7 +45,12 @@ cycle what happens
 6     ``strobe`` high, ``swap`` high
 ===== ============================================================
 
-``cmp`` is sampled at the rising edge that ends each strobe cycle. With ``swap`` low,
+``cmp`` is sampled at the rising edge that ends each strobe cycle. At ss_cold, where the held
+levels sit between the comparator's two input pairs, a decision with a few mV takes up to 9 ns
+after ``strobe``, so ``cmp`` may arrive late in the cycle (the flow constrains it at 9.8 ns after
+the edge). After the first strobe it only passes an XOR into ``first_win``. For the second, both
+outcomes of the step (neighbour won, or lost or tied) are worked out from registered state during
+the cycle, and ``cmp`` only selects which one every register loads. With ``swap`` low,
 ``cmp`` = 1 means hold 1 is higher, and with ``swap`` high it means hold 2 is higher. A neighbour
 wins only if it is higher in both comparisons. The held code wins if it is higher in both, and a
 split is a tie.

@@ -23,8 +23,9 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay $period -ignore_clock_latency -from [get_ports bias_ok]
 set_false_path -hold -from [get_ports bias_ok]
 
-# cmp settles half a period after strobe rises and may change right after the edge
-set_input_delay -max [expr {$period / 2}] -clock clk [get_ports cmp]
+# cmp follows strobe by up to 9 ns at ss_cold, where the held levels sit between the
+# comparator's two input pairs, and may change right after the edge
+set_input_delay -max 9.8 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
 # The bank and hold switches settle over several cycles, so outputs only get a skew bound

@@ -5,6 +5,8 @@
 // each step tracks one neighbour onto the free capacitor and compares it twice, with the
 // crossbar swapped for the second strobe. A neighbour that wins both becomes the held code and
 // the search carries on that way; a loss or a split ends it, except that 9 is tried before 7.
+// Both outcomes of the second comparison are worked out from registered state before cmp
+// arrives, so cmp only selects between them and may settle late in the cycle.
 module tune_fsm (
     input  logic       clk,
     input  logic       rst_n,
@@ -44,12 +46,28 @@ module tune_fsm (
   logic       first_win, first_win_next;
 
   logic       bias_seen;
-  logic       neighbour_first, neighbour_second;
+  logic       neighbour_first;
   logic       at_range_end;
+
+  // everything that the clock edge after the second strobe loads
+  typedef struct packed {
+    state_t     state;
+    logic [3:0] held;
+    logic [3:0] trial;
+    logic       held_on_two;
+    logic       upward;
+    logic       opening;
+    logic [3:0] code;
+    logic       det_en;
+    logic       trk1;
+    logic       trk2;
+    logic       done;
+  } outcome_t;
+
+  outcome_t   won, lost, if_cmp_high, if_cmp_low;
 
   // cmp = 1 means hold 1 above hold 2 with swap low, hold 2 above hold 1 with swap high
   assign neighbour_first  = held_on_two ? cmp : !cmp;
-  assign neighbour_second = held_on_two ? !cmp : cmp;
   assign bias_seen = bias_sync[1];
   assign at_range_end = upward ? (trial == 4'd15) : (trial == 4'd0);
 
@@ -100,31 +118,66 @@ module tune_fsm (
       SWAP_SETTLE:
         state_next = SECOND;
 
-      SECOND:
-        if (first_win && neighbour_second) begin
-          held_next = trial;
-          held_on_two_next = !held_on_two;
-          opening_next = 1'b0;
-          if (at_range_end) begin
-            state_next = FINISHED;
-          end else begin
-            trial_next = upward ? trial + 4'd1 : trial - 4'd1;
-            state_next = TRACK;
-          end
-        end else if (opening) begin
-          // 8 held its own against 9 or tied, so look below it
-          upward_next = 1'b0;
-          opening_next = 1'b0;
-          trial_next = held - 4'd1;
-          state_next = TRACK;
-        end else begin
-          state_next = FINISHED;
-        end
+      // SECOND loads one of the outcomes below
+      SECOND: ;
 
       default:
         state_next = FINISHED;
     endcase
   end
+
+  // the second comparison's two outcomes, from registered state alone
+  always_comb begin
+    won.held = trial;
+    won.held_on_two = !held_on_two;
+    won.upward = upward;
+    won.opening = 1'b0;
+    won.trk1 = 1'b0;
+    won.trk2 = 1'b0;
+    if (at_range_end) begin
+      won.state = FINISHED;
+      won.trial = trial;
+      won.code = trial;
+      won.det_en = 1'b0;
+      won.done = 1'b1;
+    end else begin
+      won.state = TRACK;
+      won.trial = upward ? trial + 4'd1 : trial - 4'd1;
+      won.code = upward ? trial + 4'd1 : trial - 4'd1;
+      won.det_en = 1'b1;
+      won.trk1 = !held_on_two;
+      won.trk2 = held_on_two;
+      won.done = 1'b0;
+    end
+
+    // 8 held its own against 9 or tied, so look below it
+    lost.held = held;
+    lost.held_on_two = held_on_two;
+    lost.opening = 1'b0;
+    if (opening) begin
+      lost.state = TRACK;
+      lost.trial = held - 4'd1;
+      lost.upward = 1'b0;
+      lost.code = held - 4'd1;
+      lost.det_en = 1'b1;
+      lost.trk1 = held_on_two;
+      lost.trk2 = !held_on_two;
+      lost.done = 1'b0;
+    end else begin
+      lost.state = FINISHED;
+      lost.trial = trial;
+      lost.upward = upward;
+      lost.code = held;
+      lost.det_en = 1'b0;
+      lost.trk1 = 1'b0;
+      lost.trk2 = 1'b0;
+      lost.done = 1'b1;
+    end
+  end
+
+  // cmp = 1 is a second win for the neighbour while it sits on hold 1
+  assign if_cmp_high = (first_win && !held_on_two) ? won : lost;
+  assign if_cmp_low = (first_win && held_on_two) ? won : lost;
 
   // state and registered outputs
   always_ff @(posedge clk or negedge rst_n) begin
@@ -144,6 +197,14 @@ module tune_fsm (
       swap <= 1'b0;
       strobe <= 1'b0;
       done <= 1'b0;
+    end else if (state == SECOND) begin
+      // cmp picks an outcome here and nothing more
+      {state, held, trial, held_on_two, upward, opening, code, det_en, trk1, trk2, done}
+          <= cmp ? if_cmp_high : if_cmp_low;
+      count <= count_next;
+      first_win <= first_win_next;
+      swap <= 1'b0;
+      strobe <= 1'b0;
     end else begin
       state <= state_next;
       count <= count_next;

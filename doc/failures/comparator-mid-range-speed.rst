@@ -12,5 +12,5 @@ We tried three fixes at ss_cold, each on the same netlist. Low-Vt nfets in the n
 well gave 2.2 ns everywhere, but the offset sigma at the low held level rose to 6.7 mV at ss_hot,
 over the 5 mV limit. A 16/0.5 pfet tail on top of the low-Vt nfet pair gave 4.7 to 4.9 ns at 0.5
 to 0.55 V, but sigma 3.2 mV, and the first strobe after a track still took over 5.5 ns at 0.59 V
-with a few mV. We kept the low-Vt nfet pair alone (sigma 2.4 to 2.6 mV). The model bench reads
-``cmp`` 11.5 ns after the strobe edge, where the logic samples it.
+with a few mV. We kept the low-Vt nfet pair alone (sigma 2.4 to 2.6 mV) and moved the logic's
+budget for ``cmp`` instead (doc/failures/logic-late-cmp.rst).
