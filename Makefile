@@ -98,8 +98,13 @@ ramp20: all
 	    echo "exit status $$?" >> doc/records/ramp20_tt.txt
 	@tail -n 20 doc/records/ramp20_tt.txt
 
+# two tones on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt
 iip3: all
-	signoff sim signoff/dubla.toml iip3 --corner tt
+	@mkdir -p doc/records
+	@{ echo "make iip3: signoff sim signoff/dubla.toml iip3 --corner tt"; \
+	    signoff sim signoff/dubla.toml iip3 --corner tt --out build/iip3 2>&1; \
+	    echo "exit status $$?"; } > doc/records/iip3_tt.txt
+	@cat doc/records/iip3_tt.txt
 
 # detector slope and the tie window it implies, at every corner (no row reads this bench)
 detector: all
@@ -130,6 +135,12 @@ cputime: all
 	    /usr/bin/time -f "$$bench, one run at tt: %U s user, %S s system" \
 	        signoff sim signoff/dubla.toml $$bench --corner tt -j 1 > /dev/null; \
 	done 2>&1 | tee doc/records/cputime.txt
+	@/usr/bin/time -f "model, the plain run at tt: %U s user, %S s system" \
+	    signoff sim signoff/dubla.toml model --corner tt --samples 0 -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
+	@for bench in logic flow; do \
+	    /usr/bin/time -f "$$bench, its one run: %U s user, %S s system" \
+	        signoff sim signoff/dubla.toml $$bench -j 1 > /dev/null; \
+	done 2>&1 | tee -a doc/records/cputime.txt
 	@/usr/bin/time -f "comparator, 30 samples at tt: %U s user, %S s system" \
 	    signoff sim signoff/dubla.toml comparator --corner tt -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
 

@@ -71,7 +71,8 @@ Other targets:
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
-| `make iip3` | the two-tone bench at tt (a stretch row) |
+| `make iip3` | the two-tone bench on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt |
+| `make cputime` | CPU time of one run of each bench at tt, one at a time; record in doc/records/cputime.txt |
 | `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
 
 The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), the cap bank (cap_bank.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search and its testbench (search.rst), the Verilog-A model (model.rst), the flow of the search logic (flow.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
