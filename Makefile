@@ -143,6 +143,8 @@ cputime: all
 	done 2>&1 | tee -a doc/records/cputime.txt
 	@/usr/bin/time -f "comparator, 30 samples at tt: %U s user, %S s system" \
 	    signoff sim signoff/dubla.toml comparator --corner tt -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
+	@/usr/bin/time -f "calibration, lscale 0.9, 1.0 and 1.1 at tt: %U s user, %S s system" \
+	    signoff sim signoff/dubla.toml calibration --corner tt -j 1 2>&1 > /dev/null | tee -a doc/records/cputime.txt
 
 # datasheet plots from the last whole signoff run (make check)
 RUN := build/signoff/dubla/spec

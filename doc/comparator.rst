@@ -199,7 +199,7 @@ the initial conditions follow it.
 Results
 -------
 
-Results for 30 mismatch samples of the schematic per corner, from the CI run of commit fc754c9,
+Results for 30 mismatch samples of the schematic per corner, from the CI run of commit 90bf295,
 with the low-Vt nfet pair, are below. The two end columns are population sigmas of
 ``offset_low_mv`` and ``offset_high_mv``.
 
@@ -207,10 +207,10 @@ with the low-Vt nfet pair, are below. The two end columns are population sigmas 
 corner   sigma,   low end, high     share_factor,   hold_ratio c_in_ff,   late /  CPU a run, s
          mV       mV       end, mV  least           least      ff, most   range
 ======== ======== ======== ======== =============== ========== ========== ======= =============
-tt       2.37     1.54     2.03     0.979           60.4       171        0 / 0   6.3 to 11.0
-ss_hot   2.58     1.64     2.22     0.982           67.3       173        0 / 0   6.3 to 12.0
-ss_cold  2.41     1.55     2.08     0.984           74.3       156        30 / 0  6.2 to 9.0
-ff_cold  2.55     1.41     2.30     0.976           49.2       186        0 / 0   11.4 to 14.9
+tt       2.37     1.54     2.03     0.979           60.4       171        0 / 0   7.4 to 11.3
+ss_hot   2.58     1.64     2.22     0.982           67.3       173        0 / 0   6.7 to 9.2
+ss_cold  2.41     1.55     2.08     0.984           74.3       156        30 / 0  6.4 to 12.3
+ff_cold  2.55     1.41     2.30     0.976           49.2       186        0 / 0   11.5 to 17.6
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 
 The offset column is the sigma of ``offset_mv``, the signed larger of the two ends, which is what
@@ -230,6 +230,6 @@ Open items:
   9.8 ns after the clock edge that raises ``strobe``, and a comparison that is still undecided
   at the sampling edge can only turn a win into a tie, because a neighbour must win both
   comparisons.
-- A run at ff_cold takes 11.4 to 14.9 s of CPU, over the 10 s budget.
+- A run at ff_cold takes 11.5 to 17.6 s of CPU in CI, over the 10 s budget.
 - At ff_cold the holds are 49.2 times the input capacitance, just short of the 50 budgeted,
   because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.976.

@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit fc754c9 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 90bf295 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -278,7 +278,7 @@ The model's tuning curve over all samples and corners, as peak frequency against
 Search logic
 ------------
 
-tune_fsm passes its self-checking testbench (7,258 searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and 124 cycles) and its reset test (300 resets at seeded cycles of a search, and every output known from the first clock edge), both in Icarus. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 198 cells (4,755 um2 of core) with no violation. With a 5% on-chip variation derate the setup slack is 0.854 ns at the slow Liberty corner and 4.353 ns at the fast one, and the hold slack 0.640 and 0.162 ns.
+tune_fsm passes its self-checking testbench (7,258 searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and 124 cycles) and its reset test (300 resets at seeded cycles of a search, and every output known from the first clock edge), both in Icarus. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 241 cells (4,755 um2 of core) with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator takes up to 9 ns with a few mV between the holds. With a 5% on-chip variation derate the setup slack is 0.279 ns at the slow Liberty corner and 1.471 ns at the fast one, and the hold slack 0.345 and 0.048 ns.
 
 Layout
 ------

@@ -36,7 +36,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - At the swap each hold capacitor shares charge with the StrongARM input that held the other level. With 60 to 100 fF against 1 pF the second comparison sees only 0.82 to 0.92 of the difference.
      - medium
      - Hold capacitors of at least 50 times the StrongARM input capacitance.
-     - comparator bench: hold_ratio 49.2 to 75 and share_factor 0.976 to 0.985 with the StrongARM and 9 to 12 pF holds (the CI run of fc754c9); at ff_cold the ratio is 49.2 to 49.6 since the nfet pair became low-Vt (pending hold_ratio_budget), while the share factor keeps its 0.96 budget
+     - comparator bench: hold_ratio 49.2 to 75 and share_factor 0.976 to 0.985 with the StrongARM and 9 to 12 pF holds (the CI run of 90bf295); at ff_cold the ratio is 49.2 to 49.6 since the nfet pair became low-Vt (pending hold_ratio_budget), while the share factor keeps its 0.96 budget
    * - 6
      - Common-mode stability was not held. The mixer load vanishes in common mode, where the tank resonates near 3.2 GHz with only the coil loss.
      - medium
@@ -46,7 +46,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The CI budget counted one run of each bench, but the limits multiply the runs (12 calibration transients, 124 model runs, 120 comparator runs).
      - medium
      - Budgets by count: 4 minutes a calibration run, 10 s a comparator run, 150 CPU-minutes for all of CI.
-     - CPU times in the README, from the CI log: 226 to 253 s a calibration run on the extracted core and bank (over the 4-minute budget in 6 of 12 runs, pending calibration_cpu_budget), 7.8 to 12.6 s a model run, 91 CPU-minutes for the whole signoff run of signoff/dubla.toml (the CI run of fc754c9)
+     - CPU times in the README, from the CI log: 242 to 309 s a calibration run on the extracted core and bank with eight runs sharing the machine (over the 4-minute budget, pending calibration_cpu_budget), 7.6 to 14.5 s a model run, 103 CPU-minutes for the whole signoff run of signoff/dubla.toml (the CI run of 90bf295)
    * - 8
      - The tuning range is asymmetric. Uniform capacitance steps from code 8 give +15% and -9% of f, and the step shrinks at the high codes.
      - low
@@ -66,7 +66,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The comparator was a complementary double-tail latch, not the StrongARM that the specification names. The held levels span 0.29 to 1.15 V over the corners, which neither an nfet nor a pfet StrongARM alone covered.
      - high
      - A StrongARM with an nfet pair and a pfet pair, each on its own clocked tail, into one cross-coupled latch, with an SR latch after it. The offset is bisected at both ends of each corner's held levels, the holds grew to 10.4 pF to keep the 50 to 1 ratio, and the range check is the project's row comparator_range.
-     - comparator bench at every corner, 30 samples (comparator_offset, comparator_range); search_loss and search_time at every corner and lscale; offset sigma 2.37 to 2.58 mV with the low-Vt nfet pair of case 19, no range failure in 120 samples (the CI run of fc754c9)
+     - comparator bench at every corner, 30 samples (comparator_offset, comparator_range); search_loss and search_time at every corner and lscale; offset sigma 2.37 to 2.58 mV with the low-Vt nfet pair of case 19, no range failure in 120 samples (the CI run of 90bf295)
    * - 12
      - On a fresh clone ``make calibrate`` stopped with "No module named 'skrf'", because only CI installed the Python packages.
      - medium
@@ -86,24 +86,24 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The planted bank weight slip as first planned (one unit of bit 3 on bit 2's driver) moves the gain by only 0.5 to 0.6 dB, under model_agreement's 1 dB, and a patch to the schematic alone changes nothing once the bank's layout is simulated.
      - high
      - The slip puts bit 3's gate line on bit 2's driver, in the schematic script and the layout script alike. Both scripts take the unit-to-bit assignment from one list, so the patch is one line in each.
-     - faults check of signoff/dubla.toml: the patch tests/faults/cap_bank_weight_slip.patch fails model_agreement with 3.20 to 5.18 dB of error at the four corners (the CI run of fc754c9, extracted core and bank); signoff/cap_bank.toml on a patched copy still gave SIGNOFF PASS, so LVS matches with the slip
+     - faults check of signoff/dubla.toml: the patch tests/faults/cap_bank_weight_slip.patch fails model_agreement with 3.20 to 5.18 dB of error at the four corners (the CI run of 90bf295, extracted core and bank); signoff/cap_bank.toml on a patched copy still gave SIGNOFF PASS, so LVS matches with the slip
    * - 16
      - A model whose C0 comes from the bank alone misses about 140 fF a side of drain, wiring, detector and coil capacitance, and a fixed Rp misses the switches' loss, so the clean model would sit near 0.9 dB of the 1 dB limit.
      - medium
      - C0, Cu, G0 and Gu are fitted from an AC run of the whole extracted output node (core, bank, detector input, coils, mixer load) at codes 0 and 15, less the load coil.
-     - model_agreement at every corner: 0.010 to 0.025 dB, always at code 11 (the CI run of fc754c9, model against the extracted core and bank)
+     - model_agreement at every corner: 0.010 to 0.025 dB, always at code 11 (the CI run of 90bf295, model against the extracted core and bank)
    * - 17
      - A reset test that only looks for X or Z after resets in mid-search passes when a register is left out of the reset, because it keeps a known old value.
      - medium
      - The test starts at time zero with nothing initialised and checks each output from the first clock after rst_n falls, then code 8 and every control low after each of 300 seeded mid-search resets.
-     - logic_reset: 0 unknown outputs (the CI run of fc754c9). On scratch copies of the RTL, leaving the synchroniser, done or held out of the reset made the test fail; first_win left out is not caught, because it is written before it reaches an output (doc/search.rst)
+     - logic_reset: 0 unknown outputs (the CI run of 90bf295). On scratch copies of the RTL, leaving the synchroniser, done or held out of the reset made the test fail; first_win left out is not caught, because it is written before it reaches an output (doc/search.rst)
    * - 18
      - CI grows with extraction, the model's 124 runs and the flow, against a budget of 150 CPU-minutes.
      - low
      - The extraction folds parallel fingers (layout/merge_fingers.py) and the bank's pull-ups are single resistors, which brought a calibration run back from over 15 minutes to about 4. The model run's CPU time was measured at one corner (8.4 s at tt) before its bench was widened to 30 samples at four corners.
-     - the CI log's run times in the README: 91 CPU-minutes for signoff/dubla.toml with the model, flow and faults, 14 min 54 s of wall time for the whole CI, a model run 7.8 to 12.6 s (the CI run of fc754c9). A calibration run takes 226 to 253 s against its 4-minute budget (pending calibration_cpu_budget)
+     - the CI log's run times in the README: 103 CPU-minutes for signoff/dubla.toml with the model, flow and faults, 16 min 38 s of wall time for the whole CI, a model run 7.6 to 14.5 s (the CI run of 90bf295). A calibration run takes 242 to 309 s against its 4-minute budget (pending calibration_cpu_budget)
    * - 19
      - The comparator decided slowly between the two pairs' ranges. At ss_cold the best code's held level lies at 0.49 to 0.59 V, where the standard-Vt nfet pair was still off and the pfet pair's folded path weak: a decision with 50 mV took 8 to 10 ns, and the offset bisection there gave no full level. The comparator bench bisects only at the two ends of each corner's levels and never saw it.
      - high
      - The nfet pair is low-Vt, so it works from about 0.55 V up at ss_cold. A low-Vt pfet pair as well was faster still but raised the offset sigma to 6.7 mV at ss_hot, and a wider pfet tail raised it to 3.2 mV; both were dropped (doc/failures/comparator-mid-range-speed.rst). The model bench measures the offset at each sample's best held level. Decisions with a few mV still take up to 9 ns there, so tune_fsm lets cmp only select between two precomputed outcomes, the flow constrains cmp at 9.8 ns after the clock edge, and the model bench reads it at that moment (doc/failures/logic-late-cmp.rst).
-     - model bench at every corner, 30 samples (search_loss_model, search_time_model); comparator bench (offset sigma 2.37 to 2.58 mV, no range failure); the calibration at every corner and lscale (the CI run of fc754c9). the flow's setup slack with cmp at 9.8 ns; late_decisions at the 0.40 V end at ss_cold stays pending (comparator_decision_time)
+     - model bench at every corner, 30 samples (search_loss_model, search_time_model); comparator bench (offset sigma 2.37 to 2.58 mV, no range failure); the calibration at every corner and lscale (the CI run of 90bf295). the flow's setup slack with cmp at 9.8 ns; late_decisions at the 0.40 V end at ss_cold stays pending (comparator_decision_time)

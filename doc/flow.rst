@@ -91,38 +91,36 @@ figure over both corners.
 Results
 -------
 
-Last run of ``python3 benches/flow.py`` and of the same bench under ``signoff sim``, which
-printed the same figures:
+From the CI run of commit 90bf295 (the flow bench under ``signoff run``):
 
 ==================== ==========
 figure               value
 ==================== ==========
 violations           0
-setup_slack_slow_ns  0.854
-setup_slack_fast_ns  4.353
-hold_slack_slow_ns   0.640
-hold_slack_fast_ns   0.162
+setup_slack_slow_ns  0.279
+setup_slack_fast_ns  1.471
+hold_slack_slow_ns   0.345
+hold_slack_fast_ns   0.048
 derate_pct           5.00
-cells                198
+cells                241
 core_area_um2        4754.6
 ==================== ==========
 
-The worst setup path at the slow corner starts at ``cmp``, which arrives half a period late and
-passes through the next-state logic into ``code[1]``. Register-to-register paths have 5.47 ns of
-slack there, and the outputs 6.92 ns. The flow itself printed 0.85 ns for its worst setup slack, in line with the separate
-slow-corner session. The cell count is about twice the 100 cells that the design review assumed,
-because the next-state logic maps to 125 combinational cells and 13 inverters beside the 37
-flip-flops, and the flow adds 15 repair buffers and 8 clock-tree cells.
+The worst setup paths at the slow corner start at ``cmp``, which may arrive 9.8 ns after the
+clock edge, and pass an XOR and a two-level select into ``trial``, ``held_on_two`` and the
+registered outputs. tune_fsm works out both outcomes of the second comparison before ``cmp``
+arrives, so that path stays short (doc/failures/logic-late-cmp.rst). With ``cmp`` at half a
+period, as first constrained, the logic had 198 cells. Working out both outcomes adds about
+forty cells.
 
-Over four identical runs the flow took 121 to 159 s of user CPU time (plus 10 to 14 s of system
-time) and 1.6 to 2.1 minutes of wall time on 2 cores, the spread coming from other load on the
-machine. The whole bench, reports included, took 155 to 163 s of user time. Global and detailed
-routing take about 60 s of the wall time.
+The flow itself took 182 s of user CPU time and 143 s of wall time in that run, with the rest of
+CI sharing the machine. On an idle machine four runs of the first version took 121 to 159 s of
+user time. Global and detailed routing take about 60 s of the wall time.
 
 Limitations
 -----------
 
 The SPEF comes from the flow's single RC corner (the platform's OpenRCX rules), so the slow and
-fast corners differ here only in their Liberty. The fast-corner hold slack of 0.16 ns is the
+fast corners differ here only in their Liberty. The fast-corner hold slack of 0.05 ns is the
 figure to watch if minimum-RC parasitics are added. No Liberty of sky130_fd_sc_hd is
 characterised at 1.98 V, so the fast corner stops at 1.95 V.

@@ -54,7 +54,7 @@ The same bench then measures the detector level against tone amplitude on transi
 Results
 -------
 
-In the CI run of commit fc754c9 the model's largest gain error against the extracted core and bank, over the 16 codes, was 0.018 dB at tt, 0.025 dB at ss_hot and ss_cold and 0.010 dB at ff_cold, always at code 11, and within 0.002 dB of those figures in every one of the 30 samples (limit 1 dB). The search on the model lost at most 0.053 dB (ss_cold) and ended at most 1.02 us after bias_ok (ss_hot). A run took 7.8 to 12.6 s of CPU, against a budget of 30 s, and the model alone under 0.05 s of it; the detector transient and the comparator's runs take most of the rest.
+In the CI run of commit 90bf295 the model's largest gain error against the extracted core and bank, over the 16 codes, was 0.018 dB at tt, 0.025 dB at ss_hot and ss_cold and 0.010 dB at ff_cold, always at code 11, and within 0.002 dB of those figures in every one of the 30 samples (limit 1 dB). The search on the model lost at most 0.053 dB (ss_cold) and ended at most 1.02 us after bias_ok (ss_hot). A run took 7.6 to 14.5 s of CPU, against a budget of 30 s, and the model alone under 0.05 s of it; the detector transient and the comparator's runs take most of the rest.
 
 The planted bank weight slip (bit 3's units on bit 2's driver, in the bank's schematic and layout alike) leaves codes 0 and 15, and so the fit, unchanged, and moves codes 4 to 11 by eight units: model_agreement then reads 3.20 to 5.18 dB at the four corners and fails, as it must. At tt the largest error, 3.77 dB, sits at code 7 (a ``signoff sim`` of the patched copy).
 

@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit fc754c9 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets that no row reads.
+All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets that no row reads.
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
@@ -41,13 +41,13 @@ All figures come from the CI run of commit fc754c9 (`bash .ci/run` on a clean cl
 | logic_bench: failures of the self-checking bench | 0 | 0 in 7,258 searches | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
 | flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
-| setup slack slow / fast, 5% derate | >= 0 | 0.854 / 4.353 ns | | routed tune_fsm, 198 cells |
-| hold slack slow / fast, 5% derate | >= 0 | 0.640 / 0.162 ns | | routed tune_fsm |
+| setup slack slow / fast, 5% derate, cmp at 9.8 ns after the clock edge | >= 0 | 0.279 / 1.471 ns | | routed tune_fsm, 241 cells |
+| hold slack slow / fast, 5% derate | >= 0 | 0.345 / 0.048 ns | | routed tune_fsm |
 | flow derate | >= 5% | 5% | | measured on the routed paths |
 
 The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The four planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 5,386 failing searches, and the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
 
-CPU time in that run: the whole of `signoff run signoff/dubla.toml` took 5,478 s of user time (91 CPU-minutes) and 812 s of wall time on 8 cores, lna_core.toml and cap_bank.toml 18 and 20 s, and the whole CI 894 s (14 min 54 s) of wall time. Each bench's run, from its cpu_s figure or its own timing in that run: calibration 226 to 253 s (over its 4-minute budget in 6 of 12 runs, listed in signoff/pending), model 7.8 to 12.6 s (budget 30 s), comparator 6.2 to 14.9 s (over its 10 s budget at ff_cold), flow 141 s of user time for the flow itself; the logic bench took 5.3 s in a direct run of benches/logic.py (not timed in CI). One run at tt of the deck benches, from `make cputime` on the circuits of commit 7d6ec34 (doc/records/cputime.txt): rf 35 s, startup 3 s, iip3 70 s, detector 119 s.
+CPU time in that run: the whole of `signoff run signoff/dubla.toml` took 6,154 s of user time (103 CPU-minutes) and 926 s of wall time on 8 cores, lna_core.toml and cap_bank.toml 21 and 19 s, and the whole CI 998 s (16 min 38 s) of wall time. Each bench's run, from its cpu_s figure or its own timing in that run, with eight runs sharing the machine: calibration 242 to 309 s (over its 4-minute budget, listed in signoff/pending), model 7.6 to 14.5 s (budget 30 s), comparator 6.4 to 17.6 s (over its 10 s budget at ff_cold), flow 182 s of user time for the flow itself. One run of each bench at tt, one at a time on an otherwise idle machine, from `make cputime` on commit 90bf295 (doc/records/cputime.txt, user time of `signoff sim`): rf 37 s, startup 4 s, iip3 88 s, detector 141 s, the model's plain run 12.5 s, logic 6.4 s, flow 145 s, comparator 203 s for 30 samples (6.8 s a sample), calibration 720 s for lscale 0.9, 1.0 and 1.1 (cpu_s 230, 230 and 259 s).
 
 ## Running it
 
