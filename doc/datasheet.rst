@@ -208,9 +208,9 @@ Bias, detector and comparator
      - 0.976 to 0.977
      - 0.96 or more
 
-The detector figures come from its own bench (``make detector``, record in doc/records/detector.txt, run on the circuits of commit 7d6ec34), which no row reads. At ff_cold bias_ok rises 60 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The bias and detector rows come from the run of commit 7d6ec34 (startup bench in its CI run, detector bench by ``make detector``); their circuits have not changed since. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. Its nfet pair is low-Vt, which raises its input capacitance, so at ff_cold the hold capacitors are 49.2 to 49.6 times it, just short of the 50 budgeted. At ss_cold a comparison with 1 mV of overdrive at the low end (0.40 V) is not a full level 4 ns after strobe in any sample; the logic reads it 12 ns after strobe.
+The detector figures come from its own bench (``make detector`` on the circuits of commit 90bf295, record in doc/records/detector.txt), which no row reads. At ff_cold bias_ok rises 60 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. Its nfet pair is low-Vt, which raises its input capacitance, so at ff_cold the hold capacitors are 49.2 to 49.6 times it, just short of the 50 budgeted. At ss_cold a comparison with 1 mV of overdrive at the low end (0.40 V) is not a full level 4 ns after strobe in any sample; the logic reads it 12 ns after strobe.
 
-Two-tone IIP3 at tt is 3.98 dBm (stretch row, at least -10 dBm).
+Two-tone IIP3 at tt is 3.98 dBm on the extracted core (stretch row, at least -10 dBm; ``make iip3``, record in doc/records/iip3_tt.txt).
 
 Model
 -----

@@ -16,12 +16,12 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The tie window is wider than the step between codes. At lscale 0.9 the search must leave code 8, where code 9 leads by about 0.3 dB. A bare follower rectifier gives under 10 mV/dB at the lowest allowed gain, so a 4 mV comparator offset ties the first pair and the search stops 0.5 to 0.9 dB short.
      - high
      - A gain stage of 3 to 4 after the detector filter, referenced to a replica follower, so its own offset is common to every code. The window is budgeted at 0.15 dB or less.
-     - detector bench at every corner (``make detector``, doc/records/detector.txt): 33.6 to 61.3 mV/dB, window 0.065 to 0.118 dB; search_loss at lscale 0.9 to 1.1 met at every corner, 0.005 dB at worst (the CI run of 7d6ec34, extracted core and bank)
+     - detector bench at every corner (``make detector``, doc/records/detector.txt): 33.6 to 61.3 mV/dB, window 0.065 to 0.118 dB; search_loss at lscale 0.9 to 1.1 met at every corner, 0.005 dB at worst (the CI run of 90bf295, extracted core and bank)
    * - 2
      - bias_ok never rises at ss_cold. The constant-gm current falls to about 55% of its tt value there, below a trip point at 70%, so the search never starts.
      - high
      - bias_ok trips at 40% of the tt current or less. The 24-cycle wait covers the slowest corner's settling after the trip.
-     - startup bench: bias_ok 0.28 to 0.29 us after the ramp at the ss corners; calibration at ss_cold met (the CI run of 7d6ec34)
+     - startup bench: bias_ok 0.28 to 0.29 us after the ramp at the ss corners; calibration at ss_cold met (the CI run of 90bf295)
    * - 3
      - With a slow supply ramp the loop settles while vdd still rises. The detector output follows vdd, every freshly tracked code reads high and the search runs to code 15.
      - high
@@ -31,7 +31,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The second hold capacitor starts its first track from 0 V and keeps a few mV of that step after 3 cycles, which biases the first comparison against the neighbour.
      - medium
      - Code 8 is tracked onto both hold capacitors during the bias wait.
-     - calibration bench (hold1_v and hold2_v at the end of the wait, equal at every corner and lscale in the CI run of 7d6ec34, 0.35 to 0.98 V), doc/calibration_tt.png
+     - calibration bench (hold1_v and hold2_v at the end of the wait, equal at every corner and lscale in the CI run of 90bf295, 0.35 to 0.98 V), doc/calibration_tt.png
    * - 5
      - At the swap each hold capacitor shares charge with the StrongARM input that held the other level. With 60 to 100 fF against 1 pF the second comparison sees only 0.82 to 0.92 of the difference.
      - medium
@@ -41,7 +41,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - Common-mode stability was not held. The mixer load vanishes in common mode, where the tank resonates near 3.2 GHz with only the coil loss.
      - medium
      - K and Delta are the worse of the differential and common modes of the mixed-mode S-parameters. The cascode gates have their own RC-decoupled node.
-     - rf bench: common-mode K 3.24 to 6.90, differential 2.80 to 5.92 with the mixer load outside the two-port and 10.2 to 26.9 with it inside (the CI run of 7d6ec34, extracted core and bank); stability_k, stability_delta
+     - rf bench: common-mode K 3.24 to 6.90, differential 2.80 to 5.92 with the mixer load outside the two-port and 10.2 to 26.9 with it inside (the CI run of 90bf295, extracted core and bank); stability_k, stability_delta
    * - 7
      - The CI budget counted one run of each bench, but the limits multiply the runs (12 calibration transients, 124 model runs, 120 comparator runs).
      - medium
@@ -51,17 +51,17 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The tuning range is asymmetric. Uniform capacitance steps from code 8 give +15% and -9% of f, and the step shrinks at the high codes.
      - low
      - The range is stated as about -10% and +16%, with 1.9 GHz between codes 7 and 8 at tt.
-     - rf bench: range -7.3 to -8.9% and +11.1 to +14.3% against code 8 on the extracted bank, short of the stated range; with the load coil at 1.90 nH, 1.9 GHz stays inside it for lscale 0.9 to 1.1 at every corner by about 1.5% (the CI run of 7d6ec34), and calibration found the best code at every corner and lscale
+     - rf bench: range -7.3 to -8.9% and +11.1 to +14.3% against code 8 on the extracted bank, short of the stated range; with the load coil at 1.90 nH, 1.9 GHz stays inside it for lscale 0.9 to 1.1 at every corner by about 1.5% (the CI run of 90bf295), and calibration found the best code at every corner and lscale
    * - 9
      - The start-up row passes when the bias never starts. A bench that compares the core current with its own value at 5 us sees a dead loop's leakage settle at once.
      - high
      - The startup bench finds the conducting operating point with a nodeset at the same corner, and prints settle_us only if the current at 5 us is within 5% of it and bias_ok is high.
-     - startup bench; the planted fault that leaves the start-up branch unconnected fails bias_settling (faults check, the CI run of 7d6ec34)
+     - startup bench; the planted fault that leaves the start-up branch unconnected fails bias_settling (faults check, the CI run of 90bf295)
    * - 10
      - Rows specified on the extracted core (gain, S11, K, Delta, model agreement) can be met on schematics while layout wiring detunes the input.
      - high
      - Until the core is drawn these rows are judged on the schematic, every figure says so, and the drawn and extracted core stays in the pending list. Once a layout exists, calibration, rf and model must simulate the extracted lna_core and cap_bank and fail when the extraction is missing.
-     - closed by the drawn core and bank: calibration, rf, startup and iip3 simulate their extraction (signoff/dubla.toml, layout and extracted keys), and a missing layout or extraction fails the run; gain, S11, K and Delta at every corner from the extracted core and bank in the CI run of 7d6ec34
+     - closed by the drawn core and bank: calibration, rf, startup and iip3 simulate their extraction (signoff/dubla.toml, layout and extracted keys), and a missing layout or extraction fails the run; gain, S11, K and Delta at every corner from the extracted core and bank in the CI run of 90bf295
    * - 11
      - The comparator was a complementary double-tail latch, not the StrongARM that the specification names. The held levels span 0.29 to 1.15 V over the corners, which neither an nfet nor a pfet StrongARM alone covered.
      - high
@@ -76,12 +76,12 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - K and Delta were computed with the mixer's 500 ohm inside the two-port, which raised differential K from about 5.5 to 16 at tt.
      - low
      - The rf bench runs the four ports a second time with the mixer load outside them and prints both cases. k_min and delta_max are the worst of the differential and common modes of both.
-     - stability_k, stability_delta (rf bench, figures k_min_dd_bare and k_min_cc_bare); K 2.80 at worst (ff_cold, differential, load outside), |Delta| 0.990 (the CI run of 7d6ec34)
+     - stability_k, stability_delta (rf bench, figures k_min_dd_bare and k_min_cc_bare); K 2.80 at worst (ff_cold, differential, load outside), |Delta| 0.990 (the CI run of 90bf295)
    * - 14
      - At the end of the 24-cycle wait the detector level was still rising, so a code tracked later read high. The detector alone settles within about 70 ns of det_en (drift over a search step below 0.002 mV at every corner and crossing, detector bench), so the drift came from the core's bias current, still settling after bias_ok. In the calibration bench at tt the level moved by 8.6 mV over the last 6 cycles of the wait, against a third of the tie window of about 1.3 mV.
      - low
      - The wait grows from 24 to 40 cycles, so the longest search ends 97 cycles after bias_ok (1.17 us) instead of 81. The calibration bench prints wait_drift_mv, the level's move over the last 6 cycles of the wait, and the detector bench prints its own drift.
-     - calibration bench (wait_drift_mv at every corner and lscale, -0.05 to 0.93 mV in the CI run of 7d6ec34), detector bench (``make detector``), search_loss, search_time
+     - calibration bench (wait_drift_mv at every corner and lscale, -0.05 to 0.93 mV in the CI run of 90bf295), detector bench (``make detector``), search_loss, search_time
    * - 15
      - The planted bank weight slip as first planned (one unit of bit 3 on bit 2's driver) moves the gain by only 0.5 to 0.6 dB, under model_agreement's 1 dB, and a patch to the schematic alone changes nothing once the bank's layout is simulated.
      - high
