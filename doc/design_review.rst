@@ -71,7 +71,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - On a fresh clone ``make calibrate`` stopped with "No module named 'skrf'", because only CI installed the Python packages.
      - medium
      - The Makefile installs requirements.txt into build/venv as a prerequisite of both of the README's commands and puts it first on PATH. .ci/run calls ``make check`` and installs nothing of Python itself.
-     - ``make calibrate`` and ``make check`` on a fresh clone with an empty HOME (``make check`` in the CI run of 7d6ec34, whose .ci/run calls it on a clean clone with an empty HOME, and ``make calibrate`` on another clean clone of 7d6ec34 with an empty HOME (exit 0, codes 10, 7 and 4, each the best, in 5 min 20 s of wall time); in both, build/venv was made from nothing)
+     - ``make calibrate`` and ``make check`` on a fresh clone with an empty HOME: ``make check`` in the CI run of 90bf295, whose .ci/run calls it on a clean clone with an empty HOME, and ``make calibrate`` on another clean clone of b863dc8 with an empty HOME (exit 0, codes 10, 7 and 4, each the best, in 4 min 27 s of wall time); in both, build/venv was made from nothing
    * - 13
      - K and Delta were computed with the mixer's 500 ohm inside the two-port, which raised differential K from about 5.5 to 16 at tt.
      - low
