@@ -26,7 +26,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - With a slow supply ramp the loop settles while vdd still rises. The detector output follows vdd, every freshly tracked code reads high and the search runs to code 15.
      - high
      - The host releases rst_n once vdd is final. The replica-referenced gain stage rejects vdd drift to first order.
-     - calibration (rst_n released at the end of its ramp); ``make ramp20``, record in doc/records/ramp20_tt.txt: at tt and lscale 1.0 the search ended at code 8, the best code, with no loss
+     - calibration (rst_n released at the end of its ramp); ``make ramp20`` on the circuits of 90bf295, record in doc/records/ramp20_tt.txt: at tt and lscale 1.0 the search ended at code 7, the best code, with no loss, 0.73 us after the release of rst_n. The core current had settled 0.87 us before that release, so counted from bias settling the search took 1.60 us, over 1.5 us (pending ramp20_search_time)
    * - 4
      - The second hold capacitor starts its first track from 0 V and keeps a few mV of that step after 3 cycles, which biases the first comparison against the neighbour.
      - medium
