@@ -149,6 +149,8 @@ The limits are 0.5 dB of loss and 1.5 us of search, measured from the 5% settlin
 
 At the crossings of the specification's ranges (``make crossings`` on the circuits of commit 90bf295, record in doc/records/crossings.txt) every row of the shorter benches is met at x_ss_cold_low, x_ff_hot_low and x_ff_cold_high as at ss_cold: S11 is -10.2 dB at worst (x_ff_hot_low), K 3.12 at least (x_ff_cold_high), the comparator offset sigma 2.88 mV at most (x_ss_cold_low), with no range failure, and bias settling 0.56 us at most. A whole calibration at x_ff_hot_low ended at the best code for lscale 0.9, 1.0 and 1.1 (codes 12, 8 and 5) within 0.67 us, with 15.66 dB of gain at least.
 
+With a 20 us supply ramp (``make ramp20`` on the circuits of commit 90bf295, tt, lscale 1.0, record in doc/records/ramp20_tt.txt) the search ended at the best code, 0.73 us after the host released ``rst_n`` at the end of the ramp. The core current had settled 0.87 us before that release, so counted from bias settling the search took 1.60 us, over the 1.5 us of the specification. This stands in the pending list.
+
 Bias, detector and comparator
 -----------------------------
 
