@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets and bench figures that no row reads.
+All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets, bench figures and a slow-ramp record that no row reads.
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
