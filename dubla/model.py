@@ -85,12 +85,9 @@ def _ports(path):
 def read_path(folder):
     """Gain at every code, and the two excitations at the fitted codes."""
     folder = Path(folder)
-    gains = []
-    for code in range(16):
-        port = _ports(folder / f"path_code{code}.dat")
-        gains.append(float(20 * np.log10(abs(port["v2"]))))
-    runs = {code: (_ports(folder / f"path_code{code}.dat"), _ports(folder / f"inject_code{code}.dat"))
-            for code in FIT_CODES}
+    ports = [_ports(folder / f"path_code{code}.dat") for code in range(16)]
+    gains = [float(20 * np.log10(abs(port["v2"]))) for port in ports]
+    runs = {code: (ports[code], _ports(folder / f"inject_code{code}.dat")) for code in FIT_CODES}
     return {"gain_db": gains, "runs": runs}
 
 
