@@ -17,11 +17,14 @@ from dubla.spiceio import DataError, read_wrdata  # noqa: E402
 
 F_TONE = 1.9e9
 TONE_DBM = -25.0
-SOURCE_OHM = 100.0
 CLOCK_HZ = 82.944e6
 STOP_US = 2.2
+AFTER_DONE_US = 0.15
 MAX_STEP = 30e-12
 SETTLE_BAND = 0.05
+
+# differential IP from a 100 ohm source; single-ended variant from 50 ohm through the balun
+SOURCE_OHM = {"diff": 100.0, "se": 50.0}
 
 
 class BenchError(Exception):
@@ -30,7 +33,7 @@ class BenchError(Exception):
 
 def environment():
     try:
-        return {
+        env = {
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
@@ -38,15 +41,21 @@ def environment():
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "lscale": float(os.environ.get("SIGNOFF_LSCALE", "1.0")),
             "ramp_us": float(os.environ.get("DUBLA_RAMP_US", "0.2")),
+            "variant": os.environ.get("DUBLA_VARIANT", "diff"),
         }
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    if env["variant"] not in SOURCE_OHM:
+        raise BenchError(f"DUBLA_VARIANT is {env['variant']}, not one of {' '.join(SOURCE_OHM)}")
+    return env
 
 
 def includes(env):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    for name in ("spice/coils.spice", "spice/dubla.spice", "spice/search_logic.spice",
-                 "benches/board.spice"):
+    names = ["spice/coils.spice", "spice/dubla.spice", "spice/search_logic.spice", "benches/board.spice"]
+    if env["variant"] == "se":
+        names += ["spice/balun.spice", "spice/dubla_se.spice"]
+    for name in names:
         path = ROOT / name
         if not path.is_file():
             raise BenchError(f"{path} is missing")
@@ -54,17 +63,43 @@ def includes(env):
     return "\n".join(lines)
 
 
-def tone_amplitude():
-    """Peak EMF of the tone, differential, for TONE_DBM available from SOURCE_OHM."""
+def tone_amplitude(variant):
+    """Peak EMF of the tone for TONE_DBM available from the variant's source."""
     power = 1e-3 * 10 ** (TONE_DBM / 10)
-    return np.sqrt(8 * power * SOURCE_OHM)
+    return np.sqrt(8 * power * SOURCE_OHM[variant])
+
+
+def transient_source(env, amplitude):
+    """Tone source, board parts and the IP instance of the transient."""
+    lscale = env["lscale"]
+    if env["variant"] == "se":
+        return f"""* tone from the 50 ohm source into the balun; the secondary returns through the board's Lg
+vrf src 0 sin(0 {amplitude} {F_TONE} 0 0 0)
+rs src rf 50
+xlgp lgp_out rfp board_lg lg={{lg_se}}
+xlgn lgn_out rfn board_lg lg={{lg_se}}
+xmixer outp outn mixer_load
+
+xdut rf lgp_out lgn_out rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla_se
++ lscale={lscale}"""
+    half = amplitude / 2
+    return f"""* tone from the 100 ohm source through the board's Lg
+vrfp srcp 0 sin(0 {half} {F_TONE} 0 0 0)
+vrfn srcn 0 sin(0 {half} {F_TONE} 0 0 180)
+rsp srcp lgp 50
+rsn srcn lgn 50
+xlgp lgp rfp board_lg
+xlgn lgn rfn board_lg
+xmixer outp outn mixer_load
+
+xdut rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla lscale={lscale}"""
 
 
 def transient_deck(env):
     ramp = env["ramp_us"] * 1e-6
     period = 1 / CLOCK_HZ
-    half = tone_amplitude() / 2
     stop = STOP_US * 1e-6 + ramp - 0.2e-6
+    prefix = SE_PREFIX if env["variant"] == "se" else "xdut"
     return f"""* DUBLA calibration transient
 {includes(env)}
 
@@ -76,32 +111,68 @@ vgnd vss 0 0
 vrst rst_n 0 pwl(0 0 {ramp} 0 {ramp + 100e-12} {env['vdd']})
 vclk clk 0 pulse(0 {env['vdd']} {period / 2} 100p 100p {period / 2 - 100e-12} {period})
 
-* tone from the 100 ohm source through the board's Lg
-vrfp srcp 0 sin(0 {half} {F_TONE} 0 0 0)
-vrfn srcn 0 sin(0 {half} {F_TONE} 0 0 180)
+{transient_source(env, tone_amplitude(env['variant']))}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save {saves(prefix)}
+
+* The run stops {AFTER_DONE_US} us after done, which leaves enough to average the power: the
+* rest of the fixed window would only repeat the held code.
+stop when v(done) > {0.75 * env['vdd']}
+tran 10p {stop} 0 {MAX_STEP} uic
+let stopped = time[length(time) - 1]
+if stopped < {stop - 1e-9}
+  let resume_to = stopped + {AFTER_DONE_US * 1e-6}
+  delete all
+  stop when time > $&resume_to
+  resume
+end
+wrdata transient.dat {saves(prefix)}
+echo "transient written"
+.endc
+.end
+"""
+
+
+def saves(prefix):
+    return " ".join(["v(done)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+                    + [f"v({prefix}.{net})" for net in ANALOG_NETS] + ["i(vsup)"]
+                    + [f"l.{prefix}.xanalog.{coil}.l1#branch" for coil in ("xlsp", "xlsn")])
+
+
+# the differential IP inside the variant's top level
+SE_PREFIX = "xdut.xdubla"
+
+ANALOG_NETS = ["bias_ok", "strobe", "trk1", "trk2", "xanalog.vdet", "xanalog.xcmp.hold1", "xanalog.xcmp.hold2"]
+
+
+def ac_source(env):
+    """1 V EMF behind the variant's source, board parts and the analog part of the IP."""
+    lscale = env["lscale"]
+    if env["variant"] == "se":
+        return f"""* 1 V EMF behind 50 ohm into the balun
+vrf src 0 dc 0 ac 1
+rs src rf 50
+xlgp lgp_out rfp board_lg lg={{lg_se}}
+xlgn lgn_out rfn board_lg lg={{lg_se}}
+xmixer outp outn mixer_load
+
+xdut rf lgp_out lgn_out rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss
++ dubla_se_analog lscale={lscale}"""
+    return f"""* 1 V differential EMF behind 100 ohm
+vrfp srcp 0 dc 0 ac 0.5
+vrfn srcn 0 dc 0 ac 0.5 180
 rsp srcp lgp 50
 rsn srcn lgn 50
 xlgp lgp rfp board_lg
 xlgn lgn rfn board_lg
 xmixer outp outn mixer_load
 
-xdut rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla lscale={env['lscale']}
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe) v(xdut.trk1) v(xdut.trk2)
-+ v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2) i(vsup)
-+ l.xdut.xanalog.xlsp.l1#branch l.xdut.xanalog.xlsn.l1#branch
-tran 10p {stop} 0 {MAX_STEP} uic
-wrdata transient.dat v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.bias_ok) v(xdut.strobe)
-+ v(xdut.trk1) v(xdut.trk2) v(xdut.xanalog.vdet) v(xdut.xanalog.xcmp.hold1) v(xdut.xanalog.xcmp.hold2)
-+ i(vsup) l.xdut.xanalog.xlsp.l1#branch l.xdut.xanalog.xlsn.l1#branch
-echo "transient written"
-.endc
-.end
-"""
+xdut rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss dubla_analog
++ lscale={lscale}"""
 
 
 def ac_deck(env):
@@ -127,17 +198,7 @@ vtrk2 trk2 0 0
 vswap swap 0 0
 vstrobe strobe 0 0
 
-* 1 V differential EMF behind 100 ohm
-vrfp srcp 0 dc 0 ac 0.5
-vrfn srcn 0 dc 0 ac 0.5 180
-rsp srcp lgp 50
-rsn srcn lgn 50
-xlgp lgp rfp board_lg
-xlgn lgn rfn board_lg
-xmixer outp outn mixer_load
-
-xdut rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss dubla_analog
-+ lscale={env['lscale']}
+{ac_source(env)}
 
 .control
 set num_threads=1
@@ -313,7 +374,10 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
     steps = run_ngspice(folder, "transient_run", transient_deck(env))
-    transient = evaluate_transient(env, read_wrdata(folder / "transient.dat"))
+    data = read_wrdata(folder / "transient.dat")
+    if env["variant"] == "se":
+        data = {name.replace(SE_PREFIX + ".", "xdut."): wave for name, wave in data.items()}
+    transient = evaluate_transient(env, data)
     transient["cosim_backsteps"] = len(steps)
     transient["cosim_backstep_ps"] = max(steps, default=0.0) * 1e12
     run_ngspice(folder, "ac_run", ac_deck(env))
