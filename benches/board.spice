@@ -6,6 +6,9 @@ l1 a mid {lg}
 r1 mid b {2*3.14159265*1.9e9*lg/30}
 .ends board_lg
 
+* board Lg of the single-ended variant, shortened by the balun's leakage inductance
+.param lg_se=14n
+
 * differential mixer input, 1 pF in parallel with 500 ohm
 .subckt mixer_load p n
 c1 p n 1p
