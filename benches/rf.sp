@@ -121,8 +121,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bit3 = $&b3
   reset
 
-  * 100 points a decade from 99.7 MHz, placed so that 1.9 GHz is a grid point
-  ac dec 100 99.71e6 10.3e9
+  * 100 points a decade from 1.9 GHz / 10^1.28, so that 1.9 GHz itself is a point.
+  * ngspice spreads floor(100*decades) steps evenly between start and stop: the span is
+  * 2.01 decades and 10^-8 more, which keeps that count at 201 despite rounding.
+  ac dec 100 99.71341745e6 10.20360437e9
   let v11 = v(p11)
   let v21 = v(p21)
   let v31 = v(p31)
@@ -160,7 +162,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata bare_code{$code}.dat u11 u21 u31 u41 u12 u22 u32 u42 u13 u23 u33 u43 u14 u24 u34 u44
   wrdata gain_code{$code}.dat g
 
-  noise v(goutp, goutn) vemfp lin 9 1.5e9 2.3e9
+  * nine points from 1.9 GHz / 10^0.08, the fifth at 1.9 GHz and each a point of the
+  * sweep above: noise steps by exactly 10^(1/50) from its start
+  noise v(goutp, goutn) vemfp dec 50 1.580351165e9 2.289568287e9
   setplot previous
   wrdata noise_code{$code}.dat onoise_spectrum
   destroy all

@@ -9,10 +9,10 @@ from .spiceio import DataError, read_wrdata
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubla")
     commands = parser.add_subparsers(dest="command", required=True)
-    gain = commands.add_parser("gain", help="gain in dB of a complex vector at one frequency")
+    gain = commands.add_parser("gain", help="gain in dB of a complex vector at one point of its sweep")
     gain.add_argument("file")
     gain.add_argument("--vector", required=True)
-    gain.add_argument("--at", type=float, required=True)
+    gain.add_argument("--at", type=float, required=True, help="Hz; the sweep must hold it, nothing is interpolated")
     peak = commands.add_parser("peak", help="frequency of the largest magnitude")
     peak.add_argument("file")
     peak.add_argument("--vector", required=True)

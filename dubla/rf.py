@@ -10,21 +10,22 @@ Z0_OHM = 50.0
 
 
 def at_frequency(freq, values, target, rel_tol=1e-6):
-    """Value at target, which the sweep must contain (to rel_tol) or bracket."""
+    """Value at target, which must be a point of the sweep (to rel_tol).
+
+    Nothing is interpolated: near the input's resonance S turns by tens of degrees between
+    two points of a 100-a-decade grid, and a straight line between them reads half a dB off.
+    """
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values)
     if freq.size == 0:
         raise DataError("empty sweep")
-    if target < freq.min() * (1 - rel_tol) or target > freq.max() * (1 + rel_tol):
-        raise DataError(f"sweep {freq.min():.4g} to {freq.max():.4g} Hz misses {target:.4g} Hz")
+    if values.shape[:1] != freq.shape:
+        raise DataError(f"{values.shape[0] if values.ndim else 0} values against {freq.size} frequencies")
     nearest = int(np.argmin(np.abs(freq - target)))
-    if abs(freq[nearest] - target) <= rel_tol * target:
-        return values[nearest]
-    order = np.argsort(freq)
-    if np.iscomplexobj(values):
-        return (np.interp(target, freq[order], values[order].real)
-                + 1j * np.interp(target, freq[order], values[order].imag))
-    return np.interp(target, freq[order], values[order])
+    if abs(freq[nearest] - target) > rel_tol * target:
+        raise DataError(f"sweep {freq.min():.4g} to {freq.max():.4g} Hz has no point at {target:.6g} Hz "
+                        f"(nearest {freq[nearest]:.6g} Hz); give the figure a run of its own")
+    return values[nearest]
 
 
 def port_voltages(data, ports=4, prefix="v"):
@@ -122,3 +123,64 @@ def worst(figures, largest=True):
         raise DataError("a figure that is not finite")
     key = (max if largest else min)(values, key=values.get)
     return values[key], key
+
+
+def balun_mixed_mode(s):
+    """(s_diff, s_common) of a 3-port with its single-ended input at port 1 and its output pair at 2, 3.
+
+    The output pair takes the orthonormal mixed-mode transform, so the differential port
+    is referred to 2*z0 and the common-mode port to z0/2; the input keeps z0.
+    """
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (3, 3):
+        raise DataError(f"a balun's mixed mode needs a 3-port, got shape {s.shape}")
+    s11, s12, s13 = s[:, 0, 0], s[:, 0, 1], s[:, 0, 2]
+    s21, s22, s23 = s[:, 1, 0], s[:, 1, 1], s[:, 1, 2]
+    s31, s32, s33 = s[:, 2, 0], s[:, 2, 1], s[:, 2, 2]
+    root = np.sqrt(0.5)
+
+    s_diff = np.empty((s.shape[0], 2, 2), dtype=complex)
+    s_diff[:, 0, 0] = s11
+    s_diff[:, 0, 1] = root * (s12 - s13)
+    s_diff[:, 1, 0] = root * (s21 - s31)
+    s_diff[:, 1, 1] = 0.5 * (s22 - s23 - s32 + s33)
+
+    s_common = np.empty((s.shape[0], 2, 2), dtype=complex)
+    s_common[:, 0, 0] = s11
+    s_common[:, 0, 1] = root * (s12 + s13)
+    s_common[:, 1, 0] = root * (s21 + s31)
+    s_common[:, 1, 1] = 0.5 * (s22 + s23 + s32 + s33)
+    return s_diff, s_common
+
+
+def real_power(v, i):
+    """Power into a branch from peak phasors, current taken into the branch."""
+    return 0.5 * np.real(np.asarray(v, dtype=complex) * np.conj(np.asarray(i, dtype=complex)))
+
+
+def balun_loss_db(v_primary, i_primary, v_p, i_p, v_n, i_n):
+    """Insertion loss from the power into the primary over the power out of both secondary pads."""
+    power_in = real_power(v_primary, i_primary)
+    power_out = real_power(v_p, i_p) + real_power(v_n, i_n)
+    if np.any(power_in <= 0) or np.any(power_out <= 0):
+        raise DataError("the balun's input and output powers must both be positive")
+    # a passive balun cannot give more than it takes; allow only rounding
+    if np.any(power_out > power_in * (1 + 1e-9)):
+        raise DataError("more power out of the balun than into it")
+    return 10.0 * np.log10(power_in / power_out)
+
+
+def imbalance(v_p, v_n):
+    """(amplitude in dB, phase in degrees from 180) of a pair that should be equal and opposite."""
+    v_p = np.asarray(v_p, dtype=complex)
+    v_n = np.asarray(v_n, dtype=complex)
+    if np.any(np.abs(v_p) == 0) or np.any(np.abs(v_n) == 0):
+        raise DataError("imbalance of a pair with a zero side")
+    ratio = v_p / v_n
+    return 20.0 * np.log10(np.abs(ratio)), np.degrees(np.angle(-ratio))
+
+
+def worst_magnitude(figures):
+    """(value, key) of the figure of largest magnitude in a dict of code -> figure, sign kept."""
+    _, key = worst({key: abs(float(value)) for key, value in figures.items()}, largest=True)
+    return float(figures[key]), key

@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,10 +9,17 @@ import pytest
 from dubla import rf
 from dubla.spiceio import DataError, read_wrdata
 
+CASES = Path(__file__).parent / "cases"
+BENCHES = Path(__file__).parents[1] / "benches"
+
 # the network of tests/cases/rlc_ports.sp
 RSER, RDIFF, LDIFF, CDIFF, CCM = 20.0, 400.0, 4e-9, 1.754e-12, 0.5e-12
 RSOURCE = 100.0
 TEMP_C = 27.0
+
+# the series RLC of tests/cases/rlc_grid.sp, tuned to 1.9 GHz
+GRID_R, GRID_L, GRID_C = 40.0, 20e-9, 0.350835123415297e-12
+F_RF = 1.9e9
 
 
 def shunt_differential(freq):
@@ -41,6 +49,16 @@ def half_circuit_s(freq, mode):
 def gain_reference(freq):
     shunt = shunt_differential(freq)
     return shunt / (RSOURCE + 2 * RSER + shunt)
+
+
+def series_rlc_s11(freq):
+    w = 2 * np.pi * np.asarray(freq, dtype=float)
+    z = GRID_R + 1j * w * GRID_L + 1 / (1j * w * GRID_C)
+    return (z - 50.0) / (z + 50.0)
+
+
+def one_port_s11(data):
+    return rf.sparams_from_port_voltages(rf.port_voltages(data, ports=1))[:, 0, 0]
 
 
 # known answers
@@ -84,6 +102,60 @@ def test_noise_figure_of_the_resistors(rlc_run):
     # 20 ohm a side and 400 ohm across: F = 1 + (T/T0) (40 + 140^2/400) / 100
     expected = 10 * math.log10(1 + (TEMP_C + 273.15) / 290 * (2 * RSER + (RSOURCE + 2 * RSER) ** 2 / RDIFF) / RSOURCE)
     np.testing.assert_allclose(nf, expected, atol=0.01)
+
+
+# a figure at 1.9 GHz comes from a point at 1.9 GHz, never from between two points
+
+def sweep_lines(deck):
+    """The sweeps of a deck's ac dec and noise lines: dec, points a decade, start, stop."""
+    lines = [line.split() for line in Path(deck).read_text().splitlines()]
+    ac = [line[1:] for line in lines if line[:2] == ["ac", "dec"]]
+    noise = [line[-4:] for line in lines if line[:1] == ["noise"]]
+    return ac, noise
+
+
+def test_case_holds_the_rf_bench_sweeps():
+    bench_ac, bench_noise = sweep_lines(BENCHES / "rf.sp")
+    case_ac, case_noise = sweep_lines(CASES / "rlc_grid.sp")
+    assert len(bench_ac) == 1 and len(bench_noise) == 1
+    assert bench_ac[0] in case_ac and bench_noise[0] in case_noise
+
+
+def test_rf_bench_sweeps_hold_every_noise_point(rlc_grid_run):
+    sweep = read_wrdata(rlc_grid_run / "held.dat")["frequency"]
+    noise = read_wrdata(rlc_grid_run / "noise.dat")["frequency"]
+    assert noise.size == 9 and sweep.min() < 0.101e9 and sweep.max() > 9.9e9
+    for frequency in (F_RF, *noise):
+        assert np.min(np.abs(sweep - frequency)) <= 1e-6 * frequency
+    assert np.min(np.abs(noise - F_RF)) <= 1e-6 * F_RF
+
+
+def test_resonance_between_grid_points_is_refused(rlc_grid_run):
+    data = read_wrdata(rlc_grid_run / "grid.dat")
+    freq = data["frequency"]
+    assert freq.min() < F_RF < freq.max()
+    assert np.min(np.abs(freq - F_RF)) > 1e-3 * F_RF
+    with pytest.raises(DataError):
+        rf.at_frequency(freq, one_port_s11(data), F_RF)
+
+
+@pytest.mark.parametrize("run", ["held.dat", "point.dat"])
+def test_s11_at_a_point_of_the_run(rlc_grid_run, run):
+    data = read_wrdata(rlc_grid_run / run)
+    measured = rf.s_db(rf.at_frequency(data["frequency"], one_port_s11(data), F_RF))
+    expected = rf.s_db(series_rlc_s11(F_RF))
+    assert measured == pytest.approx(expected, abs=0.01)
+
+
+def test_interpolation_between_grid_points_reads_better(rlc_grid_run):
+    # a straight line between the points either side of the resonance cuts across the
+    # S11 circle, which is why the measure refuses it
+    data = read_wrdata(rlc_grid_run / "grid.dat")
+    freq, s11 = data["frequency"], one_port_s11(data)
+    above = int(np.searchsorted(freq, F_RF))
+    share = (F_RF - freq[above - 1]) / (freq[above] - freq[above - 1])
+    chord = s11[above - 1] + share * (s11[above] - s11[above - 1])
+    assert rf.s_db(chord) < rf.s_db(series_rlc_s11(F_RF)) - 0.2
 
 
 # the same checks catch a factor of 2, a swapped port and a missing sweep
