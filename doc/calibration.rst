@@ -38,7 +38,7 @@ How the bench runs
 
 benches/calibration.py is a command bench. At each corner and lscale it writes two decks into its run folder and runs them in ngspice on one thread.
 
-1. The transient ramps the supply from zero in 0.2 us with every node at zero, releases rst_n at the end of the ramp and feeds a -25 dBm, 1.9 GHz tone from the 100 ohm source through Lg. It stops 2.2 us after the start. The clock runs from time zero (see doc/failures/calibration-reset-without-edge.rst).
+1. The transient ramps the supply from zero in 0.2 us with every node at zero, releases rst_n at the end of the ramp and feeds a -25 dBm, 1.9 GHz tone from the 100 ohm source through Lg. It stops 0.15 us after done rises (an ngspice breakpoint on done, then a second one 0.15 us later), or at 2.2 us if done never rises, which the bench reports as an error. Running on to a fixed 2.2 us only repeated the held code and cost about a third of the CPU time. The single-ended variant's bench is the same with DUBLA_VARIANT=se: the tone comes from a 50 ohm source into pad rf, through the balun, and out of its secondary through the board's two Lg (lg_se, 14 nH). The clock runs from time zero (see doc/failures/calibration-reset-without-edge.rst).
 2. The AC run takes the same analog netlist with the detector off, as in receive, and the code forced to each of the 16 values, and gives the gain from the source EMF to the loaded output at 1.9 GHz.
 
 The bench then prints these figures.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The DUBLA architecture was reviewed before design work by reviewers who had only the specification, the locked limits and that plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The landed first cut was then read and run as a user would, and the plan's Layout, Model and Logic and flow sections were reviewed, which added cases 11 to 18. The model bench, once built, found case 19. The last column names the test or run that covers each case, and says whether its figures come from the schematic netlists or from the extracted core and bank. Where that run has not yet met its limit, or the part is not built, the row stands in the pending list.
+The DUBLA architecture was reviewed before design work by reviewers who had only the specification, the locked limits and that plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The landed first cut was then read and run as a user would, and the plan's Layout, Model and Logic and flow sections were reviewed, which added cases 11 to 18. The model bench, once built, found case 19. A review of the built design and of the plan's single-ended variant, drawn blocks and modes added cases 20 to 28. The last column names the test or run that covers each case, and says whether its figures come from the schematic netlists or from the extracted core and bank. Where that run has not yet met its limit, or the part is not built, the row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,48 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - high
      - The nfet pair is low-Vt, so it works from about 0.55 V up at ss_cold. A low-Vt pfet pair as well was faster still but raised the offset sigma to 6.7 mV at ss_hot, and a wider pfet tail raised it to 3.2 mV; both were dropped (doc/failures/comparator-mid-range-speed.rst). The model bench measures the offset at each sample's best held level. Decisions with a few mV still take up to 9 ns there, so tune_fsm lets cmp only select between two precomputed outcomes, the flow constrains cmp at 9.8 ns after the clock edge, and the model bench reads it at that moment (doc/failures/logic-late-cmp.rst).
      - model bench at every corner, 30 samples (search_loss_model, search_time_model); comparator bench (offset sigma 2.37 to 2.58 mV, no range failure); the calibration at every corner and lscale (the CI run of 90bf295). the flow's setup slack with cmp at 9.8 ns; late_decisions at the 0.40 V end at ss_cold stays pending (comparator_decision_time)
+   * - 20
+     - The rf bench read S11 at 1.9 GHz by interpolating complex S between two points of its 100-a-decade grid (1.868 and 1.911 GHz), and the gain used for the noise figure the same way. It printed -11.67 dB at tt and -11.07 dB at ss_cold.
+     - medium
+     - rf.at_frequency refuses a target that is not a point of the sweep. The rf bench's sweep starts at 1.9 GHz / 10^1.28 and its noise sweep at 1.9 GHz / 10^0.08, so 1.9 GHz is a point of both (doc/failures/rf-interpolated-figures.rst). The RF measures' tests use an RLC whose resonance lies between grid points (tests/cases/rlc_grid.sp): the measure refuses that sweep and gives the analytic value on one that holds the point.
+     - s11 and noise_figure in both variants; tests/test_rf.py. ``make sp-check`` (doc/records/sp_check.txt) compares the rf bench's worst-code S11 with ngspice's own S-parameter analysis at exactly 1.9 GHz on the same extracted core and bank: -11.5749 against -11.5749 dB at tt and -10.9725 against -10.9725 dB at ss_cold, equal to the fourth decimal. The review's own S-parameter figures (-11.15 and -10.45 dB) were not reproduced by this run, and the setup behind them is not known here. For the single-ended variant ngspice's S-parameter analysis with one 50 ohm port at pad rf gave -17.471 dB at tt, against -17.47 dB from the balun's match testbench; that check is not yet a make target
+   * - 21
+     - cmp reaches about twenty registers of tune_fsm through the second comparison's multiplexer, so a late decision can be taken differently by different registers.
+     - medium
+     - cmp enters through one flip-flop, and only its output reaches the rest.
+     - not built yet: the modes rewrite tune_fsm
+   * - 22
+     - rst_n releases asynchronously into every register.
+     - low
+     - A two-flop reset synchroniser.
+     - not built yet: the modes rewrite tune_fsm
+   * - 23
+     - lna_core.sch is a set of devices joined by net labels, with no wire.
+     - low
+     - Draw it as the circuit, wired, with the size notes beside the devices.
+     - not built yet (pending lna_core_schematic_wired)
+   * - 24
+     - The single-ended variant as first planned, with one Lg on the single-ended side and the balun's secondary straight onto the gates, cannot be matched: 7 to 11 dB would be lost in the windings.
+     - high
+     - The secondary leaves on two pads, through the board's two Lg (14 nH, Q 30), back to rfp and rfn, so the gates' series resonance stays in a high-Q part. The balun is a stacked transformer model (spice/balun.spice) with a kit MIM across its primary (doc/balun.rst).
+     - signoff/dubla_se.toml: gain, noise_figure, s11, stability_k, stability_delta, function_tt, search_loss and search_time at the four corners; its rf bench prints the balun's loss, imbalance and the real part at the pad (CI_SE_FIGURES)
+   * - 25
+     - With a 20 us supply ramp the search misses search_time once the wait counts from bias_ok, because the core settles before the host releases rst_n.
+     - high
+     - The core's mirror and cascode divider switch on at the release of rst_n and en.
+     - not built yet: the modes put the switch in the core (pending ramp20_search_time)
+   * - 26
+     - Sleep current would exceed its budget, and the planned measure cannot see tune_fsm's leakage.
+     - high
+     - An en-gated header for the whole bias cell, and tune_fsm's leakage from a gate-level netlist, printed term by term.
+     - not built yet: the modes
+   * - 27
+     - A re-track of one step each way cannot follow a large move, and neighbours formed in four bits wrap round from 15 to 0.
+     - medium
+     - The re-track is the start-up hill-climb from the held code, inward at 0 and 15.
+     - not built yet: the modes
+   * - 28
+     - CI would grow to about 280 CPU-minutes with the variant, the modes and more drawn blocks, and calibration runs already took 242 to 309 s.
+     - medium
+     - A calibration run stops 0.15 us after done instead of at a fixed 2.2 us (165 s of CPU at tt and lscale 1.0 on an idle machine, against 265 s). The variant costs 12 calibrations and four rf runs.
+     - the CI log's times in the README (CI_TIMES)
