@@ -48,7 +48,7 @@ The balun loss is the power into the primary at the pad over the power that the 
 Figures
 -------
 
-The figures below come from the balun model with the extracted lna_core and cap_bank, the bias, detector and comparator schematics, the coils, the two board Lg and the mixer load (1 pF || 500 ohm), in a scratch testbench of the single-ended path at exactly 1.9 GHz (AC and .noise with the default solver). The detector is off and the comparator idle, as in receive. Each figure is the worst of the 16 bank codes unless the row says otherwise. Gain is from the 50 ohm source's EMF to the loaded differential output. The noise figure is a .noise estimate without induced gate noise, referred to 290 K.
+The figures below come from a scratch testbench of the path, which is not committed; the committed rf bench of signoff/dubla_se.toml gives the same loss and imbalance in the CI run of commit 451c964, and its S11, measured with 50 ohm on the output ports, reads -17.17 dB at tt against -17.47 dB here (the datasheet holds that run's figures). They come from the balun model with the extracted lna_core and cap_bank, the bias, detector and comparator schematics, the coils, the two board Lg and the mixer load (1 pF || 500 ohm), in a scratch testbench of the single-ended path at exactly 1.9 GHz (AC and .noise with the default solver). The detector is off and the comparator idle, as in receive. Each figure is the worst of the 16 bank codes unless the row says otherwise. Gain is from the 50 ohm source's EMF to the loaded differential output. The noise figure is a .noise estimate without induced gate noise, referred to 290 K.
 
 .. list-table::
    :header-rows: 1

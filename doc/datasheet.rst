@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 90bf295 on a clean clone, unless its paragraph names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 90bf295 on a clean clone, unless its paragraph names another run. The Single-ended variant section and the S11 figures stated at exactly 1.9 GHz come from the CI run of commit 451c964, where the differential IP's S11 at the worst code is -11.57 dB at tt, -11.33 dB at ss_hot, -10.97 dB at ss_cold and -12.75 dB at ff_cold (the earlier figures were interpolated between two sweep points and read up to 0.1 dB better). lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -150,6 +150,84 @@ The limits are 0.5 dB of loss and 1.5 us of search, measured from the 5% settlin
 At the crossings of the specification's ranges (``make crossings`` on the circuits of commit 90bf295, record in doc/records/crossings.txt) every row of the shorter benches is met at x_ss_cold_low, x_ff_hot_low and x_ff_cold_high as at ss_cold: S11 is -10.2 dB at worst (x_ff_hot_low), K 3.12 at least (x_ff_cold_high), the comparator offset sigma 2.88 mV at most (x_ss_cold_low), with no range failure, and bias settling 0.56 us at most. A whole calibration at x_ff_hot_low ended at the best code for lscale 0.9, 1.0 and 1.1 (codes 12, 8 and 5) within 0.67 us, with 15.66 dB of gain at least.
 
 With a 20 us supply ramp (``make ramp20`` on the circuits of commit 90bf295, tt, lscale 1.0, record in doc/records/ramp20_tt.txt) the search ended at the best code, 0.73 us after the host released ``rst_n`` at the end of the ramp. The core current had settled 0.87 us before that release, so counted from bias settling the search took 1.60 us, over the 1.5 us of the specification. This stands in the pending list.
+
+Single-ended variant
+--------------------
+
+The variant is the same IP behind an on-chip balun. A 50 ohm source drives pad rf and the balun's primary, whose other end is at vss. The centre-tapped secondary leaves on two pads, passes through the board's two Lg (14 nH, Q 30) and comes back on rfp and rfn, so the gates' series resonance stays in a high-Q part. The balun is a stacked-transformer model with Q 8 windings, k 0.78 from the primary to the whole secondary, a turns ratio of 1.45 and a 30 x 30 um kit MIM across the primary (doc/balun.rst). The figures come from signoff/dubla_se.toml in the CI run of commit 451c964, on the balun model with the extracted core and bank and the other blocks' schematics. Gain is from the 50 ohm source's EMF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB)
+     - 17.87 / 18.45 / 18.95
+     - 16.62 / 17.26 / 17.78
+     - 16.08 / 16.68 / 17.18
+     - 20.23 / 20.77 / 21.23
+     - 12 or more
+   * - NF from 50 ohm, worst code (dB)
+     - 3.17
+     - 3.75
+     - 2.78
+     - 2.51
+     - 4.5 or less
+   * - S11 against 50 ohm, worst code (dB)
+     - -17.17
+     - -15.70
+     - -16.45
+     - -13.47
+     - -8 or less
+   * - Rollett K, least
+     - 13.4
+     - 22.1
+     - 22.1
+     - 8.57
+     - more than 1
+   * - abs(Delta), largest
+     - 0.980
+     - 0.981
+     - 0.981
+     - 0.980
+     - less than 1
+   * - search loss, worst lscale (dB)
+     - 0
+     - 0.019
+     - 0
+     - 0
+     - 0.5 or less
+   * - search time, worst lscale (us)
+     - 0.70
+     - 0.65
+     - 0.67
+     - 0.68
+     - 1.5 or less
+   * - balun loss with the core attached (dB)
+     - 1.48
+     - 1.48
+     - 1.49
+     - 1.54
+     - plan 1.6 or less
+   * - imbalance at rfp, rfn (dB, degrees)
+     - 0.30, 0.62
+     - 0.29, 0.51
+     - 0.30, 0.45
+     - 0.31, 0.83
+     - plan 1 dB, 10 degrees
+   * - real part at pad rf, worst-S11 code (ohm)
+     - 63.9
+     - 53.8
+     - 51.3
+     - 71.7
+     -
+
+K and Delta are taken from the single-ended input to the differential output and to the common-mode output, from 0.1 to 10 GHz at every code, with the mixer load inside and outside the two-port, and the table gives the worst of the four. The balun loss is the power into the primary at the pad over the power that the secondary delivers into the two board Lg. For k 0.78 and Q 8 no termination does better than 1.38 dB. The noise figure is a .noise estimate without induced gate noise and includes the balun's loss. The calibration found the best code at every corner and lscale except ss_hot at lscale 1.1, where it stopped at code 4 with 0.019 dB of loss.
+
 
 Bias, detector and comparator
 -----------------------------

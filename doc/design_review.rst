@@ -111,7 +111,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The rf bench read S11 at 1.9 GHz by interpolating complex S between two points of its 100-a-decade grid (1.868 and 1.911 GHz), and the gain used for the noise figure the same way. It printed -11.67 dB at tt and -11.07 dB at ss_cold.
      - medium
      - rf.at_frequency refuses a target that is not a point of the sweep. The rf bench's sweep starts at 1.9 GHz / 10^1.28 and its noise sweep at 1.9 GHz / 10^0.08, so 1.9 GHz is a point of both (doc/failures/rf-interpolated-figures.rst). The RF measures' tests use an RLC whose resonance lies between grid points (tests/cases/rlc_grid.sp): the measure refuses that sweep and gives the analytic value on one that holds the point.
-     - s11 and noise_figure in both variants; tests/test_rf.py. ``make sp-check`` (doc/records/sp_check.txt) compares the rf bench's worst-code S11 with ngspice's own S-parameter analysis at exactly 1.9 GHz on the same extracted core and bank: -11.5749 against -11.5749 dB at tt and -10.9725 against -10.9725 dB at ss_cold, equal to the fourth decimal. The review's own S-parameter figures (-11.15 and -10.45 dB) were not reproduced by this run, and the setup behind them is not known here. For the single-ended variant ngspice's S-parameter analysis with one 50 ohm port at pad rf gave -17.471 dB at tt, against -17.47 dB from the balun's match testbench; that check is not yet a make target
+     - s11 and noise_figure in both variants; tests/test_rf.py. ``make sp-check`` (doc/records/sp_check.txt) compares the rf bench's worst-code S11 with ngspice's own S-parameter analysis at exactly 1.9 GHz on the same extracted core and bank: -11.5749 against -11.5749 dB at tt and -10.9725 against -10.9725 dB at ss_cold, equal to the fourth decimal. The review's own S-parameter figures (-11.15 and -10.45 dB) were not reproduced by this run, and the setup behind them is not known here. For the single-ended variant an S-parameter run with one 50 ohm port at pad rf agreed with the balun's match testbench (-17.47 dB at tt, outputs loaded by the mixer alone), but no check against the rf bench, whose output ports end in 50 ohm (-17.17 dB at tt), has been run yet (pending sp_check_single_ended)
    * - 21
      - cmp reaches about twenty registers of tune_fsm through the second comparison's multiplexer, so a late decision can be taken differently by different registers.
      - medium
@@ -131,7 +131,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The single-ended variant as first planned, with one Lg on the single-ended side and the balun's secondary straight onto the gates, cannot be matched: 7 to 11 dB would be lost in the windings.
      - high
      - The secondary leaves on two pads, through the board's two Lg (14 nH, Q 30), back to rfp and rfn, so the gates' series resonance stays in a high-Q part. The balun is a stacked transformer model (spice/balun.spice) with a kit MIM across its primary (doc/balun.rst).
-     - signoff/dubla_se.toml: gain, noise_figure, s11, stability_k, stability_delta, function_tt, search_loss and search_time at the four corners; its rf bench prints the balun's loss, imbalance and the real part at the pad (CI_SE_FIGURES)
+     - signoff/dubla_se.toml: gain, noise_figure, s11, stability_k, stability_delta, function_tt, search_loss and search_time at the four corners; its rf bench prints the balun's loss, imbalance and the real part at the pad (the CI run of 451c964, balun model with the extracted core and bank): every row met, gain 16.08 dB at worst (ss_cold, lscale 0.9), NF 3.75 dB at worst (ss_hot), S11 -13.47 dB at worst (ff_cold), K 8.57 at least, balun loss 1.48 to 1.54 dB, imbalance 0.31 dB and 0.83 degrees at most
    * - 25
      - With a 20 us supply ramp the search misses search_time once the wait counts from bias_ok, because the core settles before the host releases rst_n.
      - high
@@ -151,4 +151,4 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - CI would grow to about 280 CPU-minutes with the variant, the modes and more drawn blocks, and calibration runs already took 242 to 309 s.
      - medium
      - A calibration run stops 0.15 us after done instead of at a fixed 2.2 us (165 s of CPU at tt and lscale 1.0 on an idle machine, against 265 s). The variant costs 12 calibrations and four rf runs.
-     - the CI log's times in the README (CI_TIMES)
+     - the CI log's times in the README (the CI run of 451c964): 1,450 s of wall time and about 142 CPU-minutes for the whole CI with both variants; calibration runs 146 to 323 s, still over 4 minutes at the ss corners and lscale 1.1 (pending calibration_cpu_budget)

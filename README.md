@@ -17,15 +17,17 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24). lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics; signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds only the single-ended variant, which the specification puts later, and plan budgets, bench figures and a slow-ramp record that no row reads.
+All figures come from the CI run of commit 451c964 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds plan budgets and bench figures that no row reads, the slow-ramp record, the lna_core schematic still to be wired, the single-ended variant's S-parameter cross-check, and four listed test misses.
+
+### Differential IP
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
 | gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.17 dB (ss_cold, lscale 0.9) | 14.17 to 19.59 dB | extracted core and bank |
-| noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.94 dB (ss_hot) | 0.99 to 1.94 dB | extracted core and bank |
-| S11 at 1.9 GHz, worst code | <= -8 dB | -11.1 dB (ss_cold) | -12.8 to -11.1 dB | extracted core and bank |
+| noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.80 dB (ss_hot) | 0.89 to 1.80 dB | extracted core and bank |
+| S11 at 1.9 GHz, worst code, simulated at 1.9 GHz | <= -8 dB | -10.97 dB (ss_cold) | -12.75 to -10.97 dB | extracted core and bank |
 | Rollett K, 0.1 to 10 GHz, worst of differential and common mode, mixer load inside and outside the two-port | > 1 | 2.80 (ff_cold, differential, load outside) | 2.80 to 5.92 | extracted core and bank |
-| Rollett abs(Delta), same sweep | < 1 | 0.990 (ff_cold) | 0.990 | extracted core and bank |
+| Rollett abs(Delta), same sweep | < 1 | 0.991 (ff_cold) | 0.990 to 0.991 | extracted core and bank |
 | function_tt: calibrated gain below the best code's, tt | <= 0.5 dB | 0 dB | 0 dB at all three lscale | extracted core and bank |
 | search_loss, every corner | <= 0.5 dB | 0.005 dB (ss_hot, lscale 1.1) | 0 to 0.005 dB | extracted core and bank |
 | search_time, from bias settling | <= 1.5 us | 0.70 us (tt, lscale 1.1) | 0.37 to 0.70 us | extracted core and bank |
@@ -36,7 +38,7 @@ All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean cl
 | comparator offset sigma, 30 samples | <= 5 mV | 2.58 mV (ss_hot) | 2.37 to 2.58 mV | schematic |
 | comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | schematic |
 | bias settling after the supply ramp | <= 2 us | 0.59 us (ss_hot) | 0.12 to 0.59 us | schematic bias, extracted core |
-| receive power, 1.8 V, 27 C | <= 12 mW | 10.50 mW | 10.50 mW at all three lscale | extracted core and bank |
+| receive power, 1.8 V, 27 C | <= 12 mW | 10.47 mW | 10.47 mW at all three lscale | extracted core and bank |
 | IIP3 at tt (stretch) | >= -10 dBm | 3.98 dBm | | extracted core and bank |
 | logic_bench: failures of the self-checking bench | 0 | 0 in 7,258 searches | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
@@ -45,9 +47,29 @@ All figures come from the CI run of commit 90bf295 (`bash .ci/run` on a clean cl
 | hold slack slow / fast, 5% derate | >= 0 | 0.345 / 0.048 ns | | routed tune_fsm |
 | flow derate | >= 5% | 5% | | measured on the routed paths |
 
+
+### Single-ended variant
+
+The same IP behind an on-chip balun (spice/balun.spice, a stacked-transformer model with k 0.78 and Q 8 windings and a kit MIM across its primary), fed from a 50 ohm source, with the board's two Lg at 14 nH (doc/balun.rst). Gain is from the 50 ohm source's EMF, so an ideal balun would give 3 dB more than the differential IP at the same available power. Figures from signoff/dubla_se.toml in the same CI run, on the balun model with the extracted core and bank.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB) | >= 12 | 17.87 / 18.45 / 18.95 | 16.62 / 17.26 / 17.78 | 16.08 / 16.68 / 17.18 | 20.23 / 20.77 / 21.23 |
+| noise figure from 50 ohm, worst code (.noise, reads low) (dB) | <= 4.5 | 3.17 | 3.75 | 2.78 | 2.51 |
+| S11 against 50 ohm at 1.9 GHz, worst code (dB) | <= -8 | -17.17 | -15.70 | -16.45 | -13.47 |
+| Rollett K, to the differential and common-mode output, load inside and outside | > 1 | 13.4 | 22.1 | 22.1 | 8.57 |
+| Rollett abs(Delta), same two-ports | < 1 | 0.980 | 0.981 | 0.981 | 0.980 |
+| search_loss, lscale 0.9 / 1.0 / 1.1 (dB) | <= 0.5 | 0 / 0 / 0 | 0 / 0 / 0.019 | 0 / 0 / 0 | 0 / 0 / 0 |
+| search_time from bias settling, lscale 0.9 / 1.0 / 1.1 (us) | <= 1.5 | 0.49 / 0.49 / 0.70 | 0.37 / 0.51 / 0.65 | 0.38 / 0.53 / 0.67 | 0.68 / 0.45 / 0.67 |
+| balun loss with the core attached, worst code (dB) (own figure, plan 1.6) | | 1.48 | 1.48 | 1.49 | 1.54 |
+| amplitude / phase imbalance at rfp, rfn (own figure, plan 1 dB, 10 degrees) | | 0.30 dB / 0.62 deg | 0.29 / 0.51 | 0.30 / 0.45 | 0.31 / 0.83 |
+| real part at pad rf, at the worst-S11 code (ohm) (own figure) | | 63.9 | 53.8 | 51.3 | 71.7 |
+
+At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.019 dB better. The mid-code loss (stretch, reported) is 0 to 2.25 dB.
+
 The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The four planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 5,386 failing searches, and the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
 
-CPU time in that run: the whole of `signoff run signoff/dubla.toml` took 6,154 s of user time (103 CPU-minutes) and 926 s of wall time on 8 cores, lna_core.toml and cap_bank.toml 21 and 19 s, and the whole CI 998 s (16 min 38 s) of wall time. Each bench's run, from its cpu_s figure or its own timing in that run, with eight runs sharing the machine: calibration 242 to 309 s (over its 4-minute budget, listed in signoff/pending), model 7.6 to 14.5 s (budget 30 s), comparator 6.4 to 17.6 s (over its 10 s budget at ff_cold), flow 182 s of user time for the flow itself. One run of each bench at tt, one at a time on an otherwise idle machine, from `make cputime` on commit 90bf295 (doc/records/cputime.txt, user time of `signoff sim`): rf 37 s, startup 4 s, iip3 88 s, detector 141 s, the model's plain run 12.5 s, logic 6.4 s, flow 145 s, comparator 203 s for 30 samples (6.8 s a sample), calibration 720 s for lscale 0.9, 1.0 and 1.1 (cpu_s 230, 230 and 259 s).
+CPU time in that run: `signoff run` took 5,627 s of user time (94 CPU-minutes) and 854 s of wall time on 8 cores for signoff/dubla.toml, 2,820 s (47 CPU-minutes) and 492 s for signoff/dubla_se.toml, and 24 and 25 s for lna_core.toml and cap_bank.toml. With the tests the whole CI took 1,450 s (24 min 10 s) of wall time and about 142 CPU-minutes, against 30 minutes and 180 CPU-minutes. A calibration run now stops 0.15 us after done. In this run it took 146 to 284 s of CPU in the differential IP and 160 to 323 s in the variant, with eight runs sharing the machine, so runs at the ss corners and lscale 1.1 still exceed the 4-minute budget (pending calibration_cpu_budget). One run of each bench at tt on an otherwise idle machine, from `make cputime` on commit 90bf295 (doc/records/cputime.txt), before the calibration's early stop: rf 37 s, startup 4 s, iip3 88 s, detector 141 s, the model's plain run 12.5 s, logic 6.4 s, flow 145 s, comparator 203 s for 30 samples. After it, the calibration at tt and lscale 1.0 took 165 s of CPU against 265 s before (`signoff sim`, one run on an idle machine).
 
 ## Running it
 
@@ -56,7 +78,7 @@ On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, the OpenROA
 | what | command |
 |---|---|
 | the main job: the whole circuit calibrating itself at the typical corner, printing the final code, gain, loss and search time for lscale 0.9, 1.0 and 1.1 | `make calibrate` |
-| the tests: Python tests, then `signoff run` on every configuration in signoff/ (dubla, lna_core, cap_bank), then the open items | `make check` (CI runs `.ci/run`, which installs the system packages and calls it) |
+| the tests: Python tests, then `signoff run` on every configuration in signoff/ (dubla, dubla_se, lna_core, cap_bank), then the open items | `make check` (CI runs `.ci/run`, which installs the system packages and calls it) |
 
 Other targets:
 
@@ -71,6 +93,7 @@ Other targets:
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
+| `make sp-check` | the rf bench's S11 at 1.9 GHz against ngspice's own S-parameter analysis at tt and ss_cold; record in doc/records/sp_check.txt |
 | `make iip3` | the two-tone bench on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt |
 | `make cputime` | CPU time of one run of each bench at tt, one at a time; record in doc/records/cputime.txt |
 | `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
@@ -79,7 +102,7 @@ The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA cor
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of signoff/dubla.toml at the corners of the specification, holds each figure to the locked limits in signoff/dubla.limits.toml, and prints a verdict as its last line. signoff/lna_core.toml and signoff/cap_bank.toml judge the two drawn blocks (DRC in Magic and KLayout, LVS in Netgen, the extraction, one row on each block and the layout fault). Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of signoff/dubla.toml at the corners of the specification, holds each figure to the locked limits in signoff/dubla.limits.toml, and prints a verdict as its last line. signoff/dubla_se.toml does the same for the single-ended variant against signoff/dubla_se.limits.toml. signoff/lna_core.toml and signoff/cap_bank.toml judge the two drawn blocks (DRC in Magic and KLayout, LVS in Netgen, the extraction, one row on each block and the layout fault). Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off.
 
 ## Layout of the repository
 
@@ -87,7 +110,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|
 | xschem/ | leaf schematics (lna_core, cap_bank, bias, detector, comparator with its StrongARM), netlisted by `make netlist` |
 | layout/ | Magic Tcl for lna_core and cap_bank, the extraction script, the finger folding, the layout pictures |
-| spice/ | hand-written top level (dubla.spice), coil models (coils.spice), the search logic's co-simulation wrapper |
+| spice/ | hand-written top levels (dubla.spice, and dubla_se.spice for the single-ended variant), coil and balun models (coils.spice, balun.spice), the search logic's co-simulation wrapper |
 | rtl/ | tune_fsm.sv, the search controller |
 | model/ | dubla_lna.va, the Verilog-A model of the RF path |
 | flow/ | the OpenROAD flow's configuration, constraints and report scripts for tune_fsm |
