@@ -68,6 +68,15 @@ def code_figures(folder, code):
     }
 
 
+def print_figures(figures):
+    """Print every figure as name = value, once all of them are known to be finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise DataError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_TEMP" not in os.environ:
         raise DataError("SIGNOFF_DIR and SIGNOFF_TEMP must be set")
@@ -112,11 +121,7 @@ def main():
         "range_lo_pct": 100.0 * (f_code15 / f_code8 - 1.0),
         "range_hi_pct": 100.0 * (f_code0 / f_code8 - 1.0),
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise DataError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dubla import rf  # noqa: E402
 from dubla.spiceio import DataError, read_wrdata  # noqa: E402
-from rf_post import F_RF, in_band  # noqa: E402
+from rf_post import F_RF, in_band, print_figures  # noqa: E402
 
 CODES = range(16)
 SOURCE_OHM = 50.0
@@ -130,11 +130,7 @@ def main():
         "gain_max_db": largest("gain_db"),
         **tuning_figures(per_code[0]["f_peak"], per_code[8]["f_peak"], per_code[15]["f_peak"]),
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise DataError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
