@@ -233,7 +233,7 @@ def test_ideal_balun_with_double_gain_is_caught():
 
 # the bench's port runs on the stand-in, against its nodal model
 
-@pytest.mark.parametrize("code", [0, 15])
+@pytest.mark.parametrize("code", [0, 8, 15])
 @pytest.mark.parametrize("name, prefix, mixer", [("ports", "v", True), ("bare", "u", False)])
 def test_three_port_from_the_bench(bench_run, code, name, prefix, mixer):
     data = read_wrdata(bench_run / f"{name}_code{code}.dat")
@@ -241,7 +241,7 @@ def test_three_port_from_the_bench(bench_run, code, name, prefix, mixer):
     np.testing.assert_allclose(s, three_port(data["frequency"], code, mixer), atol=1e-6)
 
 
-@pytest.mark.parametrize("code", [0, 15])
+@pytest.mark.parametrize("code", [0, 8, 15])
 def test_two_ports_against_the_admittance_route(bench_run, code):
     data = read_wrdata(bench_run / f"ports_code{code}.dat")
     to_diff, to_common = rf.balun_mixed_mode(rf.sparams_from_port_voltages(rf.port_voltages(data, ports=3)))

@@ -27,17 +27,17 @@ rcoren rfn outn 20
 .ends lna_core
 
 * each bit's capacitor is switched in by its bit line at half the supply
+* A B-source conductance, because ngspice's sw element is open in .ac whatever its control.
 .subckt cap_bank outp outn b0 b1 b2 b3 vdd vss
 cfixed outp outn 100f
 c0 outp x0 30f
-s0 x0 outn b0 vss bit_switch
+b0 x0 outn i=v(x0, outn) * (v(b0, vss) > {vdd/2} ? 1e6 : 1e-12)
 c1 outp x1 60f
-s1 x1 outn b1 vss bit_switch
+b1 x1 outn i=v(x1, outn) * (v(b1, vss) > {vdd/2} ? 1e6 : 1e-12)
 c2 outp x2 120f
-s2 x2 outn b2 vss bit_switch
+b2 x2 outn i=v(x2, outn) * (v(b2, vss) > {vdd/2} ? 1e6 : 1e-12)
 c3 outp x3 240f
-s3 x3 outn b3 vss bit_switch
-.model bit_switch sw vt={vdd/2} vh=0.1 ron=1e-6 roff=1e12
+b3 x3 outn i=v(x3, outn) * (v(b3, vss) > {vdd/2} ? 1e6 : 1e-12)
 .ends cap_bank
 
 * coils, bias and detector drop out
