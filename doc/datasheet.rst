@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 90bf295 on a clean clone, unless its paragraph names another run. The Single-ended variant section and the S11 figures stated at exactly 1.9 GHz come from the CI run of commit 451c964, where the differential IP's S11 at the worst code is -11.57 dB at tt, -11.33 dB at ss_hot, -10.97 dB at ss_cold and -12.75 dB at ff_cold (the earlier figures were interpolated between two sweep points and read up to 0.1 dB better). lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 90bf295 on a clean clone, unless its paragraph names another run. The Single-ended variant section and the S11 figures stated at exactly 1.9 GHz come from the CI run of commit 451c964, and the CI run of commit 5606647 gave the same figures to the printed digit, where the differential IP's S11 at the worst code is -11.57 dB at tt, -11.33 dB at ss_hot, -10.97 dB at ss_cold and -12.75 dB at ff_cold (the earlier figures were interpolated between two sweep points and read up to 0.1 dB better). lna_core and cap_bank are simulated from their extracted layouts (capacitance only), and bias, detector and comparator from their schematics. The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -154,7 +154,7 @@ With a 20 us supply ramp (``make ramp20`` on the circuits of commit 90bf295, tt,
 Single-ended variant
 --------------------
 
-The variant is the same IP behind an on-chip balun. A 50 ohm source drives pad rf and the balun's primary, whose other end is at vss. The centre-tapped secondary leaves on two pads, passes through the board's two Lg (14 nH, Q 30) and comes back on rfp and rfn, so the gates' series resonance stays in a high-Q part. The balun is a stacked-transformer model with Q 8 windings, k 0.78 from the primary to the whole secondary, a turns ratio of 1.45 and a 30 x 30 um kit MIM across the primary (doc/balun.rst). The figures come from signoff/dubla_se.toml in the CI run of commit 451c964, on the balun model with the extracted core and bank and the other blocks' schematics. Gain is from the 50 ohm source's EMF.
+The variant is the same IP behind an on-chip balun. A 50 ohm source drives pad rf and the balun's primary, whose other end is at vss. The centre-tapped secondary leaves on two pads, passes through the board's two Lg (14 nH, Q 30) and comes back on rfp and rfn, so the gates' series resonance stays in a high-Q part. The balun is a stacked-transformer model with Q 8 windings, k 0.78 from the primary to the whole secondary, a turns ratio of 1.45 and a 30 x 30 um kit MIM across the primary (doc/balun.rst). The figures come from signoff/dubla_se.toml in the CI run of commit 451c964 (the CI run of 5606647 gave the same), on the balun model with the extracted core and bank and the other blocks' schematics. Gain is from the 50 ohm source's EMF. ngspice's own S-parameter analysis at exactly 1.9 GHz on the same path and terminations gives the same worst-code S11 to the fourth decimal at tt and ff_cold (``make sp-check`` on commit 5606647, doc/records/sp_check.txt).
 
 .. list-table::
    :header-rows: 1

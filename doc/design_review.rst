@@ -46,7 +46,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The CI budget counted one run of each bench, but the limits multiply the runs (12 calibration transients, 124 model runs, 120 comparator runs).
      - medium
      - Budgets by count: 4 minutes a calibration run, 10 s a comparator run, 150 CPU-minutes for all of CI.
-     - CPU times in the README, from the CI log: 242 to 309 s a calibration run on the extracted core and bank with eight runs sharing the machine (over the 4-minute budget, pending calibration_cpu_budget), 7.6 to 14.5 s a model run, 103 CPU-minutes for the whole signoff run of signoff/dubla.toml (the CI run of 90bf295)
+     - CPU times in the README, from the CI log: 242 to 309 s a calibration run on the extracted core and bank with eight runs sharing the machine (over the 4-minute budget, pending calibration_cpu_budget), 7.6 to 14.5 s a model run, 103 CPU-minutes for the whole signoff run of signoff/dubla.toml (the CI run of 90bf295). In the CI run of 5606647, on the machine this project now runs on, a calibration run took 68 to 130 s, a comparator run at most 9.8 s (ff_cold) and a model run at most 8.6 s, each within its budget
    * - 8
      - The tuning range is asymmetric. Uniform capacitance steps from code 8 give +15% and -9% of f, and the step shrinks at the high codes.
      - low
@@ -101,7 +101,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - CI grows with extraction, the model's 124 runs and the flow, against a budget of 150 CPU-minutes.
      - low
      - The extraction folds parallel fingers (layout/merge_fingers.py) and the bank's pull-ups are single resistors, which brought a calibration run back from over 15 minutes to about 4. The model run's CPU time was measured at one corner (8.4 s at tt) before its bench was widened to 30 samples at four corners.
-     - the CI log's run times in the README: 103 CPU-minutes for signoff/dubla.toml with the model, flow and faults, 16 min 38 s of wall time for the whole CI, a model run 7.6 to 14.5 s (the CI run of 90bf295). A calibration run takes 242 to 309 s against its 4-minute budget (pending calibration_cpu_budget)
+     - the CI log's run times in the README: 103 CPU-minutes for signoff/dubla.toml with the model, flow and faults, 16 min 38 s of wall time for the whole CI, a model run 7.6 to 14.5 s (the CI run of 90bf295). A calibration run took 242 to 309 s against its 4-minute budget then, and 68 to 130 s in the CI run of 5606647
    * - 19
      - The comparator decided slowly between the two pairs' ranges. At ss_cold the best code's held level lies at 0.49 to 0.59 V, where the standard-Vt nfet pair was still off and the pfet pair's folded path weak: a decision with 50 mV took 8 to 10 ns, and the offset bisection there gave no full level. The comparator bench bisects only at the two ends of each corner's levels and never saw it.
      - high
@@ -111,7 +111,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The rf bench read S11 at 1.9 GHz by interpolating complex S between two points of its 100-a-decade grid (1.868 and 1.911 GHz), and the gain used for the noise figure the same way. It printed -11.67 dB at tt and -11.07 dB at ss_cold.
      - medium
      - rf.at_frequency refuses a target that is not a point of the sweep. The rf bench's sweep starts at 1.9 GHz / 10^1.28 and its noise sweep at 1.9 GHz / 10^0.08, so 1.9 GHz is a point of both (doc/failures/rf-interpolated-figures.rst). The RF measures' tests use an RLC whose resonance lies between grid points (tests/cases/rlc_grid.sp): the measure refuses that sweep and gives the analytic value on one that holds the point.
-     - s11 and noise_figure in both variants; tests/test_rf.py. ``make sp-check`` (doc/records/sp_check.txt) compares the rf bench's worst-code S11 with ngspice's own S-parameter analysis at exactly 1.9 GHz on the same extracted core and bank: -11.5749 against -11.5749 dB at tt and -10.9725 against -10.9725 dB at ss_cold, equal to the fourth decimal. The review's own S-parameter figures (-11.15 and -10.45 dB) were not reproduced by this run, and the setup behind them is not known here. For the single-ended variant an S-parameter run with one 50 ohm port at pad rf agreed with the balun's match testbench (-17.47 dB at tt, outputs loaded by the mixer alone), but no check against the rf bench, whose output ports end in 50 ohm (-17.17 dB at tt), has been run yet (pending sp_check_single_ended)
+     - s11 and noise_figure in both variants; tests/test_rf.py. ``make sp-check`` (doc/records/sp_check.txt) compares the rf bench's worst-code S11 with ngspice's own S-parameter analysis at exactly 1.9 GHz on the same extracted core and bank: -11.5749 against -11.5749 dB at tt and -10.9725 against -10.9725 dB at ss_cold, equal to the fourth decimal. The review's own S-parameter figures (-11.15 and -10.45 dB) were not reproduced by this run, and the setup behind them is not known here. The same target runs the single-ended variant's path (benches/sp_check_se.sp, one 50 ohm port at pad rf and 50 ohm ports on the outputs beside the mixer load, as the rf bench terminates them): -17.1660 against -17.1660 dB at tt and -13.4686 against -13.4686 dB at ff_cold, its worst corner (make sp-check on commit 5606647). Both variants' S11 with the mixer load alone on the outputs is not compared yet; that is a later repair of the variant's review
    * - 21
      - cmp reaches about twenty registers of tune_fsm through the second comparison's multiplexer, so a late decision can be taken differently by different registers.
      - medium
@@ -125,8 +125,8 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
    * - 23
      - lna_core.sch is a set of devices joined by net labels, with no wire.
      - low
-     - Draw it as the circuit, wired, with the size notes beside the devices.
-     - not built yet (pending lna_core_schematic_wired)
+     - Draw it as the circuit, wired, with the size notes beside the devices. The two halves mirror each other about a middle column that holds the cascode divider and the gate bias.
+     - read in xschem; its netlist holds the same devices on the same nets as before (sorted instance lines compared), and lna_core.toml gave LVS match and SIGNOFF PASS in the CI run of 5606647
    * - 24
      - The single-ended variant as first planned, with one Lg on the single-ended side and the balun's secondary straight onto the gates, cannot be matched: 7 to 11 dB would be lost in the windings.
      - high
@@ -151,4 +151,4 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - CI would grow to about 280 CPU-minutes with the variant, the modes and more drawn blocks, and calibration runs already took 242 to 309 s.
      - medium
      - A calibration run stops 0.15 us after done instead of at a fixed 2.2 us (165 s of CPU at tt and lscale 1.0 on an idle machine, against 265 s). The variant costs 12 calibrations and four rf runs.
-     - the CI log's times in the README (the CI run of 451c964): 1,450 s of wall time and about 142 CPU-minutes for the whole CI with both variants; calibration runs 146 to 323 s, still over 4 minutes at the ss corners and lscale 1.1 (pending calibration_cpu_budget)
+     - the CI log's times in the README (the CI run of 5606647, on the machine this project now runs on): 686 s of wall time for the whole CI with both variants, 4,061 s of CPU in the four signoff runs; calibration runs 68 to 130 s of CPU in the differential IP and up to 105 s in the variant, within 4 minutes. The modes will add one whole-circuit transient a corner

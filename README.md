@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 451c964 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds plan budgets and bench figures that no row reads, the slow-ramp record, the lna_core schematic still to be wired, the single-ended variant's S-parameter cross-check, and four listed test misses.
+All figures come from the CI run of commit 5606647 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds the comparator's decision time, a bench figure that no row reads, and the slow-ramp record. No test case is a listed miss. The figures are the same, to the printed digit, as those of the CI run of 451c964 on the machine this project ran on before.
 
 ### Differential IP
 
@@ -69,7 +69,7 @@ At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, e
 
 The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The four planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 5,386 failing searches, and the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
 
-CPU time in that run: `signoff run` took 5,627 s of user time (94 CPU-minutes) and 854 s of wall time on 8 cores for signoff/dubla.toml, 2,820 s (47 CPU-minutes) and 492 s for signoff/dubla_se.toml, and 24 and 25 s for lna_core.toml and cap_bank.toml. With the tests the whole CI took 1,450 s (24 min 10 s) of wall time and about 142 CPU-minutes, against 30 minutes and 180 CPU-minutes. A calibration run now stops 0.15 us after done. In this run it took 146 to 284 s of CPU in the differential IP and 160 to 323 s in the variant, with eight runs sharing the machine, so runs at the ss corners and lscale 1.1 still exceed the 4-minute budget (pending calibration_cpu_budget). One run of each bench at tt on an otherwise idle machine, from `make cputime` on commit 90bf295 (doc/records/cputime.txt), before the calibration's early stop: rf 37 s, startup 4 s, iip3 88 s, detector 141 s, the model's plain run 12.5 s, logic 6.4 s, flow 145 s, comparator 203 s for 30 samples. After it, the calibration at tt and lscale 1.0 took 165 s of CPU against 265 s before (`signoff sim`, one run on an idle machine).
+CPU time in that run, on the machine this project now runs on (8 cores): `signoff run` took 2,964 s of user and system time (49 CPU-minutes) and 452 s of wall time for signoff/dubla.toml, 1,073 s (18 CPU-minutes) and 182 s for signoff/dubla_se.toml, and 14 and 10 s for cap_bank.toml and lna_core.toml, so 4,061 s (68 CPU-minutes) for the four. The CI log does not time the build and the tests (120 Python tests in 12.8 s). The whole CI took 686 s (11 min 26 s) of wall time, against 30 minutes and 180 CPU-minutes. A calibration run took 68 to 130 s of CPU in the differential IP and up to 105 s in the variant, against 4 minutes, a comparator run at most 9.8 s (ff_cold) against 10 s, and a model run at most 8.6 s against 30 s. The CI run of 451c964 on the earlier machine took 1,450 s and about 142 CPU-minutes for the same work.
 
 ## Running it
 
@@ -93,7 +93,7 @@ Other targets:
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
-| `make sp-check` | the rf bench's S11 at 1.9 GHz against ngspice's own S-parameter analysis at tt and ss_cold; record in doc/records/sp_check.txt |
+| `make sp-check` | the rf benches' S11 at 1.9 GHz against ngspice's own S-parameter analysis, at tt and ss_cold for the differential IP and at tt and ff_cold for the variant; record in doc/records/sp_check.txt |
 | `make iip3` | the two-tone bench on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt |
 | `make cputime` | CPU time of one run of each bench at tt, one at a time; record in doc/records/cputime.txt |
 | `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
