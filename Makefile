@@ -92,11 +92,16 @@ check: all
 signoff: check
 
 # slow supply ramp: the host releases rst_n at the end of a 20 us ramp
+# the calibration with a 20 us supply ramp at tt and the two extreme corners, lscale 1.0; one
+# record a corner in doc/records/ramp20_CORNER.txt, failures too
+RAMP20_CORNERS := tt ss_cold ff_cold
 ramp20: all
 	@mkdir -p doc/records
-	signoff sim signoff/dubla.toml calibration_ramp20 --corner tt > doc/records/ramp20_tt.txt 2>&1; \
-	    echo "exit status $$?" >> doc/records/ramp20_tt.txt
-	@tail -n 20 doc/records/ramp20_tt.txt
+	for corner in $(RAMP20_CORNERS); do \
+	    { signoff sim signoff/dubla.toml calibration_ramp20 --corner $$corner \
+	        --out $(BUILD)/ramp20/$$corner 2>&1; echo "exit status $$?"; } > doc/records/ramp20_$$corner.txt & \
+	done; wait
+	@tail -n 4 $(RAMP20_CORNERS:%=doc/records/ramp20_%.txt)
 
 # two tones on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt
 iip3: all
@@ -183,6 +188,8 @@ RUN_NAME ?= $(RUN)
 plots:
 	$(PYTHON) -m dubla.plots calibration $(RUN)/calibration/tt_lscale_0.9/transient.dat \
 	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, extracted core and bank"
+	$(PYTHON) -m dubla.plots modes $(RUN)/modes/tt/transient.dat doc/modes_tt.png \
+	    --title "Modes at tt, lscale 1.0: override to 0, sleep, wake and re-track, override to 15 and recal"
 	$(PYTHON) -m dubla.plots gain $(RUN)/rf/tt doc/gain_codes_tt.png \
 	    --title "Gain from source EMF at every code, tt, lscale 1.0, extracted core and bank"
 	$(PYTHON) -m dubla.plots match $(RUN)/rf/tt doc/s11_nf_tt.png \

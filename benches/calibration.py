@@ -80,8 +80,8 @@ xlgp lgp_out rfp board_lg lg={{lg_se}}
 xlgn lgn_out rfn board_lg lg={{lg_se}}
 xmixer outp outn mixer_load
 
-xdut rf lgp_out lgn_out rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla_se
-+ lscale={lscale}"""
+xdut rf lgp_out lgn_out rfp rfn outp outn clk rst_n vdd vss vss vss vss vss vss done code0 code1 code2 code3
++ vdd vss dubla_se lscale={lscale}"""
     half = amplitude / 2
     return f"""* tone from the 100 ohm source through the board's Lg
 vrfp srcp 0 sin(0 {half} {F_TONE} 0 0 0)
@@ -92,7 +92,8 @@ xlgp lgp rfp board_lg
 xlgn lgn rfn board_lg
 xmixer outp outn mixer_load
 
-xdut rfp rfn outp outn clk rst_n done code0 code1 code2 code3 vdd vss dubla lscale={lscale}"""
+xdut rfp rfn outp outn clk rst_n vdd vss vss vss vss vss vss done code0 code1 code2 code3 vdd vss dubla
++ lscale={lscale}"""
 
 
 def transient_deck(env):
@@ -103,7 +104,8 @@ def transient_deck(env):
     return f"""* DUBLA calibration transient
 {includes(env)}
 
-* supply ramp from zero; the host releases rst_n once vdd is final
+* supply ramp from zero; the host releases rst_n once vdd is final, holds en at the supply
+* and override, code_in and recal low
 * The clock runs from the start, because the logic's flops take their asynchronous reset
 * only on an edge in simulation, and the clock edges during reset stand in for that.
 vsup vdd 0 pwl(0 0 {ramp} {env['vdd']})
@@ -160,7 +162,7 @@ xlgp lgp_out rfp board_lg lg={{lg_se}}
 xlgn lgn_out rfn board_lg lg={{lg_se}}
 xmixer outp outn mixer_load
 
-xdut rf lgp_out lgn_out rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss
+xdut rf lgp_out lgn_out rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vdd vdd vss
 + dubla_se_analog lscale={lscale}"""
     return f"""* 1 V differential EMF behind 100 ohm
 vrfp srcp 0 dc 0 ac 0.5
@@ -171,7 +173,7 @@ xlgp lgp rfp board_lg
 xlgn lgn rfn board_lg
 xmixer outp outn mixer_load
 
-xdut rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vss dubla_analog
+xdut rfp rfn outp outn b0 b1 b2 b3 det_en trk1 trk2 swap strobe cmp bias_ok vdd vdd vdd vss dubla_analog
 + lscale={lscale}"""
 
 
@@ -394,13 +396,18 @@ def main():
         "loss_db": best_gain - final_gain,
         "mid_loss_db": best_gain - gains[8],
     })
+    report(gains, figures)
+    return 0
+
+
+def report(gains, figures):
+    """Gain of every code, then the figures with the CPU time of every simulation run."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for code in range(16):
         print(f"code {code:2d}: {gains[code]:.3f} dB")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
 
 
 if __name__ == "__main__":

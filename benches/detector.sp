@@ -20,7 +20,7 @@ vprobe probep outp dc 0 ac 1
 
 xdet outp outn det_en idet vdet vdd_det 0 detector
 videt idet_bias idet 0
-xbias ilna idet_bias bias_ok vdd 0 bias
+xbias ilna idet_bias bias_ok vdd vdd 0 bias
 rlna ilna 0 5k
 .nodeset v(xbias.vgn)=0.75 v(xbias.vgp)=0.5 v(xbias.vr)=0.09 v(xbias.kick)=0
 

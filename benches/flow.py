@@ -58,6 +58,8 @@ def summarise(figures):
         figure(figures, corner, f"derate_{side}_pct") for corner in CORNERS for side in ("late", "early")
     )
     results["cells"] = count("cells")
+    for name in ("cmp_registers", "rst_n_unsynchronised_registers"):
+        results[name] = count(name)
     results["core_area_um2"] = figure(figures, "checks", "core_area_um2")
     return results
 
@@ -82,6 +84,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {results[f'hold_slack_{corner}_ns']:.4f}")
     print(f"derate_pct = {results['derate_pct']:.2f}")
     print(f"cells = {results['cells']}")
+    print(f"cmp_registers = {results['cmp_registers']}")
+    print(f"rst_n_unsynchronised_registers = {results['rst_n_unsynchronised_registers']}")
     print(f"core_area_um2 = {results['core_area_um2']:.1f}")
 
 

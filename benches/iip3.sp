@@ -27,7 +27,7 @@ rsn en inn 50
 
 xlgp inp rfp board_lg
 xlgn inn rfn board_lg
-xcore rfp rfn outp outn sp sn ilna vdd 0 lna_core
+xcore rfp rfn outp outn sp sn ilna vdd vdd 0 lna_core
 xbank outp outn b0 b1 b2 b3 vdd 0 cap_bank
 xlsp sp 0 coil_ls
 xlsn sn 0 coil_ls
@@ -36,7 +36,7 @@ xldn outn vdd coil_load lscale={lscale}
 xmixer outp outn mixer_load
 
 * bias cell, and the detector switched off as in receive
-xbias ilna idet bias_ok vdd 0 bias
+xbias ilna idet bias_ok vdd vdd 0 bias
 xdet outp outn 0 idet vdet vdd 0 detector
 
 .control

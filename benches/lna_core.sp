@@ -16,7 +16,8 @@ rsn en inn 50
 
 xlgp inp rfp board_lg
 xlgn inn rfn board_lg
-xcore rfp rfn outp outn sp sn ibias vdd 0 lna_core
+* en tied high, as in receive
+xcore rfp rfn outp outn sp sn ibias vdd vdd 0 lna_core
 xlsp sp 0 coil_ls
 xlsn sn 0 coil_ls
 xldp outp vdd coil_load lscale=1

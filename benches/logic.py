@@ -13,11 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 # each test, its sources after the RTL, and the figures it must print
 TESTS = {
     "tb_tune_fsm": (["benches/hold_path.sv", "tests/rtl/tb_tune_fsm.sv"],
-                    ["failures", "cases", "late_82", "longest_cycles"]),
+                    ["failures", "cases", "cases_startup", "cases_recal", "cases_override",
+                     "cases_sleep", "cases_recal_in_search", "cases_dip", "cases_override_in_search",
+                     "late_82", "longest_cycles", "longest_retrack_cycles"]),
     "tb_tune_fsm_reset": (["benches/hold_path.sv", "tests/rtl/tb_tune_fsm_reset.sv"],
                           ["unknown_outputs", "reset_failures", "resets"]),
 }
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+FAILURES_SHOWN = 20
 
 
 class BenchError(Exception):
@@ -50,10 +53,13 @@ def run_test(name, rtl, folder):
     if missing:
         raise BenchError(f"{name} printed no {', '.join(missing)} (log in {log})")
 
-    # failing cases, for the reader of the bench's log
-    for line in result.stdout.splitlines():
-        if line.startswith(("FAIL", "RESET FAIL", "UNKNOWN")):
-            print(f"{name}: {line}", file=sys.stderr)
+    # the first failing cases, for the reader of the bench's log
+    failing = [line for line in result.stdout.splitlines()
+               if line.startswith(("FAIL", "RESET FAIL", "UNKNOWN"))]
+    for line in failing[:FAILURES_SHOWN]:
+        print(f"{name}: {line}", file=sys.stderr)
+    if len(failing) > FAILURES_SHOWN:
+        print(f"{name}: {len(failing) - FAILURES_SHOWN} more failing cases in {log}", file=sys.stderr)
     return figures
 
 
@@ -83,9 +89,8 @@ def main():
 
     print(f"failures = {bench['failures'] + reset['reset_failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
-    print(f"cases = {bench['cases']}")
-    print(f"late_82 = {bench['late_82']}")
-    print(f"longest_cycles = {bench['longest_cycles']}")
+    for name in TESTS["tb_tune_fsm"][1][1:]:
+        print(f"{name} = {bench[name]}")
     print(f"resets = {reset['resets']}")
     return 0
 

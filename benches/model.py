@@ -22,6 +22,9 @@ from dubla.spiceio import DataError, read_wrdata  # noqa: E402
 LSCALES = (0.9, 1.0, 1.1)
 CLOCK_HZ = 82.944e6
 
+# overridden codes that search_levels re-tracks from after its start-up search
+RETRACK_STARTS = (0, 15)
+
 # The flow's constraints let cmp arrive 9.8 ns after the clock edge that raises strobe, and
 # strobe rises about half a nanosecond after that edge
 LOGIC_READ_NS = 9.3
@@ -113,7 +116,7 @@ xlgp lgp gp board_lg
 xlgn lgn gn board_lg
 vinp gp rfp 0
 vinn gn rfn 0
-xcore rfp rfn coutp coutn sp sn ilna vdd vss lna_core
+xcore rfp rfn coutp coutn sp sn ilna vdd vdd vss lna_core
 vop coutp outp 0
 von coutn outn 0
 xlsp sp vss coil_ls
@@ -123,7 +126,7 @@ xlsn sn vss coil_ls
 xbank outp outn b0 b1 b2 b3 vdd vss cap_bank
 xldp outp vdd coil_load lscale=1
 xldn outn vdd coil_load lscale=1
-xbias ilna idet bias_ok vdd vss bias
+xbias ilna idet bias_ok vdd vdd vss bias
 xdet outp outn vss idet vdet vdd vss detector
 xmixer outp outn mixer_load
 
@@ -169,7 +172,7 @@ rsrcp tonep outp {DETECTOR_SOURCE_OHM}
 rsrcn tonen outn {DETECTOR_SOURCE_OHM}
 vdet_en det_en 0 {vdd}
 xdet outp outn det_en idet vdet vdd 0 detector
-xbias ilna idet bias_ok vdd 0 bias
+xbias ilna idet bias_ok vdd vdd 0 bias
 rlna ilna 0 5k
 .nodeset v(xbias.vgn)=0.75 v(xbias.vgp)=0.5 v(xbias.vr)=0.09 v(xbias.kick)=0
 
@@ -223,6 +226,7 @@ def values(text):
 
 
 def search(folder, tag, levels, offset_mv, share):
+    """Start-up search, then the re-tracks: {start: (final code, cycles)}, start None for the start-up."""
     vvp = ROOT / "build/rtl/search_levels.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing: run make rtl")
@@ -230,11 +234,14 @@ def search(folder, tag, levels, offset_mv, share):
     path.write_text("".join(f"{level:.9f}\n" for level in levels))
     done = subprocess.run(["vvp", "-n", str(vvp), f"+levels={path.name}", f"+offset_mv={offset_mv:.6f}",
                            f"+share={share:.6f}"], cwd=folder, capture_output=True, text=True)
-    (folder / f"search_{tag}.log").write_text(done.stdout + done.stderr)
+    log = folder / f"search_{tag}.log"
+    log.write_text(done.stdout + done.stderr)
     found = values(done.stdout)
-    if done.returncode != 0 or "final_code" not in found or "cycles" not in found:
-        raise BenchError(f"the search at lscale tag {tag} failed; see {folder / f'search_{tag}.log'}")
-    return int(found["final_code"]), int(found["cycles"])
+    keys = {None: ("final_code", "cycles")}
+    keys.update({start: (f"retrack_from_{start}_code", f"retrack_from_{start}_cycles") for start in RETRACK_STARTS})
+    if done.returncode != 0 or any(key not in found for pair in keys.values() for key in pair):
+        raise BenchError(f"the search at lscale tag {tag} failed; see {log}")
+    return {start: (int(found[code]), int(found[cycles])) for start, (code, cycles) in keys.items()}
 
 
 def main():
@@ -288,20 +295,27 @@ def main():
     errors = np.array(model_gain[1.0]) - np.array(transistor_gain)
     worst_code = int(np.argmax(np.abs(errors)))
 
-    # the search logic against the model's detector levels
+    # the search logic against the model's detector levels, then re-tracks from codes 0 and 15
     losses, times, finals = {}, {}, {}
+    retrack_losses, retrack_times, retrack_finals = {}, {}, {}
     for lscale in LSCALES:
         gains = model_gain[lscale]
         held = [detector.level(model.amplitude(gain)) for gain in gains]
         # the comparator bench's offset is the excess on hold 1 (the plus input) that it takes to flip,
         # while hold_path adds its offset to the plus input
-        final, cycles = search(folder, model.tag(lscale), held, -offset_mv, share)
+        results = search(folder, model.tag(lscale), held, -offset_mv, share)
+        final, cycles = results.pop(None)
         finals[lscale] = final
         losses[lscale] = max(gains) - gains[final]
         times[lscale] = cycles / CLOCK_HZ * 1e6
+        for start, (code, count) in results.items():
+            retrack_finals[lscale, start] = code
+            retrack_losses[lscale, start] = max(gains) - gains[code]
+            retrack_times[lscale, start] = count / CLOCK_HZ * 1e6
     report["model_gain_db"] = {str(lscale): gains for lscale, gains in model_gain.items()}
     report["transistor_gain_db"] = transistor_gain
     report["final_codes"] = {str(lscale): code for lscale, code in finals.items()}
+    report["retrack_codes"] = {f"{lscale} from {start}": code for (lscale, start), code in retrack_finals.items()}
     (folder / "model.json").write_text(json.dumps(report, indent=1))
 
     for code in range(16):
@@ -310,11 +324,16 @@ def main():
         gains = model_gain[lscale]
         print(f"lscale {lscale}: best code {int(np.argmax(gains))}, final code {finals[lscale]}, "
               f"loss {losses[lscale]:.3f} dB, {times[lscale]:.3f} us")
+        for start in RETRACK_STARTS:
+            print(f"lscale {lscale}: re-track from {start} to code {retrack_finals[lscale, start]}, "
+                  f"loss {retrack_losses[lscale, start]:.3f} dB, {retrack_times[lscale, start]:.3f} us")
     figures = {
         "gain_error_db": float(abs(errors[worst_code])),
         "gain_error_code": worst_code,
         "search_loss_db": max(losses.values()),
         "search_us": max(times.values()),
+        "retrack_loss_db": max(retrack_losses.values()),
+        "retrack_us": max(retrack_times.values()),
         **model.printed(parameters),
         "detector_slope_mv_db": detector.slope(reference) * 1e3,
         "peak_level_v": peak_level,

@@ -17,7 +17,7 @@ xmixer outp outn mixer_load
 .subckt rf_path_bare inp inn outp outn b0 b1 b2 b3 vdd vss
 xlgp inp rfp board_lg
 xlgn inn rfn board_lg
-xcore rfp rfn outp outn sp sn ilna vdd vss lna_core
+xcore rfp rfn outp outn sp sn ilna vdd vdd vss lna_core
 xbank outp outn b0 b1 b2 b3 vdd vss cap_bank
 xlsp sp vss coil_ls
 xlsn sn vss coil_ls
@@ -25,7 +25,7 @@ xldp outp vdd coil_load lscale={lscale}
 xldn outn vdd coil_load lscale={lscale}
 
 * bias cell, and the detector switched off as in receive
-xbias ilna idet bias_ok vdd vss bias
+xbias ilna idet bias_ok vdd vdd vss bias
 xdet outp outn vss idet vdet vdd vss detector
 
 .ends rf_path_bare

@@ -9,13 +9,13 @@ DUBLA single-ended rf bench: three-port S-parameters, gain, noise and balun figu
 * hangs on vdet alone and would double the transistor count of every copy. The detector is off as
 * in receive.
 .subckt se_core rfp rfn outp outn b0 b1 b2 b3 vdd vss
-xcore rfp rfn outp outn sp sn ilna vdd vss lna_core
+xcore rfp rfn outp outn sp sn ilna vdd vdd vss lna_core
 xbank outp outn b0 b1 b2 b3 vdd vss cap_bank
 xlsp sp vss coil_ls
 xlsn sn vss coil_ls
 xldp outp vdd coil_load lscale={lscale}
 xldn outn vdd coil_load lscale={lscale}
-xbias ilna idet bias_ok vdd vss bias
+xbias ilna idet bias_ok vdd vdd vss bias
 xdet outp outn vss idet vdet vdd vss detector
 .ends se_core
 

@@ -5,13 +5,13 @@ DUBLA bias start-up from a dead supply, with the LNA core as load
 .param ramp=1u stop=5u
 
 * supply ramped from zero; the op uses its dc value
-* vcore carries the core current
+* vcore carries the core current; both enables are tied to the supply
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vcore vdd vdd_core 0
 
-xbias ilna idet bias_ok vdd 0 bias
+xbias ilna idet bias_ok vdd vdd 0 bias
 
-xcore rfp rfn outp outn sp sn ilna vdd_core 0 lna_core
+xcore rfp rfn outp outn sp sn ilna vdd vdd_core 0 lna_core
 xldp outp vdd_core coil_load lscale={lscale}
 xldn outn vdd_core coil_load lscale={lscale}
 xlsp sp 0 coil_ls

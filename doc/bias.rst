@@ -21,6 +21,7 @@ Port          Current (tt)  Use
 ilna          133 uA        10/3 units (M8), into the diode M3 of lna_core
 idet          10 uA         1/4 unit (M9), into the detector's diode
 bias_ok       logic         high once the loop current passes its trip point
+en            logic         high runs the cell, low is sleep (the header is off)
 vdd, vss      supply
 ============  ============  ==================================================
 
@@ -65,6 +66,15 @@ roughly 11 uA of flag current, 27% of the tt value, which stays below the
 55% that the loop can fall to at ss and -40 C. C3 holds flag_b high while
 vdd ramps, so bias_ok has no glitch while the supply is too low to bias the
 inverters.
+
+Sleep header
+------------
+
+The whole cell runs from a switched rail (vdd_sw) behind M15, a pfet header of 80/0.15 in 16 fingers that drops about 12 mV at tt. Every source of the loop, the mirror outputs, the start-up branch and the bias_ok chain sit on that rail, and so do C1 and C3. With en low, M16 pulls the rail to ground and M17 holds bias_ok low, so the start-up pfet M5 draws nothing and no node of the loop is left part-charged (design review case 26). M18/M19 make en_b from vdd, which stays on in sleep.
+
+On wake the rail rises through the header within nanoseconds, much faster than the 0.2 us supply ramp of the start-up bench, and the loop starts again from zero through M5 and M7 as it does on the ramp. C1 and C3 sit on the rail, so its rise leaves the pfets off and flag_b high, as the supply ramp does. The rail must be fully discharged in sleep. With M16's drain left off the rail (the planted fault tests/faults/bias_header_pulldown_open.patch), the rail floats at about 0.4 V after a short sleep, flag_b is pulled below ground as the header closes, and bias_ok pulses high for a few ns at ss_hot and ss_cold. tune_fsm could take that pulse as a running bias, so the wake bench counts such pulses (row bias_ok_pulses) and the fault is caught there.
+
+The wake bench (benches/wake.sp) runs the bias cell with the extracted core, the coils and the disabled detector through a 0.3 us and a 20 us sleep, with no RF and no logic, and prints each block's sleep current and the wake time after each sleep.
 
 Results
 -------

@@ -25,13 +25,25 @@ Ports
      - 82.944 MHz, needed during calibration only
    * - rst_n
      - in
-     - asynchronous reset, low active, released by the host once vdd is final
+     - reset, low active, asserts at once and releases through a two-flop synchroniser; the host releases it once vdd is final
+   * - en
+     - in
+     - high to receive; low is sleep (bias cell, core, detector and bank drive off, code held, clock may stop)
+   * - override
+     - in
+     - high puts code_in on the bank at once, with no search; the code is kept when override falls
+   * - ci0 to ci3
+     - in
+     - code_in, the host's code (ci3 is the MSB), steady across the clock edge after override falls
+   * - recal
+     - in
+     - a rising edge re-tracks from the held code
    * - done
      - out
-     - high once the code is final
+     - high once the code is final (after a search or re-track, or with override); low during a search and in sleep
    * - code0 to code3
      - out
-     - the bank code (code3 is the MSB), held until the next reset
+     - the bank code (code3 is the MSB); code_in while override is high, 0 in sleep
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V

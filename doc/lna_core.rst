@@ -25,6 +25,9 @@ Ports
      - ibias
      - 133 uA from the bias cell into the diode-connected M3
    * - lna_core
+     - en
+     - core switch from tune_fsm's core_en: high biases the core, low turns the mirror and the cascode divider off
+   * - lna_core
      - vdd, vss
      - supply, 1.62 to 1.98 V
 
@@ -34,6 +37,17 @@ Bias
 M3 is three 5 um fingers of the same device as M1 (60 fingers), so the mirror ratio is 1/20 by construction and 133 uA in gives 2.67 mA a side at equal Vds. The core was first sized for 120 uA and 2.4 mA a side. The extracted core then left only 1.6 dB of gain over the specification at ss_cold, and the bias cell now gives 11% more (failures/rf-gain-margin.rst). Each gate gets its bias through about 18 kohm of res_high_po, and a 1.85 pF MIM on the mirror node shunts the noise of M3 and of the bias cell before it reaches the gates.
 
 The cascode gates sit on their own node (vcas), set by a res_high_po divider to 0.88 vdd and held at RF ground by a 1.85 pF MIM. We did not tie them to vdd, because M1 would then sit at about 1.1 V of Vds against 0.73 V on M3, and at L 0.15 um channel-length modulation alone adds about 30% to the core current. At 0.88 vdd M1 sees about 0.72 V, close to M3. The operating point at tt gives 4.65 mA for the core (2.33 mA a side and 11 uA in the divider) with an ideal 120 uA into ibias, in a scratch operating-point run made while the bias cell was being designed. With the bias cell at 120 uA the operating point gave 4.73 mA at tt (startup bench, CI run of commit 26900b9), and at 133 uA it gives 5.21 mA on the extracted core (CI run of commit 7d6ec34).
+
+Sleep switch
+------------
+
+The core is biased only while its en pin is high. tune_fsm drives it with core_en, which is en once the host has released rst_n, so the core starts after the release and not during the supply ramp (design review case 25), and stops in sleep. Three small devices do the switching, with an inverter (M6/M7, minimum size) for en_b:
+
+- M4 (5/0.15) grounds the mirror node with en low. M1 and M3 are then off, and if the bias cell is running it sinks ilna at 20 to 30 mV.
+- M5 (20/0.15, 4 fingers) is a pfet header between vdd and RC1, so the divider draws nothing in sleep. Its drop is what moves the core current, by 0.1 to 0.2%.
+- M8 (1/0.15) grounds vcas with en low. Without it vcas falls through RC2 and CCAS with a time constant of about 0.25 us, and after a 0.3 us sleep the cascodes still conducted 0.17 uA at tt (failures/lna_core-sleep-tail.rst).
+
+We first put an nfet in series between ibias and the mirror node. At ss its source sits about 0.77 V above the substrate, body effect nearly turns it off, and the core drew 1.13 mA instead of 3.03 mA at ss_cold (failures/lna_core-series-switch.rst). The pull-down needs no headroom from the bias cell. With en high the switch moved the extracted core's gain at 1.9 GHz by -0.010 dB and S11 by +0.007 dB at tt (benches/lna_core.sp and an sp run of the same deck, a run made while the switch was drawn). The devices are drawn in layout/lna_core.tcl, and en enters on m4 at the top edge of the cell.
 
 How the sizes were found
 ------------------------

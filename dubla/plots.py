@@ -1,4 +1,4 @@
-"""Datasheet plots from bench outputs: calibration, gain, S11 and noise of every code, and the tuning curve."""
+"""Datasheet plots from bench outputs: calibration, modes, gain, S11 and noise of every code, and the tuning curve."""
 import argparse
 import json
 import sys
@@ -106,15 +106,44 @@ def tuning(folder, output, title, corners=("tt", "ss_hot", "ss_cold", "ff_cold")
     figure.savefig(output, dpi=90)
 
 
+def modes(transient, output, title):
+    data = read_wrdata(transient)
+    time = data["time"] * 1e6
+    vdd = float(np.max(data["v(en)"]))
+    levels = {bit: data[f"v(code{bit})"] > 0.5 * vdd for bit in range(4)}
+    code = sum(levels[bit].astype(int) << bit for bit in range(4))
+    core = np.abs(data["l.xlsp.l1#branch"] + data["l.xlsn.l1#branch"]) * 1e3
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5), height_ratios=[2, 2, 1.4])
+    pins = ["en", "override", "recal", "bias_ok", "core_en", "done"]
+    for index, pin in enumerate(pins):
+        offset = 1.3 * (len(pins) - 1 - index)
+        axes[0].plot(time, data[f"v({pin})"] / vdd + offset, lw=0.9)
+        axes[0].text(time[0] - 0.02 * time[-1], offset + 0.3, pin, ha="right", fontsize=8)
+    axes[0].set_yticks([])
+    axes[1].step(time, code, where="post")
+    axes[1].set_ylabel("code")
+    axes[1].set_yticks(range(0, 16, 3))
+    axes[1].grid(alpha=0.3)
+    window = max(1, int(np.searchsorted(data["time"], data["time"][0] + 10e-9)))
+    axes[2].plot(time, np.convolve(core, np.ones(window) / window, mode="same"), lw=0.8)
+    axes[2].set_ylabel("core mA")
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubla.plots")
-    parser.add_argument("kind", choices=["calibration", "gain", "match", "tuning"])
+    parser.add_argument("kind", choices=["calibration", "gain", "match", "tuning", "modes"])
     parser.add_argument("source", help="transient.dat, the rf run's folder, or the model bench's")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        plot = {"calibration": calibration, "gain": gain_by_code, "match": match_and_noise, "tuning": tuning}
+        plot = {"calibration": calibration, "gain": gain_by_code, "match": match_and_noise, "tuning": tuning,
+                "modes": modes}
         plot[args.kind](args.source, args.output, args.title)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

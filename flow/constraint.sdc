@@ -10,21 +10,29 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
 set_load 0.05 [all_outputs]
 
-# Asynchronous inputs still need an input delay, or the synchroniser's first stage shows
-# as an unconstrained endpoint and drops out of the worst slack.
-set_input_delay 0 -clock clk [get_ports {rst_n bias_ok}]
+# Asynchronous inputs still need an input delay, or a synchroniser's first stage shows as an
+# unconstrained endpoint and drops out of the worst slack.
+set asynchronous [get_ports {rst_n en override code_in[*] recal bias_ok}]
+set_input_delay 0 -clock clk $asynchronous
 
-# rst_n comes from the host at any phase. Its release is harmless because every register
-# is idle in WAIT_BIAS with bias_ok low, so only the wire to the clear pins is bounded.
-set_max_delay $period -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# None of these has a cycle relation to clk, so each is bounded by one period to whatever it
+# reaches and never checked for hold.
+#  rst_n clears the two synchroniser flops alone and is released through them.
+#  en clears its own synchroniser, the bias_ok synchroniser, the state and the switch drives.
+#  Its release may land on either side of an edge, because while en_sync is low every one of
+#  those registers loads its cleared value anyway.
+#  bias_ok, override and recal enter two-stage synchronisers. override and code_in also load
+#  the held code directly, and code_in must be steady whenever override changes.
+set_max_delay $period -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous
 
-# bias_ok is asynchronous and enters the two-stage synchroniser alone
-set_max_delay $period -ignore_clock_latency -from [get_ports bias_ok]
-set_false_path -hold -from [get_ports bias_ok]
+# en and override switch the outputs through gates alone, so the bank, detector and core follow
+# them with the clock stopped. code_in reaches code the same way. These port-to-port paths are
+# bounded by one period less the output delay below.
+set_max_delay $period -from [get_ports {en override code_in[*]}] -to [all_outputs]
 
 # cmp follows strobe by up to 9 ns at ss_cold, where the held levels sit between the
-# comparator's two input pairs, and may change right after the edge
+# comparator's two input pairs, and may change right after the edge. It enters cmp_seen alone.
 set_input_delay -max 9.8 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 

@@ -58,13 +58,26 @@ openroad -no_init -exit "$FLOW_DIR/checks.tcl" > "$WORK/report_checks.log" 2>&1 
     || { tail -n 20 "$WORK/report_checks.log" >&2; exit 1; }
 grep '^checks ' "$WORK/report_checks.log"
 
-# Timing, one Liberty corner a session, with the flow's own Liberty files
-for corner in slow fast; do
-    key=${corner^^}_LIB_FILES
+# the flow's own Liberty files
+liberty() {
+    local key=${1^^}_LIB_FILES lib
     lib=$("${orfs[@]}" -s --no-print-directory "print-$key" | sed -n "s/^$key: //p")
-    [ -s "$lib" ] || { echo "flow/run.sh: no $key in flow/config.mk" >&2; exit 1; }
+    [ -s "$lib" ] || { echo "flow/run.sh: no $key in flow/config.mk" >&2; return 1; }
+    echo "$lib"
+}
+
+# Timing, one Liberty corner a session
+for corner in slow fast; do
+    lib=$(liberty $corner)
     DUBLA_CORNER=$corner DUBLA_LIB=$lib openroad -no_init -exit "$FLOW_DIR/timing.tcl" \
         > "$WORK/report_$corner.log" 2>&1 \
         || { tail -n 20 "$WORK/report_$corner.log" >&2; exit 1; }
     grep '^timing ' "$WORK/report_$corner.log"
 done
+
+# Registers reached by cmp and rst_n
+lib=$(liberty slow)
+DUBLA_LIB=$lib openroad -no_init -exit "$FLOW_DIR/registers.tcl" \
+    > "$WORK/report_registers.log" 2>&1 \
+    || { tail -n 20 "$WORK/report_registers.log" >&2; exit 1; }
+grep '^checks ' "$WORK/report_registers.log"

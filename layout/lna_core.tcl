@@ -62,6 +62,13 @@ device lna_core_rc2 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 26 guard 0}
 device lna_core_mim30 sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 device lna_core_mim70 sky130_fd_pr__cap_mim_m3_1 {w 70 l 70}
 
+# Core switch devices, each in its own guard ring
+device lna_core_header sky130_fd_pr__pfet_01v8 {w 5 l 0.15 nf 4 guard 1}
+device lna_core_inverter_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1}
+device lna_core_inverter_n sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
+device lna_core_mirror_off sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 1 guard 1}
+device lna_core_cascode_off sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1}
+
 load lna_core
 box values 0 0 0 0
 
@@ -354,10 +361,10 @@ foreach x {-20.0 20.0} {
     rect via3 [expr {$x - 0.8}] [expr {[lindex $source_lower 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $source_lower 1] - 0.1}]
 }
 
-# vcas divider: RC1 from vdd, RC2 as five equal segments in series to vss
+# vcas divider: RC1 from the header, RC2 as five equal segments in series to vss
 set rc_y 75.0
 place lna_core_rg 50.0 $rc_y
-stack 4 50.0 [expr {$rc_y + 9.8}]
+stack 2 50.0 [expr {$rc_y + 9.8}]
 stack 4 50.0 [expr {$rc_y - 9.8}]
 rect m4 49.7 [expr {$top_caps_y + 14.0}] 50.3 [expr {$rc_y - 9.8}]
 set segment_pad 14.0
@@ -390,8 +397,101 @@ rect m4 -5.0 95.0 38.6 $block_top
 via4 37.6 96.0
 rect m5 37.6 95.0 46.4 $block_top
 via4 46.4 96.0
-rect m4 45.5 95.0 50.3 $block_top
-rect m4 49.7 [expr {$rc_y + 9.8}] 50.3 $block_top
+rect m4 45.5 95.0 86.3 $block_top
+
+# Core switch. Sources of the single-finger devices are on the left and tied to
+# their guard ring in li, and so is the header's leftmost source.
+proc ring_tie {x y reach} {
+    rect li [expr {$x - $reach}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+}
+
+# en_b runs down the right edge on m2 to every gate it drives
+set en_b_x 94.1
+set en_b_top 85.7
+set en_b_bottom -23.2
+rect m2 [expr {$en_b_x - 0.2}] $en_b_bottom [expr {$en_b_x + 0.2}] $en_b_top
+
+# Header M5 between vdd and RC1: sources k = 0, 2, 4 to vdd on the right,
+# drains k = 1, 3 to the top of RC1 on the left, gate pads joined by m1
+set hx 70.0
+set hy 72.0
+place lna_core_header $hx $hy
+ring_tie [expr {$hx - 0.875}] $hy 0.6
+foreach k {0 1 2 3 4} {
+    set x [expr {$hx + ($k - 2) * 0.48}]
+    if {$k % 2 == 0} {
+        via 1 [expr {$x - 0.13}] [expr {$hy + 0.85}] [expr {$x + 0.13}] [expr {$hy + 1.15}]
+    } else {
+        via 1 [expr {$x - 0.13}] [expr {$hy - 1.15}] [expr {$x + 0.13}] [expr {$hy - 0.85}]
+    }
+}
+rect m2 [expr {$hx - 1.1}] [expr {$hy + 0.7}] 80.3 [expr {$hy + 1.3}]
+stack 4 80.0 [expr {$hy + 1.0}]
+rect m4 79.7 [expr {$hy + 1.0}] 80.3 $block_top
+rect m2 49.8 [expr {$hy - 1.3}] [expr {$hx + 0.6}] [expr {$hy - 0.7}]
+rect m2 49.8 [expr {$hy - 1.3}] 50.2 [expr {$rc_y + 9.8}]
+rect m1 [expr {$hx - 1.55}] [expr {$hy + 2.705}] [expr {$hx + 2.4}] [expr {$hy + 2.935}]
+rect m1 [expr {$hx - 1.55}] [expr {$hy - 2.935}] [expr {$hx + 0.385}] [expr {$hy - 2.705}]
+rect m1 [expr {$hx - 1.55}] [expr {$hy - 2.935}] [expr {$hx - 1.38}] [expr {$hy + 2.935}]
+via 1 [expr {$hx + 1.95}] [expr {$hy + 2.69}] [expr {$hx + 2.25}] [expr {$hy + 2.95}]
+rect m2 [expr {$hx + 1.85}] [expr {$hy + 2.6}] $en_b_x [expr {$hy + 3.04}]
+
+# en inverter: M6 above M7, gates joined by m1, en from the top edge
+set ix 88.0
+set ipy 88.0
+set iny 83.0
+place lna_core_inverter_p $ix $ipy
+place lna_core_inverter_n $ix $iny
+ring_tie [expr {$ix - 0.135}] $ipy 0.6
+ring_tie [expr {$ix - 0.135}] $iny 0.6
+rect m1 [expr {$ix - 0.145}] [expr {$iny + 0.41}] [expr {$ix + 0.145}] [expr {$ipy - 0.705}]
+rect m1 [expr {$ix - 0.145}] [expr {$ipy + 0.705}] [expr {$ix + 0.145}] [expr {$ipy + 3.2}]
+stack 4 $ix [expr {$ipy + 3.0}]
+rect m4 [expr {$ix - 0.5}] [expr {$ipy + 3.0}] [expr {$ix + 0.5}] $block_top
+foreach y [list $ipy $iny] {
+    rect m1 [expr {$ix + 0.105}] [expr {$y - 0.1}] [expr {$ix + 1.8}] [expr {$y + 0.1}]
+}
+rect m1 [expr {$ix - 0.145}] [expr {$iny - 0.9}] [expr {$ix + 0.145}] [expr {$iny - 0.41}]
+rect m1 [expr {$ix + 1.5}] [expr {$iny - 0.1}] [expr {$ix + 1.8}] [expr {$ipy + 0.1}]
+via 1 [expr {$ix + 1.52}] [expr {$en_b_top - 0.4}] [expr {$ix + 1.78}] [expr {$en_b_top - 0.14}]
+rect m2 [expr {$ix + 1.4}] [expr {$en_b_top - 0.4}] $en_b_x $en_b_top
+rect m1 [expr {$ix - 2.4}] [expr {$ipy - 0.1}] [expr {$ix - 0.105}] [expr {$ipy + 0.1}]
+stack 4 [expr {$ix - 2.2}] $ipy
+rect m4 [expr {$ix - 2.5}] $ipy [expr {$ix - 1.9}] $block_top
+rect m1 [expr {$ix - 3.7}] [expr {$iny - 0.1}] [expr {$ix - 0.105}] [expr {$iny + 0.1}]
+stack 3 [expr {$ix - 3.5}] $iny
+rect m3 78.0 [expr {$iny - 0.2}] [expr {$ix - 3.3}] [expr {$iny + 0.2}]
+via 3 78.0 [expr {$iny - 0.2}] 78.35 [expr {$iny + 0.2}]
+
+# M8 grounds vcas: source to the ring on m1, drain up to the CCAS top plate
+set cx 66.0
+set cy 20.0
+place lna_core_cascode_off $cx $cy
+ring_tie [expr {$cx - 0.135}] $cy 0.6
+rect m1 [expr {$ring_x + 0.4}] [expr {$cy - 0.2}] [expr {$cx - 0.105}] [expr {$cy + 0.2}]
+rect m1 [expr {$cx + 0.105}] [expr {$cy - 0.1}] [expr {$cx + 1.8}] [expr {$cy + 0.1}]
+stack 4 [expr {$cx + 1.5}] $cy
+rect m4 [expr {$cx + 1.2}] $cy [expr {$cx + 1.8}] 25.6
+rect m1 [expr {$cx - 0.145}] [expr {$cy - 2.6}] [expr {$cx + 0.145}] [expr {$cy - 0.66}]
+rect m1 [expr {$cx - 0.145}] [expr {$cy + 0.66}] [expr {$cx + 0.145}] [expr {$cy + 1.15}]
+rect m1 [expr {$cx - 0.145}] [expr {$cy - 2.6}] [expr {$cx + 4.3}] [expr {$cy - 2.3}]
+via 1 [expr {$cx + 3.95}] [expr {$cy - 2.58}] [expr {$cx + 4.25}] [expr {$cy - 2.32}]
+rect m2 [expr {$cx + 3.85}] [expr {$cy - 2.65}] $en_b_x [expr {$cy - 2.25}]
+
+# M4 grounds the mirror node below the ring: source up to the ring, drain on m3 to the ibias rail
+set mx 8.0
+set my -17.0
+place lna_core_mirror_off $mx $my
+ring_tie [expr {$mx - 0.135}] $my 0.6
+rect m1 [expr {$mx - 2.0}] [expr {$my - 0.1}] [expr {$mx - 0.105}] [expr {$my + 0.1}]
+rect m1 [expr {$mx - 2.0}] [expr {$my - 0.1}] [expr {$mx - 1.6}] [expr {$ring_low + 0.4}]
+rect m1 [expr {$mx + 0.105}] [expr {$my - 0.1}] [expr {$mx + 2.0}] [expr {$my + 0.1}]
+stack 3 [expr {$mx + 1.8}] $my
+rect m3 [expr {$mx + 1.6}] $my [expr {$mx + 2.0}] [lindex $rail_ibias 1]
+rect m1 [expr {$mx - 0.145}] [expr {$en_b_bottom}] [expr {$mx + 0.145}] [expr {$my - 2.66}]
+rect m1 [expr {$mx - 0.145}] [expr {$my + 2.66}] [expr {$mx + 0.145}] [expr {$my + 3.15}]
+via 1 [expr {$mx - 0.13}] [expr {$en_b_bottom + 0.07}] [expr {$mx + 0.13}] [expr {$en_b_bottom + 0.33}]
+rect m2 [expr {$mx - 0.2}] $en_b_bottom $en_b_x [expr {$en_b_bottom + 0.4}]
 
 # Ports
 port_label rfp m4 -$block_x -1.0 [expr {-$block_x + 1.0}] 1.0
@@ -401,6 +501,7 @@ port_label outn m4 [expr {$out_x - 0.75}] [expr {$block_top - 1.0}] [expr {$out_
 port_label sp m4 -21.0 $block_bottom -19.0 [expr {$block_bottom + 1.0}]
 port_label sn m4 19.0 $block_bottom 21.0 [expr {$block_bottom + 1.0}]
 port_label ibias m4 [expr {-$riser_x - 0.5}] -10.0 [expr {-$riser_x + 0.5}] -9.0
+port_label en m4 [expr {$ix - 0.5}] [expr {$block_top - 1.0}] [expr {$ix + 0.5}] $block_top
 port_label vdd m4 -5.0 [expr {$block_top - 1.0}] 5.0 $block_top
 port_label vss m1 -30.0 $ring_low -29.0 [expr {$ring_low + $ring_width}]
 

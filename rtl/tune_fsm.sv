@@ -1,24 +1,17 @@
 `timescale 1ns/1ps
 
-// Hill-climb search of the tank's bank code at start-up. Once rst_n is released and bias_ok
-// has passed the synchroniser, code 8 is tracked onto both hold capacitors for 40 cycles, then
-// each step tracks one neighbour onto the free capacitor and compares it twice, with the
-// crossbar swapped for the second strobe. A neighbour that wins both becomes the held code and
-// the search carries on that way; a loss or a split ends it, except that 9 is tried before 7.
-// Both outcomes of the second comparison are worked out from registered state before cmp
-// arrives, so cmp only selects between them and may settle late in the cycle.
+// Hill-climb of the tank's bank code, run at start-up and again after every wake, recal or
+// supply dip, always from the held code. While the core settles the held code is tracked onto
+// both hold capacitors. Each step then tracks one neighbour onto the free capacitor and compares
+// the two twice with the crossbar swapped, and the neighbour becomes the held code only if it
+// wins both. en low turns the bank, detector and core off without the clock, and override puts
+// code_in on the bank with no search.
 module tune_fsm (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       bias_ok,
-    input  logic       cmp,
+    input  logic       clk, rst_n, en, override,
+    input  logic [3:0] code_in,
+    input  logic       recal, bias_ok, cmp,
     output logic [3:0] code,
-    output logic       det_en,
-    output logic       trk1,
-    output logic       trk2,
-    output logic       swap,
-    output logic       strobe,
-    output logic       done
+    output logic       det_en, trk1, trk2, swap, strobe, done, core_en
 );
 
   localparam logic [3:0] MIDDLE = 4'd8;
@@ -30,13 +23,59 @@ module tune_fsm (
     SETTLE,
     TRACK,
     FIRST,
-    SWAP_SETTLE,
+    SWAP,
     SECOND,
-    FINISHED
+    DECIDE,
+    IDLE
   } state_t;
 
-  state_t     state, state_next;
+  // Synchronisers
+  logic [1:0] reset_sync;
+  logic [1:0] en_sync;
   logic [1:0] bias_sync;
+  logic [1:0] override_sync;
+  logic [2:0] recal_sync;
+  logic       cmp_seen;
+
+  logic running, awake;
+  logic en_seen, bias_seen, override_seen, recal_rise;
+
+  assign running = reset_sync[1];
+  assign awake = en && running;
+  assign en_seen = en_sync[1];
+  assign bias_seen = bias_sync[1];
+  assign override_seen = override_sync[1];
+  assign recal_rise = recal_sync[1] && !recal_sync[2];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  // Both are held clear in sleep, so a bias_ok that was high before en fell is never taken
+  // after the wake, even when the clock stopped before it could shift the low level in.
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      en_sync <= 2'b00;
+      bias_sync <= 2'b00;
+    end else begin
+      en_sync <= {en_sync[0], 1'b1};
+      bias_sync <= {bias_sync[0], bias_ok};
+    end
+
+  // cmp lands in this flip-flop alone, one clock edge after the strobe
+  always_ff @(posedge clk or negedge running)
+    if (!running) begin
+      override_sync <= 2'b00;
+      recal_sync <= 3'b000;
+      cmp_seen <= 1'b0;
+    end else begin
+      override_sync <= {override_sync[0], override};
+      recal_sync <= {recal_sync[1:0], recal};
+      cmp_seen <= cmp;
+    end
+
+  // Search state
+  state_t     state, state_next;
   logic [5:0] count, count_next;
   logic [3:0] held, held_next;
   logic [3:0] trial, trial_next;
@@ -45,38 +84,16 @@ module tune_fsm (
   logic       opening, opening_next;
   logic       first_win, first_win_next;
 
-  logic       bias_seen;
-  logic       neighbour_first;
-  logic       at_range_end;
-
-  // everything that the clock edge after the second strobe loads
-  typedef struct packed {
-    state_t     state;
-    logic [3:0] held;
-    logic [3:0] trial;
-    logic       held_on_two;
-    logic       upward;
-    logic       opening;
-    logic [3:0] code;
-    logic       det_en;
-    logic       trk1;
-    logic       trk2;
-    logic       done;
-  } outcome_t;
-
-  outcome_t   won, lost, if_cmp_high, if_cmp_low;
+  logic       neighbour_first, neighbour_second, neighbour_won, at_range_end;
+  logic       searching;
 
   // cmp = 1 means hold 1 above hold 2 with swap low, hold 2 above hold 1 with swap high
-  assign neighbour_first  = held_on_two ? cmp : !cmp;
-  assign bias_seen = bias_sync[1];
+  assign neighbour_first = held_on_two ? cmp_seen : !cmp_seen;
+  assign neighbour_second = held_on_two ? !cmp_seen : cmp_seen;
+  assign neighbour_won = first_win && neighbour_second;
   assign at_range_end = upward ? (trial == 4'd15) : (trial == 4'd0);
+  assign searching = state != WAIT_BIAS && state != IDLE;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) bias_sync <= 2'b00;
-    else bias_sync <= {bias_sync[0], bias_ok};
-  end
-
-  // next state
   always_comb begin
     state_next = state;
     count_next = count;
@@ -87,143 +104,138 @@ module tune_fsm (
     opening_next = opening;
     first_win_next = first_win;
 
-    case (state)
-      WAIT_BIAS:
-        if (bias_seen) begin
-          state_next = SETTLE;
-          count_next = '0;
-        end
-
-      SETTLE:
-        if (count == SETTLE_LAST) begin
-          state_next = TRACK;
-          count_next = '0;
-        end else begin
-          count_next = count + 6'd1;
-        end
-
-      TRACK:
-        if (count == TRACK_LAST) begin
-          state_next = FIRST;
-          count_next = '0;
-        end else begin
-          count_next = count + 6'd1;
-        end
-
-      FIRST: begin
-        first_win_next = neighbour_first;
-        state_next = SWAP_SETTLE;
-      end
-
-      SWAP_SETTLE:
-        state_next = SECOND;
-
-      // SECOND loads one of the outcomes below
-      SECOND: ;
-
-      default:
-        state_next = FINISHED;
-    endcase
-  end
-
-  // the second comparison's two outcomes, from registered state alone
-  always_comb begin
-    won.held = trial;
-    won.held_on_two = !held_on_two;
-    won.upward = upward;
-    won.opening = 1'b0;
-    won.trk1 = 1'b0;
-    won.trk2 = 1'b0;
-    if (at_range_end) begin
-      won.state = FINISHED;
-      won.trial = trial;
-      won.code = trial;
-      won.det_en = 1'b0;
-      won.done = 1'b1;
+    if (!en_seen) begin
+      state_next = WAIT_BIAS;
+    end else if (override_seen) begin
+      state_next = IDLE;
+    end else if (recal_rise || (searching && !bias_seen)) begin
+      state_next = WAIT_BIAS;
     end else begin
-      won.state = TRACK;
-      won.trial = upward ? trial + 4'd1 : trial - 4'd1;
-      won.code = upward ? trial + 4'd1 : trial - 4'd1;
-      won.det_en = 1'b1;
-      won.trk1 = !held_on_two;
-      won.trk2 = held_on_two;
-      won.done = 1'b0;
+      case (state)
+        WAIT_BIAS:
+          if (bias_seen) begin
+            state_next = SETTLE;
+            count_next = '0;
+
+            // first neighbour above the held code, or inward at either end
+            held_on_two_next = 1'b0;
+            opening_next = held != 4'd0 && held != 4'd15;
+            upward_next = held != 4'd15;
+            trial_next = (held == 4'd15) ? held - 4'd1 : held + 4'd1;
+          end
+
+        SETTLE:
+          if (count == SETTLE_LAST) begin
+            state_next = TRACK;
+            count_next = '0;
+          end else begin
+            count_next = count + 6'd1;
+          end
+
+        TRACK:
+          if (count == TRACK_LAST) begin
+            state_next = FIRST;
+            count_next = '0;
+          end else begin
+            count_next = count + 6'd1;
+          end
+
+        FIRST:
+          state_next = SWAP;
+
+        SWAP: begin
+          first_win_next = neighbour_first;
+          state_next = SECOND;
+        end
+
+        SECOND:
+          state_next = DECIDE;
+
+        DECIDE:
+          if (neighbour_won) begin
+            held_next = trial;
+            held_on_two_next = !held_on_two;
+            opening_next = 1'b0;
+            if (at_range_end) begin
+              state_next = IDLE;
+            end else begin
+              state_next = TRACK;
+              trial_next = upward ? trial + 4'd1 : trial - 4'd1;
+            end
+          end else if (opening) begin
+            state_next = TRACK;
+            opening_next = 1'b0;
+            upward_next = 1'b0;
+            trial_next = held - 4'd1;
+          end else begin
+            state_next = IDLE;
+          end
+
+        default: ;
+      endcase
     end
 
-    // 8 held its own against 9 or tied, so look below it
-    lost.held = held;
-    lost.held_on_two = held_on_two;
-    lost.opening = 1'b0;
-    if (opening) begin
-      lost.state = TRACK;
-      lost.trial = held - 4'd1;
-      lost.upward = 1'b0;
-      lost.code = held - 4'd1;
-      lost.det_en = 1'b1;
-      lost.trk1 = held_on_two;
-      lost.trk2 = !held_on_two;
-      lost.done = 1'b0;
-    end else begin
-      lost.state = FINISHED;
-      lost.trial = trial;
-      lost.upward = upward;
-      lost.code = held;
-      lost.det_en = 1'b0;
-      lost.trk1 = 1'b0;
-      lost.trk2 = 1'b0;
-      lost.done = 1'b1;
-    end
+    // Raw override, so that the held code stops following code_in on the first edge after
+    // override falls. code_in must be steady across that edge.
+    if (override) held_next = code_in;
   end
 
-  // cmp = 1 is a second win for the neighbour while it sits on hold 1
-  assign if_cmp_high = (first_win && !held_on_two) ? won : lost;
-  assign if_cmp_low = (first_win && held_on_two) ? won : lost;
+  // Held code and the climb, kept through sleep
+  logic [3:0] code_drive;
 
-  // state and registered outputs
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state <= WAIT_BIAS;
-      count <= '0;
+  always_ff @(posedge clk or negedge running)
+    if (!running) begin
       held <= MIDDLE;
       trial <= MIDDLE + 4'd1;
       held_on_two <= 1'b0;
       upward <= 1'b1;
       opening <= 1'b1;
       first_win <= 1'b0;
-      code <= MIDDLE;
-      det_en <= 1'b0;
-      trk1 <= 1'b0;
-      trk2 <= 1'b0;
-      swap <= 1'b0;
-      strobe <= 1'b0;
-      done <= 1'b0;
-    end else if (state == SECOND) begin
-      // cmp picks an outcome here and nothing more
-      {state, held, trial, held_on_two, upward, opening, code, det_en, trk1, trk2, done}
-          <= cmp ? if_cmp_high : if_cmp_low;
-      count <= count_next;
-      first_win <= first_win_next;
-      swap <= 1'b0;
-      strobe <= 1'b0;
+      code_drive <= MIDDLE;
     end else begin
-      state <= state_next;
-      count <= count_next;
       held <= held_next;
       trial <= trial_next;
       held_on_two <= held_on_two_next;
       upward <= upward_next;
       opening <= opening_next;
       first_win <= first_win_next;
-
-      code <= (state_next == TRACK || state_next == FIRST || state_next == SWAP_SETTLE || state_next == SECOND)
-              ? trial_next : held_next;
-      det_en <= state_next != WAIT_BIAS && state_next != FINISHED;
-      trk1 <= state_next == SETTLE || (state_next == TRACK && held_on_two_next);
-      trk2 <= state_next == SETTLE || (state_next == TRACK && !held_on_two_next);
-      swap <= state_next == SWAP_SETTLE || state_next == SECOND;
-      strobe <= state_next == FIRST || state_next == SECOND;
-      done <= state_next == FINISHED;
+      code_drive <= (state_next == WAIT_BIAS || state_next == SETTLE || state_next == IDLE)
+                    ? held_next : trial_next;
     end
-  end
+
+  // State and switch drives. They are cleared by en itself, because the clock may already have
+  // stopped, and must not come back with en before the first edge.
+  logic det_en_drive, trk1_drive, trk2_drive, swap_drive, strobe_drive, done_drive;
+
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      state <= WAIT_BIAS;
+      count <= '0;
+      det_en_drive <= 1'b0;
+      trk1_drive <= 1'b0;
+      trk2_drive <= 1'b0;
+      swap_drive <= 1'b0;
+      strobe_drive <= 1'b0;
+      done_drive <= 1'b0;
+    end else begin
+      state <= state_next;
+      count <= count_next;
+      det_en_drive <= state_next != WAIT_BIAS && state_next != IDLE;
+      trk1_drive <= state_next == SETTLE || (state_next == TRACK && held_on_two_next);
+      trk2_drive <= state_next == SETTLE || (state_next == TRACK && !held_on_two_next);
+      swap_drive <= state_next == SWAP || state_next == SECOND || state_next == DECIDE;
+      strobe_drive <= state_next == FIRST || state_next == SECOND;
+      done_drive <= state_next == IDLE;
+    end
+
+  // en and override act on the outputs without the clock
+  assign code = en ? (override ? code_in : code_drive) : 4'd0;
+  assign det_en = en && !override && det_en_drive;
+  assign trk1 = en && !override && trk1_drive;
+  assign trk2 = en && !override && trk2_drive;
+  assign swap = en && !override && swap_drive;
+  assign strobe = en && !override && strobe_drive;
+  assign done = en && (override || done_drive);
+  assign core_en = en && running;
 
 endmodule

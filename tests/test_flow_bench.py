@@ -15,6 +15,8 @@ checks antenna = 0
 checks unrouted = 0
 checks cells = 198
 checks core_area_um2 = 4754.6
+checks cmp_registers = 1
+checks rst_n_unsynchronised_registers = 0
 timing slow setup_slack_ns = 0.8543
 timing slow hold_slack_ns = 0.6400
 timing slow derate_late_pct = 5.00
@@ -31,6 +33,8 @@ def test_good_report():
     assert results["violations"] == 0
     assert results["hold_slack_fast_ns"] == pytest.approx(0.1621)
     assert results["derate_pct"] == pytest.approx(4.99)
+    assert results["cmp_registers"] == 1
+    assert results["rst_n_unsynchronised_registers"] == 0
 
 
 def test_drc_counts_as_violations():
@@ -42,6 +46,8 @@ def test_drc_counts_as_violations():
     GOOD.replace("timing fast hold_slack_ns = 0.1621\n", ""),
     GOOD.replace("0.1621", "nan"),
     GOOD.replace("checks design_is_routed = 1", "checks design_is_routed = 0"),
+    GOOD.replace("checks cmp_registers = 1\n", ""),
+    GOOD.replace("checks rst_n_unsynchronised_registers = 0\n", ""),
 ])
 def test_bad_report_fails(broken):
     with pytest.raises(flow.BenchError):

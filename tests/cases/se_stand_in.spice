@@ -21,7 +21,7 @@ cx pri_hot sec_p 40f
 .ends balun
 
 * 20 ohm from each gate to its output and a capacitor across the outputs that grows with the code
-.subckt lna_core rfp rfn outp outn sp sn ibias vdd vss
+.subckt lna_core rfp rfn outp outn sp sn ibias en vdd vss
 rcorep rfp outp 20
 rcoren rfn outn 20
 .ends lna_core
@@ -47,7 +47,7 @@ b3 x3 outn i=v(x3, outn) * (v(b3, vss) > {vdd/2} ? 1e6 : 1e-12)
 .subckt coil_load a b params: lscale=1
 .ends coil_load
 
-.subckt bias ilna idet bias_ok vdd vss
+.subckt bias ilna idet bias_ok en vdd vss
 .ends bias
 
 .subckt detector outp outn det_en ibias vdet vdd vss

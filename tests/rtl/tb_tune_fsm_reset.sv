@@ -6,16 +6,20 @@ module tb_tune_fsm_reset;
 
   localparam real PERIOD = 1000.0 / 82.944;
   localparam int TRIALS = 300;
-  localparam int LONGEST_SEARCH = 97;
+  localparam int LONGEST_SEARCH = 106;
 
   // Nothing in the module is initialised: rst_n goes low at time zero, and every output must be
   // known from the first edge after that.
   logic clk = 1'b0;
   logic rst_n;
+  logic en;
+  logic override;
+  logic [3:0] code_in;
+  logic recal;
   logic bias_ok;
   logic cmp;
   logic [3:0] code;
-  logic det_en, trk1, trk2, swap, strobe, done;
+  logic det_en, trk1, trk2, swap, strobe, done, core_en;
 
   tune_fsm dut (.*);
   hold_path path (.code, .trk1, .trk2, .swap, .strobe, .cmp);
@@ -36,16 +40,24 @@ module tb_tune_fsm_reset;
 
   initial begin
     rst_n = 1'b0;
+    en = 1'b1;
+    override = 1'b0;
+    code_in = 4'd3;
+    recal = 1'b0;
     bias_ok = 1'b0;
     watching = 1'b1;
   end
 
+  function automatic string outputs_now();
+    return $sformatf("code %b det_en %b trk %b%b swap %b strobe %b done %b core_en %b",
+                     code, det_en, trk1, trk2, swap, strobe, done, core_en);
+  endfunction
+
   function automatic bit look(input string moment);
-    if ($isunknown({code, det_en, trk1, trk2, swap, strobe, done})) begin
+    if ($isunknown({code, det_en, trk1, trk2, swap, strobe, done, core_en})) begin
       unknown_outputs++;
       if (unknown_outputs <= 10)
-        $display("UNKNOWN %s at %.3f ns: code %b det_en %b trk %b%b swap %b strobe %b done %b",
-                 moment, $realtime, code, det_en, trk1, trk2, swap, strobe, done);
+        $display("UNKNOWN %s at %.3f ns: %s", moment, $realtime, outputs_now());
       return 1'b0;
     end
     return 1'b1;
@@ -60,7 +72,7 @@ module tb_tune_fsm_reset;
     if (watching) void'(look("mid-cycle"));
 
   function automatic bit in_reset_state();
-    return code === 4'd8 && {det_en, trk1, trk2, swap, strobe, done} === 6'b0;
+    return code === 4'd8 && {det_en, trk1, trk2, swap, strobe, done, core_en} === 7'b0;
   endfunction
 
   function automatic phase_t phase_now();
@@ -97,8 +109,7 @@ module tb_tune_fsm_reset;
     #0.001;
     if (!in_reset_state()) begin
       reset_failures++;
-      $display("RESET FAIL at the first edge: code %b det_en %b trk %b%b swap %b strobe %b done %b",
-               code, det_en, trk1, trk2, swap, strobe, done);
+      $display("RESET FAIL at the first edge: %s", outputs_now());
     end
     repeat (2) @(posedge clk);
 
@@ -123,8 +134,15 @@ module tb_tune_fsm_reset;
       #0.001;
       if (!in_reset_state()) begin
         reset_failures++;
-        $display("RESET FAIL on the first edge after release %0d: code %b det_en %b trk %b%b swap %b strobe %b done %b",
-                 trial, code, det_en, trk1, trk2, swap, strobe, done);
+        $display("RESET FAIL on the first edge after release %0d: %s", trial, outputs_now());
+      end
+
+      // the core switches on with the synchroniser's second stage
+      @(posedge clk);
+      #0.001;
+      if (core_en !== 1'b1) begin
+        reset_failures++;
+        $display("RESET FAIL on the second edge after release %0d: %s", trial, outputs_now());
       end
 
       // reset at a random moment of the search or after it, one in four while bias_ok is awaited
@@ -156,8 +174,7 @@ module tb_tune_fsm_reset;
       end
       if (!good) begin
         reset_failures++;
-        $display("RESET FAIL %0d during %s, %s: code %b det_en %b trk %b%b swap %b strobe %b done %b",
-                 trial, names[phase], reason, code, det_en, trk1, trk2, swap, strobe, done);
+        $display("RESET FAIL %0d during %s, %s: %s", trial, names[phase], reason, outputs_now());
       end
     end
 
