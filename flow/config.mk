@@ -17,7 +17,7 @@ export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Fixed die. The platform's met4 and met5 straps are 27.2 um apart, so this core carries
-# two or three of each, and the block sits near 45% utilisation.
+# two or three of each, and the block sits near 61% utilisation.
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 
