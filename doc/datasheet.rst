@@ -163,6 +163,84 @@ At the crossings of the specification's ranges (``make crossings`` on the circui
 
 With a 20 us supply ramp (``make ramp20`` on the circuits of commit 90bf295, tt, lscale 1.0, record in doc/records/ramp20_tt.txt) the search ended at the best code, 0.73 us after the host released ``rst_n`` at the end of the ramp. The core current had settled 0.87 us before that release, so counted from bias settling the search took 1.60 us, over the 1.5 us of the specification. This stands in the pending list.
 
+Modes
+-----
+
+A duty-cycled ULE node keeps DUBLA asleep nearly all the time. Four pins serve the host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+     - Host rules
+   * - en
+     - high to receive, low to sleep: the bias cell behind its header, the core's mirror and cascode divider, the detector and the bank drive are off, and tune_fsm holds its code
+     - the clock may stop in sleep; after en rises, the bias restarts as after a supply ramp and tune_fsm re-tracks from the held code, so give it the clock and the tone until done rises
+   * - override
+     - high puts code_in on the bank at once; no search runs and done is high
+     - the code stays when override falls; hold override high through reset to start from a known code with no search
+   * - ci0 to ci3
+     - code_in, the host's code
+     - steady across the clock edge after override falls
+   * - recal
+     - a rising edge re-tracks from the held code
+     - give the tone until done rises again
+
+A re-track is the start-up hill-climb from the held code: it opens both ways, moves inward at codes 0 and 15 and never wraps, and carries on until a tie or a loss. The figures below come from the modes bench of signoff/dubla.toml in the CI run of commit b1cbb6f: one transient a corner on the extracted core and bank with the other blocks' schematics and tune_fsm in Icarus, lscale 1.0. The host overrides code 0 through reset, lets override fall 0.1 us after the ramp, sleeps 0.3 us at 0.9 us, wakes, and 2 us later overrides code 15 for 50 ns and pulses recal. The sleep current of each block is read at its supply pins over the last 0.1 us of sleep, with the tone off. tune_fsm's term is an ngspice operating point of a gate-level netlist of tune_fsm, made by the bench, with the kit's standard-cell netlists at the same corner; the cell netlists carry no junction areas, so it leaves out junction leakage, and the nearest Liberty corner's sum is printed beside it (852 nA at ss_100C for the same cells).
+
+.. image:: modes_tt.png
+
+The modes transient at tt: en, override, recal, bias_ok, core_en and done, the code on the bank, and the core current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit (own row)
+   * - sleep current, whole IP (uA)
+     - 0.036
+     - 0.071
+     - 0.0065
+     - 0.016
+     - 1 or less; 0.1 or less at tt
+   * - bias / core with load coils / detector (nA)
+     - 8.9 / 7.5 / 6.8
+     - 16.8 / 20.4 / 11.1
+     - 2.2 / 1.2 / 0.007
+     - 3.6 / 1.5 / 2.4
+     -
+   * - comparator / bank / tune_fsm (nA)
+     - 10.1 / 1.8 / 0.63
+     - 19.2 / 3.6 / 0.35
+     - 3.0 / -0.1 / 0.17
+     - 6.1 / 0.6 / 1.9
+     -
+   * - wake: en rising to the core current within 5% (us)
+     - 0.375
+     - 0.513
+     - 0.504
+     - 0.26
+     - 1 or less
+   * - re-track time from code 0 after the wake / from code 15 after recal (us)
+     - 0.93 / 1.29
+     - 0.81 / 1.37
+     - 0.81 / 1.37
+     - 1.07 / 1.20
+     - 1.5 or less
+   * - code reached from 0 / from 15 / best code
+     - 7 / 7 / 7
+     - 6 / 6 / 6
+     - 6 / 6 / 6
+     - 8 / 8 / 8
+     - loss 0.5 dB or less
+
+The re-track time counts from bias settling after the wake, and from the recal edge. At ss_cold the bank's term is -0.1 nA, a current flowing back into its supply pin. A separate wake bench (signoff/dubla.toml, same run) starts bias and core alone after 0.3 and 20 us of sleep: the core current is within 5% 0.378 / 0.389 us after en at tt, 0.530 / 0.560 us at ss_hot, 0.516 / 0.531 us at ss_cold and 0.265 / 0.267 us at ff_cold, and bias_ok never pulses high while the bias restarts (0 pulses at every corner, own row). On the Verilog-A model, re-tracks from codes 0 and 15 in 30 samples at every corner end within 0.052 dB of the best code at worst (ss_cold, sample 5; retrack_loss_model, same run). A full 15-step re-track in the logic bench takes 1.80 us from recal, over the 1.5 us of retrack_time; no row reads it and it stands in the pending list.
+
 Single-ended variant
 --------------------
 
@@ -372,7 +450,7 @@ The model's tuning curve over all samples and corners, as peak frequency against
 Search logic
 ------------
 
-tune_fsm passes its self-checking testbench (7,258 searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and 124 cycles) and its reset test (300 resets at seeded cycles of a search, and every output known from the first clock edge), both in Icarus. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 241 cells (4,755 um2 of core) with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator takes up to 9 ns with a few mV between the holds. With a 5% on-chip variation derate the setup slack is 0.279 ns at the slow Liberty corner and 1.471 ns at the fast one, and the hold slack 0.345 and 0.048 ns.
+From the CI run of commit b1cbb6f. tune_fsm passes its self-checking testbench in Icarus: 25,682 cases, 0 failures (7,258 start-up searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and its cycle count; 17,424 recals from every code; 18,624 overrides; 400 sleeps, 200 recals and 200 overrides during a search; 200 bias_ok dips). Its reset test gives every output known from the first clock edge in 300 resets at seeded cycles of a search. cmp enters through one flip-flop and rst_n releases through a two-flop synchroniser: on the routed netlist cmp reaches 1 register and rst_n reaches none other than through the synchroniser. The planted search slip fails 19,158 cases. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 282 cells with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator takes up to 9 ns with a few mV between the holds. With a 5% on-chip variation derate the setup slack is 0.705 ns at the slow Liberty corner and 1.666 ns at the fast one, and the hold slack 0.294 and 0.132 ns.
 
 Layout
 ------

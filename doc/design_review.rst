@@ -115,13 +115,13 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
    * - 21
      - cmp reaches about twenty registers of tune_fsm through the second comparison's multiplexer, so a late decision can be taken differently by different registers.
      - medium
-     - cmp enters through one flip-flop, and only its output reaches the rest.
-     - not built yet: the modes rewrite tune_fsm
+     - cmp enters through one flip-flop, and only its output reaches the rest. A step takes 7 cycles, one more than before, for the decide cycle (doc/search.rst).
+     - flow bench: cmp_registers 1 (own row, counted on the routed netlist by flow/registers.tcl, which counts 20 on the tune_fsm of 5606647); logic_bench 0 failures in 25,682 cases (the CI run of b1cbb6f)
    * - 22
      - rst_n releases asynchronously into every register.
      - low
-     - A two-flop reset synchroniser.
-     - not built yet: the modes rewrite tune_fsm
+     - A two-flop reset synchroniser: reset asserts at once and releases on a clock edge.
+     - flow bench: rst_n_unsynchronised_registers 0 (own row, 33 on the tune_fsm of 5606647); logic_reset 0 unknown outputs in 300 resets, every new output included (the CI run of b1cbb6f)
    * - 23
      - lna_core.sch is a set of devices joined by net labels, with no wire.
      - low
@@ -135,20 +135,20 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
    * - 25
      - With a 20 us supply ramp the search misses search_time once the wait counts from bias_ok, because the core settles before the host releases rst_n.
      - high
-     - The core's mirror and cascode divider switch on at the release of rst_n and en.
-     - not built yet: the modes put the switch in the core (pending ramp20_search_time)
+     - The core's mirror and cascode divider switch on with core_en, which is en once rst_n is released: M4 grounds the mirror node, M5 heads the divider and M8 grounds vcas, drawn in lna_core's layout. A series switch in ibias was tried first and starved the core at ss (doc/failures/lna_core-series-switch.rst).
+     - ``make ramp20`` on commit 5e3992b (records doc/records/ramp20_tt.txt, ramp20_ss_cold.txt, ramp20_ff_cold.txt, extracted core and bank): the search ends 0.54, 0.55 and 0.50 us after bias settling, each at the best code. lna_core.toml gave LVS match and SIGNOFF PASS; search_time 0.39 to 0.77 us and bias_settling 0.13 to 0.59 us in both variants (the CI run of b1cbb6f)
    * - 26
      - Sleep current would exceed its budget, and the planned measure cannot see tune_fsm's leakage.
      - high
-     - An en-gated header for the whole bias cell, and tune_fsm's leakage from a gate-level netlist, printed term by term.
-     - not built yet: the modes
+     - An en-gated header (M15) for the whole bias cell with its rail pulled down (M16) and bias_ok held low (M17); the core switch of case 25; the detector off and the bank's switches driven off by tune_fsm's en gating. tune_fsm's leakage comes from an ngspice operating point of its gate-level netlist with the kit's cell netlists at the same corner (benches/fsm_leakage.py, with gmin at 1e-18, doc/failures/fsm-leakage-gmin.rst), with the nearest Liberty's sum printed beside it.
+     - sleep_current and sleep_current_tt from the modes bench (the CI run of b1cbb6f, extracted core and bank, other blocks' schematics): 0.036 uA at tt, 0.071 uA at worst (ss_hot), printed term by term; the wake bench's own rows wake_after_long_sleep (0.56 us at worst) and bias_ok_pulses (0), which catch the planted header fault at ss_hot and ss_cold
    * - 27
      - A re-track of one step each way cannot follow a large move, and neighbours formed in four bits wrap round from 15 to 0.
      - medium
-     - The re-track is the start-up hill-climb from the held code, inward at 0 and 15.
-     - not built yet: the modes
+     - The re-track is the start-up hill-climb from the held code: it opens both ways, moves inward at 0 and 15 and never wraps, and carries on until a tie or a loss.
+     - logic_bench: recal from every code 0 to 15 over 121 lscale values and 9 offsets (17,424 cases), 0 failures; retrack_loss 0 dB and retrack_time 1.20 to 1.37 us from codes 0 and 15 at lscale 1.0 at every corner (modes bench); retrack_loss_model 0.052 dB at worst in 30 samples (the CI run of b1cbb6f). A full 15-step re-track takes 1.80 us from recal, over 1.5 us (pending retrack_time_far_start)
    * - 28
      - CI would grow to about 280 CPU-minutes with the variant, the modes and more drawn blocks, and calibration runs already took 242 to 309 s.
      - medium
      - A calibration run stops 0.15 us after done instead of at a fixed 2.2 us (165 s of CPU at tt and lscale 1.0 on an idle machine, against 265 s). The variant costs 12 calibrations and four rf runs.
-     - the CI log's times in the README (the CI run of 5606647, on the machine this project now runs on): 686 s of wall time for the whole CI with both variants, 4,061 s of CPU in the four signoff runs; calibration runs 68 to 130 s of CPU in the differential IP and up to 105 s in the variant, within 4 minutes. The modes will add one whole-circuit transient a corner
+     - the CI log's times in the README (the CI run of b1cbb6f, with the modes): 1,249 s of wall time for the whole CI on 8 cores, 6,920 s (115 CPU-minutes) in the four signoff runs; modes runs 384 to 408 s of CPU, one a corner; calibration runs 84 to 170 s in the differential IP and up to 148 s in the variant, within 4 minutes; comparator runs up to 11.0 s at ff_cold against the plan's 10 s (pending comparator_cpu_budget). The CI run of 5606647, before the modes, took 686 s and 4,061 s of CPU on the same machine, which runs at different speeds from hour to hour

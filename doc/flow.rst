@@ -139,8 +139,8 @@ missing. No row of signoff/dubla.toml reads them.
 Results
 -------
 
-From ``python3 benches/flow.py`` on the working tree of the modes, outside signoff (not a CI
-run). Timing is on the routed layout with the flow's SPEF.
+From ``python3 benches/flow.py`` on the working tree of the modes, outside signoff. The flow bench
+of the CI run of commit b1cbb6f, on the same RTL, printed the same figures. Timing is on the routed layout with the flow's SPEF.
 
 ============================== ==========
 figure                         value

@@ -58,7 +58,7 @@ Results
 
 The figures below come from the CI run of commit 90bf295, with the extracted core and bank, and with tune_fsm as it was before the modes (6 cycles a step, no re-track). In that run the model's largest gain error against the extracted core and bank, over the 16 codes, was 0.018 dB at tt, 0.025 dB at ss_hot and ss_cold and 0.010 dB at ff_cold, always at code 11, and within 0.002 dB of those figures in every one of the 30 samples (limit 1 dB). The search on the model lost at most 0.053 dB (ss_cold) and ended at most 1.02 us after bias_ok (ss_hot). A run took 7.6 to 14.5 s of CPU, against a budget of 30 s, and the model alone under 0.05 s of it. The detector transient and the comparator's runs take most of the rest.
 
-The re-track has not been through CI yet. A plain run at tt on the schematics (``signoff sim signoff/dubla.toml model --corner tt --schematic --samples 0``, on the working tree of the modes) gave retrack_loss_db 0.0025 and retrack_us 1.628. The loss is a tie: at lscale 1.1 the re-track from code 0 ended at code 7 against a best of 6. The time is that of the re-track from code 0 at lscale 0.9, which climbs to code 12 in 13 steps (135 cycles).
+In the CI run of commit b1cbb6f, with the modes' tune_fsm (7 cycles a step), the re-tracks from codes 0 and 15 in 30 samples at every corner ended at most 0.052 dB below the best code (retrack_loss_model, ss_cold, sample 5), the start-up search lost at most 0.053 dB and ended at most 1.11 us after bias_ok (ss_hot, sample 1), and model_agreement read 0.010 to 0.025 dB, always at code 11. Before that run, a plain run at tt on the schematics (``signoff sim signoff/dubla.toml model --corner tt --schematic --samples 0``, on the working tree of the modes) gave retrack_loss_db 0.0025 and retrack_us 1.628. The loss is a tie: at lscale 1.1 the re-track from code 0 ended at code 7 against a best of 6. The time is that of the re-track from code 0 at lscale 0.9, which climbs to code 12 in 13 steps (135 cycles).
 
 The planted bank weight slip (bit 3's units on bit 2's driver, in the bank's schematic and layout alike) leaves codes 0 and 15, and so the fit, unchanged, and moves codes 4 to 11 by eight units: model_agreement then reads 3.20 to 5.18 dB at the four corners and fails, as it must. At tt the largest error, 3.77 dB, sits at code 7 (a ``signoff sim`` of the patched copy).
 

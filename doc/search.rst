@@ -409,7 +409,9 @@ resets                   resets during a search or after it                 300
 ======================== ================================================== ======
 
 The results are from ``python3 benches/logic.py`` on the working tree of the modes (RTL in
-Icarus), which took 18.7 s of CPU time. The worst loss against the best code over all cases was
+Icarus), which took 18.7 s of CPU time. The logic bench of the CI run of commit b1cbb6f, on the
+same RTL, gave the same 25,682 cases with 0 failures, and caught the search slip with the same
+count. The worst loss against the best code over all cases was
 0.95 dB (``worst_loss_db`` in the testbench's log). A scratch copy of the testbench that prints
 each new worst case placed it in a re-track from code 6 at lscale 0.865 with a -6 mV offset, share 0.90 and 25 mV/dB, which stays at code 6 with the best
 at 12. The worst start-up search lost 0.73 dB, at lscale 0.80 with the same comparator, where it

@@ -17,36 +17,44 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 5606647 (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all four planted faults are caught. signoff/pending holds the comparator's decision time, a bench figure that no row reads, and the slow-ramp record. No test case is a listed miss. The figures are the same, to the printed digit, as those of the CI run of 451c964 on the machine this project ran on before.
+All figures come from the CI run of commit b1cbb6f (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught. signoff/pending holds the comparator's decision time and CPU time, and the re-track time from a far code, which no row reads. No test case is a listed miss.
 
 ### Differential IP
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
-| gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.17 dB (ss_cold, lscale 0.9) | 14.17 to 19.59 dB | extracted core and bank |
+| gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.14 dB (ss_cold, lscale 0.9) | 14.14 to 19.57 dB | extracted core and bank |
 | noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.80 dB (ss_hot) | 0.89 to 1.80 dB | extracted core and bank |
-| S11 at 1.9 GHz, worst code, simulated at 1.9 GHz | <= -8 dB | -10.97 dB (ss_cold) | -12.75 to -10.97 dB | extracted core and bank |
-| Rollett K, 0.1 to 10 GHz, worst of differential and common mode, mixer load inside and outside the two-port | > 1 | 2.80 (ff_cold, differential, load outside) | 2.80 to 5.92 | extracted core and bank |
+| S11 at 1.9 GHz, worst code, simulated at 1.9 GHz | <= -8 dB | -10.95 dB (ss_cold) | -12.79 to -10.95 dB | extracted core and bank |
+| Rollett K, 0.1 to 10 GHz, worst of differential and common mode, mixer load inside and outside the two-port | > 1 | 2.81 (ff_cold) | 2.81 to 5.93 | extracted core and bank |
 | Rollett abs(Delta), same sweep | < 1 | 0.991 (ff_cold) | 0.990 to 0.991 | extracted core and bank |
 | function_tt: calibrated gain below the best code's, tt | <= 0.5 dB | 0 dB | 0 dB at all three lscale | extracted core and bank |
 | search_loss, every corner | <= 0.5 dB | 0.005 dB (ss_hot, lscale 1.1) | 0 to 0.005 dB | extracted core and bank |
-| search_time, from bias settling | <= 1.5 us | 0.70 us (tt, lscale 1.1) | 0.37 to 0.70 us | extracted core and bank |
+| search_time, from bias settling | <= 1.5 us | 0.77 us (tt, lscale 1.1) | 0.39 to 0.77 us | extracted core and bank |
 | mid-code loss (reported, stretch) | none | 2.19 dB (ss_hot, lscale 1.1) | 0 to 2.19 dB | extracted core and bank |
-| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.053 dB (ss_cold, sample 5) | 0 to 0.053 dB | model, with the sample's detector and comparator on transistors |
-| search_time_model, from bias_ok | <= 1.5 us | 1.02 us (ss_hot) | 0.88 to 1.02 us | model with tune_fsm in Icarus |
+| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.053 dB (ss_cold, sample 10) | 0 to 0.053 dB | model, with the sample's detector and comparator on transistors |
+| search_time_model, from bias_ok | <= 1.5 us | 1.11 us (ss_hot, sample 1) | 0.94 to 1.11 us | model with tune_fsm in Icarus |
 | model_agreement, largest error over the 16 codes | <= 1 dB | 0.025 dB (ss_hot, code 11) | 0.010 to 0.025 dB, always at code 11 | model against extracted core and bank |
 | comparator offset sigma, 30 samples | <= 5 mV | 2.58 mV (ss_hot) | 2.37 to 2.58 mV | schematic |
 | comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | schematic |
-| bias settling after the supply ramp | <= 2 us | 0.59 us (ss_hot) | 0.12 to 0.59 us | schematic bias, extracted core |
-| receive power, 1.8 V, 27 C | <= 12 mW | 10.47 mW | 10.47 mW at all three lscale | extracted core and bank |
-| IIP3 at tt (stretch) | >= -10 dBm | 3.98 dBm | | extracted core and bank |
-| logic_bench: failures of the self-checking bench | 0 | 0 in 7,258 searches | | RTL in Icarus |
+| bias settling after the supply ramp | <= 2 us | 0.59 us (ss_hot) | 0.13 to 0.59 us | schematic bias, extracted core |
+| receive power, 1.8 V, 27 C | <= 12 mW | 10.44 mW | 10.44 mW at all three lscale | extracted core and bank |
+| IIP3 at tt (stretch) | >= -10 dBm | 4.06 dBm | | extracted core and bank |
+| sleep_current: analog blocks from the modes transient plus tune_fsm's leakage (own row) | <= 1 uA | 0.071 uA (ss_hot) | 0.006 to 0.071 uA | schematic bias, detector, comparator; extracted core and bank; gate-level tune_fsm |
+| sleep_current_tt (own row) | <= 0.1 uA | 0.036 uA | | as above |
+| wake_bias: en rising to the core current within 5% (own row) | <= 1 us | 0.51 us (ss_hot) | 0.26 to 0.51 us | schematic bias, extracted core |
+| retrack_loss: re-track from an overridden code 0 after a wake and from code 15 after recal, lscale 1.0 (own row) | <= 0.5 dB | 0 dB | 0 dB, the best code at every corner | extracted core and bank |
+| retrack_time, from bias settling after a wake or from recal (own row) | <= 1.5 us | 1.37 us (ss_hot and ss_cold, from code 15) | 1.20 to 1.37 us | extracted core and bank |
+| wake_after_long_sleep: as wake_bias after 0.3 and 20 us of sleep, bias and core alone (own row) | <= 1 us | 0.56 us (ss_hot) | 0.27 to 0.56 us | schematic bias, extracted core |
+| bias_ok_pulses after a wake (own row) | 0 | 0 | 0 at every corner | schematic bias, extracted core |
+| retrack_loss_model, re-tracks from codes 0 and 15, 30 samples at every corner (own row) | <= 0.5 dB | 0.052 dB (ss_cold, sample 5) | 0 to 0.052 dB | model with tune_fsm in Icarus |
+| logic_bench: failures of the self-checking bench | 0 | 0 in 25,682 cases (7,258 start-up searches, 17,424 recals, 18,624 overrides, 400 sleeps, 200 recals and 200 overrides during a search, 200 bias_ok dips) | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
 | flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
-| setup slack slow / fast, 5% derate, cmp at 9.8 ns after the clock edge | >= 0 | 0.279 / 1.471 ns | | routed tune_fsm, 241 cells |
-| hold slack slow / fast, 5% derate | >= 0 | 0.345 / 0.048 ns | | routed tune_fsm |
+| setup slack slow / fast, 5% derate, cmp at 9.8 ns after the clock edge | >= 0 | 0.705 / 1.666 ns | | routed tune_fsm, 282 cells |
+| hold slack slow / fast, 5% derate | >= 0 | 0.294 / 0.132 ns | | routed tune_fsm |
 | flow derate | >= 5% | 5% | | measured on the routed paths |
-
+| cmp_registers / rst_n_unsynchronised (own rows) | 1 / 0 | 1 / 0 | | routed tune_fsm |
 
 ### Single-ended variant
 
@@ -54,22 +62,24 @@ The same IP behind an on-chip balun (spice/balun.spice, a stacked-transformer mo
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB) | >= 12 | 17.87 / 18.45 / 18.95 | 16.62 / 17.26 / 17.78 | 16.08 / 16.68 / 17.18 | 20.23 / 20.77 / 21.23 |
-| noise figure from 50 ohm, worst code (.noise, reads low) (dB) | <= 4.5 | 3.17 | 3.75 | 2.78 | 2.51 |
-| S11 against 50 ohm at 1.9 GHz, worst code (dB) | <= -8 | -17.17 | -15.70 | -16.45 | -13.47 |
-| Rollett K, to the differential and common-mode output, load inside and outside | > 1 | 13.4 | 22.1 | 22.1 | 8.57 |
+| gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB) | >= 12 | 17.86 / 18.43 / 18.94 | 16.59 / 17.24 / 17.76 | 16.05 / 16.66 / 17.15 | 20.23 / 20.76 / 21.23 |
+| noise figure from 50 ohm, worst code (.noise, reads low) (dB) | <= 4.5 | 3.17 | 3.76 | 2.79 | 2.51 |
+| S11 against 50 ohm at 1.9 GHz, worst code (dB) | <= -8 | -17.42 | -15.87 | -16.63 | -13.62 |
+| Rollett K, to the differential and common-mode output, load inside and outside | > 1 | 13.5 | 22.2 | 22.2 | 8.61 |
 | Rollett abs(Delta), same two-ports | < 1 | 0.980 | 0.981 | 0.981 | 0.980 |
 | search_loss, lscale 0.9 / 1.0 / 1.1 (dB) | <= 0.5 | 0 / 0 / 0 | 0 / 0 / 0.019 | 0 / 0 / 0 | 0 / 0 / 0 |
-| search_time from bias settling, lscale 0.9 / 1.0 / 1.1 (us) | <= 1.5 | 0.49 / 0.49 / 0.70 | 0.37 / 0.51 / 0.65 | 0.38 / 0.53 / 0.67 | 0.68 / 0.45 / 0.67 |
-| balun loss with the core attached, worst code (dB) (own figure, plan 1.6) | | 1.48 | 1.48 | 1.49 | 1.54 |
-| amplitude / phase imbalance at rfp, rfn (own figure, plan 1 dB, 10 degrees) | | 0.30 dB / 0.62 deg | 0.29 / 0.51 | 0.30 / 0.45 | 0.31 / 0.83 |
-| real part at pad rf, at the worst-S11 code (ohm) (own figure) | | 63.9 | 53.8 | 51.3 | 71.7 |
+| search_time from bias settling, lscale 0.9 / 1.0 / 1.1 (us) | <= 1.5 | 0.52 / 0.52 / 0.77 | 0.39 / 0.56 / 0.72 | 0.42 / 0.58 / 0.75 | 0.75 / 0.49 / 0.74 |
+| balun loss with the core attached, worst code (dB) (own figure, plan 1.6) | | 1.48 | 1.48 | 1.50 | 1.54 |
+| amplitude / phase imbalance at rfp, rfn (own figure, plan 1 dB, 10 degrees) | | 0.38 dB / 1.17 deg | 0.37 / 1.08 | 0.38 / 1.07 | 0.39 / 1.28 |
+| real part at pad rf, at the worst-S11 code (ohm) (own figure) | | 63.4 | 53.4 | 51.0 | 71.3 |
 
-At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.019 dB better. The mid-code loss (stretch, reported) is 0 to 2.25 dB.
+At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.019 dB better. The mid-code loss (stretch, reported) is 0 to 2.24 dB. The modes rows are judged on the differential IP alone; the variant shares its core, bias cell and logic.
 
-The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. The four planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 5,386 failing searches, and the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.1 mW.
+The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. lna_core now holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases, the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error, and the bias header's rail pull-down left unconnected by bias_ok_pulses at ss_hot and ss_cold, where bias_ok pulses high for a few ns as the header closes. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.0 mW.
 
-CPU time in that run, on the machine this project now runs on (8 cores): `signoff run` took 2,964 s of user and system time (49 CPU-minutes) and 452 s of wall time for signoff/dubla.toml, 1,073 s (18 CPU-minutes) and 182 s for signoff/dubla_se.toml, and 14 and 10 s for cap_bank.toml and lna_core.toml, so 4,061 s (68 CPU-minutes) for the four. The CI log does not time the build and the tests (120 Python tests in 12.8 s). The whole CI took 686 s (11 min 26 s) of wall time, against 30 minutes and 180 CPU-minutes. A calibration run took 68 to 130 s of CPU in the differential IP and up to 105 s in the variant, against 4 minutes, a comparator run at most 9.8 s (ff_cold) against 10 s, and a model run at most 8.6 s against 30 s. The CI run of 451c964 on the earlier machine took 1,450 s and about 142 CPU-minutes for the same work.
+In sleep the IP draws 0.036 uA at tt and 0.071 uA at worst (ss_hot): bias 16.8 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 19.2 nA, bank 3.6 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.85 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b) now ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
+
+CPU time in that run, on 8 cores: `signoff run` took 5,376 s of user and system time (90 CPU-minutes) and 905 s of wall time for signoff/dubla.toml, 1,509 s (25 CPU-minutes) and 253 s for signoff/dubla_se.toml, and 16 and 19 s for cap_bank.toml and lna_core.toml, so 6,920 s (115 CPU-minutes) for the four. The CI log does not time the build and the tests (133 Python tests in 45.7 s). The whole CI took 1,249 s (20 min 49 s) of wall time, against 30 minutes and 180 CPU-minutes. A modes run took 384 to 408 s of CPU, a calibration run 84 to 170 s in the differential IP and up to 148 s in the variant against 4 minutes, a model run at most 11.2 s against 30 s, and a comparator run at most 11.0 s at ff_cold against 10 s (pending comparator_cpu_budget). The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day, on the circuits of this run.
 
 ## Running it
 
@@ -91,12 +101,12 @@ Other targets:
 | `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's testbench, reset test and search-levels cases, the flow bench's report parsing) |
 | `make flow` | tune_fsm through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/ (violations, setup and hold slack at the slow and fast Liberty corners) |
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
-| `make ramp20` | the calibration at tt and lscale 1.0 with a 20 us supply ramp; record in doc/records/ramp20_tt.txt |
+| `make ramp20` | the calibration at lscale 1.0 with a 20 us supply ramp at tt, ss_cold and ff_cold, side by side; records in doc/records/ramp20_CORNER.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
 | `make sp-check` | the rf benches' S11 at 1.9 GHz against ngspice's own S-parameter analysis, at tt and ss_cold for the differential IP and at tt and ff_cold for the variant; record in doc/records/sp_check.txt |
 | `make iip3` | the two-tone bench on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt |
 | `make cputime` | CPU time of one run of each bench at tt, one at a time; record in doc/records/cputime.txt |
-| `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
+| `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, modes timing at tt, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
 
 The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA core (lna_core.rst), the cap bank (cap_bank.rst), bias (bias.rst), detector (detector.rst), comparator (comparator.rst), search and its testbench (search.rst), the Verilog-A model (model.rst), the flow of the search logic (flow.rst), top level and calibration bench (calibration.rst), the design review (design_review.rst), and one short note for each design failure met (failures/).
 
@@ -114,9 +124,9 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | rtl/ | tune_fsm.sv, the search controller |
 | model/ | dubla_lna.va, the Verilog-A model of the RF path |
 | flow/ | the OpenROAD flow's configuration, constraints and report scripts for tune_fsm |
-| benches/ | ngspice decks, the calibration, comparator, model, logic and flow command benches, the hold path model and search top for Icarus, the crossing corners |
+| benches/ | ngspice decks (rf, startup, wake, detector, iip3, sp checks), the calibration, modes, comparator, model, logic and flow command benches, tune_fsm's leakage from a gate-level netlist, the hold path model and search top for Icarus, the crossing corners |
 | dubla/ | Python RF measures (gain, S-parameters, mixed-mode stability, noise figure), the model's fitting, the model records, the plots |
-| signoff/ | the three configurations, the locked limits, the pending list |
+| signoff/ | the four configurations, the locked limits, the pending list |
 | tests/ | Python tests, the search logic's testbench and reset test in tests/rtl/, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, design review, failure notes, records |
 
