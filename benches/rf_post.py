@@ -52,8 +52,15 @@ def code_figures(folder, code):
     g_rf = rf.at_frequency(gain["frequency"], gain["g"], F_RF)
     onoise_rf = rf.at_frequency(noise["frequency"], noise["onoise_spectrum"], F_RF)
 
+    # S11 with 50 ohm ports beside the mixer load, and as in use with the mixer load alone
+    s_rf = rf.at_frequency(freq, s, F_RF)[None, :, :]
+    s11_ports = float(rf.s_db(rf.at_frequency(freq, sdd[:, 0, 0], F_RF)))
+    s11_use = float(rf.s_db(rf.differential_s11(rf.open_ports(s_rf, [0, 1]))[0]))
+
     return {
-        "s11_db": float(rf.s_db(rf.at_frequency(freq, sdd[:, 0, 0], F_RF))),
+        "s11_db": rf.worse_match(s11_ports, s11_use),
+        "s11_ports_db": s11_ports,
+        "s11_use_db": s11_use,
         "k_min_dd": float(k_dd.min()),
         "k_min_cc": float(k_cc.min()),
         "delta_max_dd": float(delta_dd.max()),
@@ -87,6 +94,8 @@ def main():
         return {code: figures[name] for code, figures in per_code.items()}
 
     s11, _ = rf.worst(column("s11_db"), largest=True)
+    s11_ports, _ = rf.worst(column("s11_ports_db"), largest=True)
+    s11_use, _ = rf.worst(column("s11_use_db"), largest=True)
     nf, _ = rf.worst(column("nf_db"), largest=True)
     gain_max, _ = rf.worst(column("gain_db"), largest=True)
     k_dd, _ = rf.worst(column("k_min_dd"), largest=False)
@@ -103,6 +112,8 @@ def main():
 
     figures = {
         "s11_db": s11,
+        "s11_ports_db": s11_ports,
+        "s11_use_db": s11_use,
         "k_min": min(k_dd, k_cc, k_dd_bare, k_cc_bare),
         "delta_max": max(delta_dd, delta_cc, delta_dd_bare, delta_cc_bare),
         "k_min_dd": k_dd,

@@ -63,8 +63,14 @@ def code_figures(folder, code, temp_c):
     amplitude_db, phase_deg = rf.imbalance(at_rf(point["vgatep"]), at_rf(point["vgaten"]))
     onoise_rf = rf.at_frequency(noise["frequency"], noise["onoise_spectrum"], F_RF)
 
+    # S11 with 50 ohm ports beside the mixer load, and as in use with the mixer load alone
+    s_rf = at_rf(s_point)[None, :, :]
+    s11_ports = float(rf.s_db(s_rf[0, 0, 0]))
+    s11_use = float(rf.s_db(rf.open_ports(s_rf, [0])[0, 0, 0]))
     figures.update({
-        "s11_db": float(rf.s_db(at_rf(s_point[:, 0, 0]))),
+        "s11_db": rf.worse_match(s11_ports, s11_use),
+        "s11_ports_db": s11_ports,
+        "s11_use_db": s11_use,
         "nf_db": float(rf.noise_figure_db(onoise_rf, g_rf, SOURCE_OHM, temp_c)),
         "gain_db": float(rf.gain_db(g_rf)),
         "balun_loss_db": float(rf.balun_loss_db(v_pad, i_pad, at_rf(point["vsecp"]), at_rf(point["isecp"]),
@@ -117,6 +123,8 @@ def main():
     }
     figures = {
         "s11_db": s11,
+        "s11_ports_db": largest("s11_ports_db"),
+        "s11_use_db": largest("s11_use_db"),
         "nf_db": largest("nf_db"),
         "k_min": min(value for name, value in split.items() if name.startswith("k_min")),
         "delta_max": max(value for name, value in split.items() if name.startswith("delta_max")),

@@ -1,4 +1,4 @@
-DUBLA sp_check_se bench: the single-ended variant's S11 at 1.9 GHz from ngspice's own S-parameter analysis at every bank code
+DUBLA sp_check_se bench: the single-ended variant's S11 at 1.9 GHz from ngspice's own S-parameter analysis at every bank code, for both terminations of the outputs
 
 .include spice/coils.spice
 .include spice/balun.spice
@@ -36,10 +36,16 @@ v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc {vdd} ac 1 portnum 2 z0 50
 v3 p3 0 dc {vdd} ac 1 portnum 3 z0 50
 
+* as in use: a port on the pad alone, the outputs loaded by the mixer load only
+xuse p4 use_outp use_outn b0 b1 b2 b3 vdd 0 se_path
+v4 p4 0 dc 0 ac 1 portnum 4 z0 50
+
 .control
 set num_threads=1
 set worst_db = -1000
 set worst_code = -1
+set worst_use_db = -1000
+set worst_use_code = -1
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b0 = $code % 2
@@ -55,16 +61,23 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   sp lin 1 1.9e9 1.9e9
 
   let s11_db = db(s_1_1)
+  let s11_use_db = db(s_4_4)
   let hz = real(frequency)
-  echo "code $code: S11 $&s11_db dB at $&hz Hz"
+  echo "code $code: S11 $&s11_db dB with ports on the outputs, $&s11_use_db dB in use, at $&hz Hz"
   if s11_db > $worst_db
     set worst_db = "$&s11_db"
     set worst_code = $code
+  end
+  if s11_use_db > $worst_use_db
+    set worst_use_db = "$&s11_use_db"
+    set worst_use_code = $code
   end
   destroy all
 end
 
 echo "sp_s11_db = $worst_db"
 echo "sp_s11_code = $worst_code"
+echo "sp_s11_use_db = $worst_use_db"
+echo "sp_s11_use_code = $worst_use_code"
 .endc
 .end

@@ -56,22 +56,8 @@ def gain_by_code(folder, output, title):
     figure.savefig(output, dpi=90)
 
 
-def match_and_noise(folder, output, title, temp_c=27.0):
-    figure, (s11_axis, nf_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
-    for code in range(16):
-        color = plt.cm.viridis(code / 15)
-        ports = read_wrdata(Path(folder) / f"sp_code{code}.dat")
-        freq = ports["frequency"]
-        band = (freq > 1.0e9) & (freq < 3.0e9)
-        sdd, _ = rf.mixed_mode(rf.sparams_from_port_voltages(rf.port_voltages(ports)))
-        s11_axis.plot(freq[band] / 1e9, rf.s_db(sdd[band, 0, 0]), lw=0.8, color=color)
-        noise = read_wrdata(Path(folder) / f"noise_code{code}.dat")
-        gain = read_wrdata(Path(folder) / f"gain_code{code}.dat")
-        points = noise["frequency"]
-        gains = np.array([rf.at_frequency(gain["frequency"], gain["g"], f) for f in points])
-        nf_axis.plot(points / 1e9, rf.noise_figure_db(noise["onoise_spectrum"], gains, 100.0, temp_c),
-                     lw=0.8, marker=".", color=color)
-    for axis, label in ((s11_axis, "differential S11 (dB)"), (nf_axis, "noise figure (dB)")):
+def finish_match(figure, s11_axis, nf_axis, s11_label, title, output):
+    for axis, label in ((s11_axis, s11_label), (nf_axis, "noise figure (dB)")):
         axis.axvline(1.9, color="k", lw=0.5, ls="--")
         axis.set_xlabel("frequency (GHz)")
         axis.set_ylabel(label)
@@ -79,6 +65,42 @@ def match_and_noise(folder, output, title, temp_c=27.0):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
+
+
+def match_and_noise(folder, output, title, temp_c=27.0):
+    figure, (s11_axis, nf_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for code in range(16):
+        color = plt.cm.viridis(code / 15)
+        ports = read_wrdata(Path(folder) / f"sp_code{code}.dat")
+        freq = ports["frequency"]
+        band = (freq > 1.0e9) & (freq < 3.0e9)
+        s = rf.sparams_from_port_voltages(rf.port_voltages(ports))
+        s11_use = rf.differential_s11(rf.open_ports(s[band], [0, 1]))
+        s11_axis.plot(freq[band] / 1e9, rf.s_db(s11_use), lw=0.8, color=color)
+        noise = read_wrdata(Path(folder) / f"noise_code{code}.dat")
+        gain = read_wrdata(Path(folder) / f"gain_code{code}.dat")
+        points = noise["frequency"]
+        gains = np.array([rf.at_frequency(gain["frequency"], gain["g"], f) for f in points])
+        nf_axis.plot(points / 1e9, rf.noise_figure_db(noise["onoise_spectrum"], gains, 100.0, temp_c),
+                     lw=0.8, marker=".", color=color)
+    finish_match(figure, s11_axis, nf_axis, "differential S11, mixer load alone (dB)", title, output)
+
+
+def match_and_noise_se(folder, output, title, temp_c=27.0):
+    """S11 at the pad with the mixer load alone, and the noise figure from 50 ohm, from make balun."""
+    figure, (s11_axis, nf_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for code in range(16):
+        color = plt.cm.viridis(code / 15)
+        sweep = read_wrdata(Path(folder) / f"sweep_code{code}.dat")
+        noise = read_wrdata(Path(folder) / f"noise_sweep_code{code}.dat")
+        if not np.allclose(noise["frequency"], sweep["frequency"], rtol=1e-9):
+            raise DataError(f"noise_sweep_code{code}.dat has another sweep than sweep_code{code}.dat")
+        z_pad = sweep["vpri"] / sweep["ipri"]
+        freq = sweep["frequency"] / 1e9
+        s11_axis.plot(freq, rf.s_db((z_pad - 50.0) / (z_pad + 50.0)), lw=0.8, color=color)
+        nf_axis.plot(freq, rf.noise_figure_db(noise["onoise_spectrum"], sweep["g"], 50.0, temp_c),
+                     lw=0.8, color=color)
+    finish_match(figure, s11_axis, nf_axis, "S11 at pad rf, mixer load alone (dB)", title, output)
 
 
 def tuning(folder, output, title, corners=("tt", "ss_hot", "ss_cold", "ff_cold")):
@@ -137,14 +159,14 @@ def modes(transient, output, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubla.plots")
-    parser.add_argument("kind", choices=["calibration", "gain", "match", "tuning", "modes"])
+    parser.add_argument("kind", choices=["calibration", "gain", "match", "match-se", "tuning", "modes"])
     parser.add_argument("source", help="transient.dat, the rf run's folder, or the model bench's")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        plot = {"calibration": calibration, "gain": gain_by_code, "match": match_and_noise, "tuning": tuning,
-                "modes": modes}
+        plot = {"calibration": calibration, "gain": gain_by_code, "match": match_and_noise,
+                "match-se": match_and_noise_se, "tuning": tuning, "modes": modes}
         plot[args.kind](args.source, args.output, args.title)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -66,6 +66,46 @@ def mixed_mode(s):
     return net.s[:, 0:2, 0:2].copy(), net.s[:, 2:4, 2:4].copy()
 
 
+def open_ports(s, keep, z0=Z0_OHM):
+    """S of the ports in keep, with every other port left open.
+
+    An open port carries no current, so the kept ports' impedance matrix is the submatrix
+    of the whole network's. In use the outputs see the mixer load alone, which sits inside
+    the rf benches' networks, so opening the output ports gives the input as in use.
+    """
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1] != s.shape[2]:
+        raise DataError(f"open ports need shape (nfreq, n, n), got {s.shape}")
+    keep = list(keep)
+    if not keep or any(port < 0 or port >= s.shape[1] for port in keep) or len(set(keep)) != len(keep):
+        raise DataError(f"ports {keep} do not name distinct ports of a {s.shape[1]}-port")
+    identity = np.eye(s.shape[1])[None, :, :]
+    difference = identity - s
+    if np.any(np.abs(np.linalg.det(difference)) < 1e-12):
+        raise DataError("the network has no impedance matrix (a port that is open already)")
+    z = z0 * np.linalg.solve(difference.transpose(0, 2, 1), (identity + s).transpose(0, 2, 1)).transpose(0, 2, 1)
+    z_kept = z[:, keep][:, :, keep]
+    small = np.eye(len(keep))[None, :, :]
+    return np.linalg.solve((z_kept + z0 * small).transpose(0, 2, 1),
+                           (z_kept - z0 * small).transpose(0, 2, 1)).transpose(0, 2, 1)
+
+
+def differential_s11(s2):
+    """Differential input reflection against 2*z0 of a pair of single-ended ports."""
+    s2 = np.asarray(s2, dtype=complex)
+    if s2.shape[-2:] != (2, 2):
+        raise DataError(f"a differential input needs a 2-port, got shape {s2.shape}")
+    return (s2[..., 0, 0] - s2[..., 0, 1] - s2[..., 1, 0] + s2[..., 1, 1]) / 2
+
+
+def worse_match(*s11_db):
+    """The worse (larger) of input reflections in dB taken with different terminations."""
+    values = [float(value) for value in s11_db]
+    if not values or not all(np.isfinite(values)):
+        raise DataError("the worse match needs finite reflections")
+    return max(values)
+
+
 def rollett(s2):
     s2 = np.asarray(s2, dtype=complex)
     if s2.ndim != 3 or s2.shape[1:] != (2, 2):

@@ -11,8 +11,15 @@ import re
 import sys
 from pathlib import Path
 
-TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 JUNCTIONS = ("ad", "as", "pd", "ps")
+
+# inner nets that the benches reach by name, for nodesets, initial conditions and probes
+NAMED_NETS = {
+    "bias": ["vgn", "vgp", "vr", "kick"],
+    "comparator": ["hold1", "hold2", "inp", "inn", "t1_bot", "t2_bot", "t1_x", "t2_x", "t1_top", "t2_top",
+                   "t1_g", "t2_g", "xa_bot", "xa_x", "xa_top", "xa_g"],
+}
 
 
 class NetlistError(Exception):
@@ -72,6 +79,12 @@ def transistor(line):
             raise NetlistError(f"transistor without {key}: {line}")
     values.setdefault("nf", 1.0)
     return words[0], words[1], words[2], words[3], words[4], words[5], values
+
+
+def missing_nets(cell, body):
+    """The cell's named inner nets that no line of the extracted body touches."""
+    nets = {word for line in body for word in line.split()[1:]}
+    return [net for net in NAMED_NETS.get(cell, []) if net not in nets]
 
 
 def number(value):
@@ -140,6 +153,9 @@ def main():
     lines, before, after = merge(body)
     if before == 0:
         raise NetlistError(f"{args.extracted} holds no kit transistor")
+    missing = missing_nets(args.cell, body)
+    if missing:
+        raise NetlistError(f"{args.extracted} lacks the labelled nets {' '.join(missing)}")
 
     text = [f"* {args.cell}, extracted by Magic (capacitance only) from its GDS, with parallel fingers",
             f"* folded by layout/merge_fingers.py: {before} transistors became {after}",

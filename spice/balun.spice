@@ -5,7 +5,8 @@
 * primary sits on metal5 above a metal4 secondary, so the secondary
 * shields part of it; we keep the coils' rule for both windings anyway,
 * which errs on the side of too much capacitance.
-.subckt balun pri_hot pri_cold sec_p sec_n sec_ct sub
+* kpri and cwind are estimates from geometry; make balun reruns the path with each moved
+.subckt balun pri_hot pri_cold sec_p sec_n sec_ct sub kpri=0.73 cwind=800f
 .param w0={2*3.14159265*1.9e9}
 
 * primary, about 3 turns
@@ -18,8 +19,7 @@
 .param khalf=0.75
 
 * coupling of the primary to each half; the whole secondary then sees
-* kpri*sqrt(2/(1+khalf)) = 0.78, within what a stacked pair gives
-.param kpri=0.73
+* kpri*sqrt(2/(1+khalf)) = 0.78, within what a stacked pair gives (kpri 0.73)
 
 * The whole secondary is 2*lhalf*(1+khalf) = 5.25 nH, a turns ratio of
 * 1.45. The inductance matrix stays positive definite while
@@ -28,8 +28,7 @@
 
 * Metal5 over metal4 gives 68 aF/um2. The primary is offset by half a
 * pitch over the secondary's turns, which leaves about 9000 um2 of
-* overlap plus edge coupling.
-.param cwind=800f
+* overlap plus edge coupling (cwind 800 fF).
 
 * primary winding
 lp pri_hot pmid {lpri}

@@ -103,3 +103,20 @@ def test_missing_extraction_fails(tmp_path):
                              str(tmp_path / "schematic.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and "missing" in result.stderr
+
+
+def test_named_inner_nets_are_required():
+    body = ["X1 vgp vgn vr vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1",
+            "C1 kick vss 1f"]
+    assert merge_fingers.missing_nets("bias", body) == []
+    assert merge_fingers.missing_nets("bias", body[:1]) == ["kick"]
+    assert merge_fingers.missing_nets("comparator", body)[:2] == ["hold1", "hold2"]
+    assert merge_fingers.missing_nets("cap_bank", []) == []
+
+
+def test_low_threshold_fingers_fold():
+    lines = [f"X{index} d g s vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=1 l=0.5"
+             for index in range(2)]
+    merged, before, after = merge_fingers.merge(lines)
+    assert (before, after) == (2, 1)
+    assert "w=2 " in merged[0] and "nf=2" in merged[0]

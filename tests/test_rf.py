@@ -259,3 +259,50 @@ def test_worst_refuses_nothing_and_nan():
         rf.worst({})
     with pytest.raises(DataError):
         rf.worst({0: float("nan"), 1: 1.0})
+
+
+def s_from_z(z, z0=50.0):
+    identity = np.eye(z.shape[-1])
+    return np.linalg.solve((z + z0 * identity).T, (z - z0 * identity).T).T
+
+
+def test_open_port_of_a_tee_by_hand():
+    # series 30 ohm, shunt 70 ohm, series 10 ohm: port 2 open leaves 100 ohm at port 1
+    z = np.array([[30.0 + 70.0, 70.0], [70.0, 10.0 + 70.0]])
+    s = s_from_z(z)[None, :, :]
+    reduced = rf.open_ports(s, [0])
+    assert reduced.shape == (1, 1, 1)
+    assert reduced[0, 0, 0] == pytest.approx((100.0 - 50.0) / (100.0 + 50.0))
+
+
+def test_open_outputs_of_a_four_port_keep_the_input_submatrix():
+    w = 2 * np.pi * F_RF
+    z = np.array([[60 + 1j * w * 3e-9, 10, 40, -5],
+                  [10, 60 + 1j * w * 3e-9, -5, 40],
+                  [40, -5, 250 + 1 / (1j * w * 1e-12), 30],
+                  [-5, 40, 30, 250 + 1 / (1j * w * 1e-12)]], dtype=complex)
+    reduced = rf.open_ports(s_from_z(z)[None, :, :], [0, 1])
+    assert np.allclose(reduced[0], s_from_z(z[:2, :2]))
+
+    # uncoupled pair of R to ground: the differential reflection is that of 2R against 100 ohm
+    pair = rf.open_ports(s_from_z(np.diag([80.0, 80.0, 300.0, 300.0]).astype(complex))[None], [0, 1])
+    assert rf.differential_s11(pair)[0] == pytest.approx((160.0 - 100.0) / (160.0 + 100.0))
+
+
+def test_open_ports_refuses_an_open_network_and_bad_ports():
+    with pytest.raises(DataError):
+        rf.open_ports(np.eye(2)[None].astype(complex), [0])
+    with pytest.raises(DataError):
+        rf.open_ports(np.zeros((1, 2, 2), dtype=complex), [2])
+    with pytest.raises(DataError):
+        rf.open_ports(np.zeros((1, 2, 2), dtype=complex), [0, 0])
+
+
+@pytest.mark.parametrize("pair", [(-11.6, -11.0), (-11.0, -11.6)])
+def test_worse_match_in_either_order(pair):
+    assert rf.worse_match(*pair) == -11.0
+
+
+def test_worse_match_refuses_nan():
+    with pytest.raises(DataError):
+        rf.worse_match(-11.0, float("nan"))

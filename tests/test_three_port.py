@@ -130,8 +130,13 @@ def expected_code(code, sweep):
     z_out = response[5] - response[6]
     factor = 1 + (TEMP_C + 273.15) / 290 * (np.real(z_out) / (R_SOURCE * abs(g) ** 2) - 1)
 
+    z_pad = v[0] / i_in
+    s11_ports = 20 * math.log10(abs(three_port([F_RF], code, True)[0, 0, 0]))
+    s11_use = 20 * math.log10(abs((z_pad - 50) / (z_pad + 50)))
     figures = {
-        "s11_db": 20 * math.log10(abs(three_port([F_RF], code, True)[0, 0, 0])),
+        "s11_db": max(s11_ports, s11_use),
+        "s11_ports_db": s11_ports,
+        "s11_use_db": s11_use,
         "gain_db": 20 * math.log10(abs(g)),
         "nf_db": 10 * math.log10(factor),
         "balun_loss_db": 10 * math.log10(power_in / power_out),
@@ -292,6 +297,8 @@ def test_post_against_the_nodal_model(bench_run, expected):
 
     s11_code = max(range(16), key=lambda code: expected[code]["s11_db"])
     assert figures["s11_db"] == pytest.approx(expected[s11_code]["s11_db"], abs=1e-3)
+    assert figures["s11_ports_db"] == pytest.approx(worst("s11_ports_db", max), abs=1e-3)
+    assert figures["s11_use_db"] == pytest.approx(worst("s11_use_db", max), abs=1e-3)
     assert figures["nf_db"] == pytest.approx(worst("nf_db", max), abs=1e-3)
     assert figures["gain_max_db"] == pytest.approx(worst("gain_db", max), abs=1e-3)
     assert figures["balun_loss_db"] == pytest.approx(worst("balun_loss_db", max), abs=1e-3)
