@@ -102,3 +102,68 @@ The deliberate fault tests/faults/bias_startup_open.patch moves the drain of
 M7 to a floating net. Applied to a copy of the tree, the loop stayed dead at
 tt and ss_cold (0.01 mA of core current at 5 us at ss_cold), no settle_us was
 printed and the row failed at both corners.
+
+Layout
+------
+
+The cell is drawn by layout/bias.tcl with the kit's device generators, and every wire is
+a box in the script. It measures 139 um by 75 um (10,417 um2). The extraction gives 674 fF
+of wiring capacitance in all, of which 42 fF is on ilna and 193 fF on vgp, against the 20 fF
+and 10 fF that the schematic estimated before the layout existed.
+
+The transistors sit in four rows. From the bottom they are the start-up and flag nfets
+(M7, M6, M12, M14, M17, M19, M16), the loop's nfet pair, the small pfets (M5, M11, M13,
+M18 and the header M15) and the loop's pfet pair with the output mirrors. Each row has its
+nets on m3 tracks above and below it, and every contact column reaches its track through
+its own m2 strip. The tracks run left into a channel of m4 risers, one for each net, which
+joins the rows and carries the ports to the top edge. The three MIMs sit in the free corner
+right of R2, linked to their risers on m5, and R1 and R2 stand at the right end of the nfet
+rows. Each nfet row has a substrate tap strip on vss and each pfet row an nwell with an
+n-tap strip on vdd, so the substrate has the one ground.
+
+Matching works as follows:
+
+- The nfet pair uses 4 um fingers at L = 1 um in the order B2 A1 B4 A1 B2 (A for M1, B for
+  M2), with a shorted dummy finger at each end. All gates share one strap on vgn.
+- The pfet pair uses 8 um fingers at L = 2 um as ABBA ABBA ABBA (A for M3, B for M4). On
+  each side of it follow half of M9 (one 6 um finger), half of M8 (ten fingers) and half of
+  M10 (three fingers), then a shorted dummy. Every copy of vgp is thus centred on the loop's
+  own pair, and all gates share one strap on vgp.
+- The mirror ratios are exact in drawn width: M8 160/48, M9 12/48 and M10 48/48 of M4.
+- R1 is one two-stripe snake (l 1.25 in the generator, extracted as 3.49 um against 3.5 um)
+  with a dummy stripe on vss on each side, so neither edge stripe sets the loop current
+  alone. R2 is a four-stripe snake, extracted as 53.99 um.
+
+The extraction names the resistors by their drawn width (res_high_po_0p69 for R1 and
+res_high_po_0p35 for R2), so the extracted cell is simulated with those models, not with
+the schematic's res_high_po. R1 changes by under 2%, and the loop current moves by 0.1%
+in the bench below.
+
+Its own configuration judges the drawn cell alone. The testbench (benches/bias.sp) ramps the
+supply from zero in 1 us with en tied to it. It loads ilna with a copy of the core's mirror
+(the diode M3, CVB, both gate resistors, the input devices' gates and the DC blocks) and
+idet with the disabled detector input. As in the startup bench, the final current comes from
+an operating point seeded in the conducting state. The figure is printed only when bias_ok
+has risen and the current ends within 5% of that value. A loop that never starts
+therefore leaves the row unmeasured, and the row fails. The configuration carries the
+open start-up branch as a fault, which fails the row in this way. The plan's tt,
+ss_hot and ss_cold are joined by ff_cold, because signoff requires both extremes of process
+in a configuration.
+
+The figures below come from the signoff run of signoff/bias.toml on the working tree
+(DRC in Magic and KLayout clean, LVS matched). Settling is counted from the end of the ramp,
+and the schematic column is the same testbench run with --schematic. A negative bias_ok_us
+means that the flag rose before the ramp ended.
+
+=========  ==============  ===========  ====================  ====================
+Corner     imirror_op_ua   bias_ok_us   settle_us, extracted  settle_us, schematic
+=========  ==============  ===========  ====================  ====================
+tt         138.5           0.106        0.236                 0.205
+ss_hot     130.7           0.342        0.497                 0.449
+ss_cold    92.3            0.334        0.442                 0.396
+ff_cold    139.6           -0.041       0.053                 0.034
+=========  ==============  ===========  ====================  ====================
+
+With the extracted cell in place of its schematic, the IP's own startup and wake benches
+at tt give a bias settling of 0.346 us (0.319 us from the schematic) and a wake of 0.406 us
+after the long sleep (0.389 us), with no bias_ok pulse.

@@ -91,8 +91,6 @@ N 80 -260 -20 -260 {lab=vgn}
 N -20 -260 -20 -90 {lab=vgn}
 N -20 -30 -20 60 {lab=vss}
 N 500 -340 620 -340 {lab=vgp}
-N 620 -340 620 -90 {lab=vgp}
-N 620 -30 620 60 {lab=vss}
 C {lab_pin.sym} 240 -340 0 0 {name=l7 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 80 -260 0 0 {name=l8 sig_type=std_logic lab=vgn}
 C {sky130_fd_pr/pfet_01v8.sym} -420 -400 0 0 {name=M5 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -139,9 +137,7 @@ N 1080 -340 1080 -400 {lab=vgp}
 N 1080 -340 1380 -340 {lab=vgp}
 N 1380 -340 1380 -400 {lab=vgp}
 N 820 -370 820 -260 {lab=ilna}
-N 820 -260 820 -90 {lab=ilna}
 N 820 -260 900 -260 {lab=ilna}
-N 820 -30 820 60 {lab=vss}
 N 1120 -370 1120 -260 {lab=idet}
 N 1120 -260 1200 -260 {lab=idet}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M10 W=48 L=2 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -197,10 +193,6 @@ N 1920 -300 1920 -230 {lab=bias_ok}
 N 1920 -300 2100 -300 {lab=bias_ok}
 N 2100 -300 2160 -300 {lab=bias_ok}
 N 1920 -170 1920 60 {lab=vss}
-C {capa.sym} 820 -60 0 0 {name=C4 m=1 value=20f}
-T {wire estimate} 840 -10 0 0 0.2 0.2 {}
-C {capa.sym} 620 -60 0 0 {name=C5 m=1 value=10f}
-T {wire estimate} 640 -10 0 0 0.2 0.2 {}
 T {enable and header} -1140 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} -700 -560 0 0 {name=l25 sig_type=std_logic lab=vdd_sw}
 N -1160 -760 -1020 -760 {lab=vdd}
