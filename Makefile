@@ -11,7 +11,7 @@ CELLS := lna_core cap_bank bias detector comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-LAYOUTS := lna_core cap_bank bias
+LAYOUTS := lna_core cap_bank bias detector
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist rtl layout model venv test check calibrate signoff ramp20 iip3 sp-check balun detector crossings plots pictures cputime flow model-records clean
@@ -81,15 +81,33 @@ calibrate: all
 	signoff sim signoff/dubla.toml calibration --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LARGE_CONFIGS := signoff/dubla.toml signoff/dubla_se.toml
+SMALL_CONFIGS := $(filter-out $(LARGE_CONFIGS),$(CONFIGS))
+TIMED = /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall"
 
-# what CI runs: tests, every configuration, then the open items
+# what CI runs: tests, every configuration, then the open items. The drawn blocks' small
+# configurations run beside the two whole-IP ones, each in its own folder, and print after them.
 check: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-	    /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@mkdir -p $(BUILD)/check
+	@failed=""; \
+	for config in $(SMALL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { $(TIMED) signoff run $$config; echo $$? > $(BUILD)/check/$$name.status; } \
+	        > $(BUILD)/check/$$name.log 2>&1 & \
+	done; \
+	for config in $(LARGE_CONFIGS); do \
+	    $(TIMED) signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	wait; \
+	for config in $(SMALL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat $(BUILD)/check/$$name.log; \
+	    [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "not signed off:$$failed"; exit 1; fi
 
 signoff: check
 
@@ -209,6 +227,7 @@ pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/lna_core.gds doc/lna_core_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/cap_bank.gds doc/cap_bank_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/bias.gds doc/bias_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/detector.gds doc/detector_layout.png
 
 # tune_fsm through the stock OpenROAD flow into build/flow/work, with its slack and violations
 flow:

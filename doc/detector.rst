@@ -125,7 +125,9 @@ ff_cold    13.62   0.550    61.3   0.005   17.5    0.065   0.0024   441     37.7
 The bench also turns the detector on at 50 ns with a steady tone, as the search logic does at the start of its bias wait, and prints the level's drift over one search step (6 cycles) after a 24-cycle wait. It is under 0.001 mV at every corner and at the three crossings, so the detector itself is settled well before the search starts. The drift that the calibration bench saw came from the core's bias current (failures/search-bias-drift.rst).
 
 Cin is taken from an AC run at 1.9 GHz with the detector on and includes
-the 5 fF wire estimate on each tap. The RF tank is tuned with it.
+the 5 fF wire estimate on each tap that the schematic carried then. The
+drawn detector has about 3 fF of wiring on each (see Layout). The RF tank
+is tuned with it.
 
 Output range and open items
 ---------------------------
@@ -145,3 +147,98 @@ they no longer slow the settling near 0.8 V.
 The (vdd - Vgs) / R5 tail current makes the gain depend on vdd. Over a
 search this is common to both compared codes, and vdd is settled before
 rst_n is released.
+
+Layout
+------
+
+The detector is drawn by layout/detector.tcl, which places the kit's
+generator devices and draws every wire as a box. It is 91.7 um by 69.5 um
+(6,372 um2), and Magic extracts 359 fF of wiring capacitance in all.
+
+.. image:: detector_layout.png
+
+The devices sit in four rows, from the bottom: the followers, the L = 1 um
+sinks, the gain stage, and the header with the enable pfets. Between the
+rows run m3 tracks, one a net. Every source and drain finger has its via1
+at the middle of the finger and an m2 column to its track, drains one way
+and sources the other. The columns are placed so that no column crosses
+another net's column in a channel. Gates are strapped on m1 along the pad
+rows and rise or fall on m4 to their track. A substrate ring (vss)
+surrounds the nfet rows, with tap strips along the two lower channels.
+
+Matching:
+
+- The follower row is M8, M10, M11, M9, mirror-symmetric about the axis,
+  so the two followers and the replica pair share one centroid. Offset and
+  supply drift are then common to rect and repl, and so to every code.
+- M21 and M22 are cut into four-finger halves in the order ABBA about the
+  axis, with their tail M23 below them. M14 and M15 are single fingers in
+  ABBA beside them, with M16 and M17 below the pair either side of M23.
+- R1 and C1 sit beside the followers on the rect side and R2 and C2 next
+  to them on the repl side, drawn alike. C3 and C4 sit on the right next to
+  the filt and filt_r tracks.
+- outp and outn enter on m4 from the bottom edge, 5.6 um either side of the
+  axis, each 8.5 um long to its gate strap. They extract 3.1 fF and 3.0 fF.
+
+R5 is drawn as one five-finger snake of the kit's generator. Drawn as five
+12 um segments in series, it had eight more heads than the schematic's
+single resistor, which raised R5, lowered the tail currents and moved vdet
+up by 37 mV at tt. Magic counts each bend of the snake short, so fingers of
+12.73 um extract as l = 60.01 um.
+
+=============  ======  ==========================================
+Port           Layer   Place
+=============  ======  ==========================================
+outp, outn     m4      bottom edge, 5.6 um either side of the axis
+det_en, ibias  m3      left edge, on their tracks
+vdet           m4      top edge, above the output follower
+vdd            m4      top left corner
+vss            m1      substrate ring
+=============  ======  ==========================================
+
+The largest wiring loads are vdd_sw (118 fF), vdet (58 fF) and gain
+(49 fF). The filter nodes carry 35 fF (filt) and 38 fF (filt_r) beside
+their 72 fF MIMs, and rect and repl about 20 fF each. Adding 20 fF to rect
+in the schematic moved the held level by 0.5 mV at tt, so the rectifier's
+level hardly depends on its wiring.
+
+Sign-off of the drawn detector
+------------------------------
+
+signoff/detector.toml is a configuration of its own with DRC (Magic and
+KLayout), LVS, extraction and one row. The row reads
+benches/detector_slope.sp, which drives and biases the detector and loads
+it with the comparator's holds as benches/detector.sp does. Bias cell and
+comparator stay schematics. The previous code holds the corner's lowest
+level, 100 mV a side less 0.5 dB, which is the low end of the detector
+bench's sweep and the lowest held level that the comparator bench checks.
+At 250 ns the tone steps up 0.5 dB, hold 2 keeps the previous level and
+hold 1 tracks the new one for exactly three clock cycles (36.2 ns) before
+it opens. The slope is the difference of the two held levels over 0.5 dB
+and must be 30 mV/dB or more. Hold 1 then tracks again until 450 ns, which
+gives the settled slope and the track error (settled less tracked level)
+for comparison. A failed measure prints no slope, so the row fails.
+
+The configuration needs extremes of both processes, so it runs ff_cold as
+well as tt, ss_hot and ss_cold. Figures from the signoff run of
+signoff/detector.toml on the working tree (DRC, LVS and extraction passed),
+beside the same bench on the schematic:
+
+=========  =========  =========  =========  =========  =========
+Corner     Held       Slope      Slope      Settled    Track
+           level V    mV/dB      mV/dB      slope      error mV
+           (extr.)    (schem.)   (extr.)    (extr.)    (extr.)
+=========  =========  =========  =========  =========  =========
+tt         0.382      43.7       44.1       44.2       0.08
+ss_hot     0.287      31.7       31.7       32.1       0.20
+ss_cold    0.393      38.8       38.6       40.0       0.70
+ff_cold    0.528      58.3       58.8       59.0       0.08
+=========  =========  =========  =========  =========  =========
+
+The held level is the previous code's, which the schematic gives as 0.380,
+0.290, 0.396 and 0.519 V. ss_hot stays the tight corner, with 1.7 mV/dB to
+spare. Extraction slows the step most at ss_cold, where hold 1 is 0.7 mV
+short of its settled level after three cycles. Note that the slope falls
+further at lower levels. One step lower (89 to 94 mV a side) the schematic
+gives 29.1 mV/dB at ss_hot, so the row holds only while no held level lies
+below about 0.29 V there.

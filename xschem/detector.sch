@@ -51,7 +51,6 @@ N 1640 100 1820 100 {lab=vss}
 N 1820 100 1980 100 {lab=vss}
 N 1980 100 2300 100 {lab=vss}
 N 2300 100 2620 100 {lab=vss}
-N 2620 100 2720 100 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -700 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -900 -540 0 0 {name=M2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -760 -700 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -86,9 +85,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 1 {name=M17 W=6 L=1 nf=1 mult=1 ad="'
 C {sky130_fd_pr/res_high_po.sym} 2100 -570 0 0 {name=R4 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -420 0 0 {name=M18 W=200 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=M19 W=30 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 2720 -200 0 0 {name=C5 m=1 value=20f}
-C {capa.sym} 300 -100 0 0 {name=C6 m=1 value=5f}
-C {capa.sym} 380 -100 0 0 {name=C7 m=1 value=5f}
 C {lab_pin.sym} -880 -700 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -880 -540 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -740 -700 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -301,11 +297,3 @@ N 2620 -300 2620 -230 {lab=vdet}
 N 2620 -300 2720 -300 {lab=vdet}
 N 2720 -300 2800 -300 {lab=vdet}
 N 2620 -170 2620 100 {lab=vss}
-T {wire estimate} 2740 -150 0 0 0.2 0.2 {}
-N 2720 -300 2720 -230 {lab=vdet}
-N 2720 -170 2720 100 {lab=vss}
-C {lab_pin.sym} 300 -130 0 0 {name=l60 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 380 -130 0 1 {name=l61 sig_type=std_logic lab=outn}
-T {C6, C7: wire estimates} 260 -30 0 0 0.2 0.2 {}
-N 300 -70 300 100 {lab=vss}
-N 380 -70 380 100 {lab=vss}
