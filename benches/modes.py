@@ -161,6 +161,7 @@ xmixer outp outn mixer_load
 * the IP, its two levels opened so that each block's supply pin can be probed
 {chr(10).join(body)}
 {chr(10).join(probes)}
+.options klu
 
 .control
 set num_threads=1
