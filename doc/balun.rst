@@ -48,7 +48,7 @@ The balun loss is the power into the primary at the pad over the power that the 
 Figures
 -------
 
-The figures below come from a scratch testbench of the path, which is not committed; the committed rf bench of signoff/dubla_se.toml gives the same loss and imbalance in the CI run of commit 451c964, and its S11, measured with 50 ohm on the output ports, reads -17.17 dB at tt against -17.47 dB here (the datasheet holds that run's figures). They come from the balun model with the extracted lna_core and cap_bank, the bias, detector and comparator schematics, the coils, the two board Lg and the mixer load (1 pF || 500 ohm), in a scratch testbench of the single-ended path at exactly 1.9 GHz (AC and .noise with the default solver). The detector is off and the comparator idle, as in receive. Each figure is the worst of the 16 bank codes unless the row says otherwise. Gain is from the 50 ohm source's EMF to the loaded differential output. The noise figure is a .noise estimate without induced gate noise, referred to 290 K.
+The figures below come from ``make balun`` (record doc/records/balun.txt), which runs the balun bench of signoff/dubla_se.toml (benches/balun.sp) at the four corners. It drives the pad from a 50 ohm source through the balun model, the two board Lg, and the extracted core, bank, bias and detector, with the coils and the mixer load (1 pF || 500 ohm) on the outputs alone, as in use. Every figure is taken at exactly 1.9 GHz (AC and .noise with the default solver). The detector is off, as in receive. Each figure is the worst of the 16 bank codes unless the row says otherwise. Gain is from the 50 ohm source's EMF to the loaded differential output. The noise figure is a .noise estimate without induced gate noise, referred to 290 K. The rf bench of the CI run gives the same loss and imbalance, since it takes them from the same source run.
 
 .. list-table::
    :header-rows: 1
@@ -59,49 +59,84 @@ The figures below come from a scratch testbench of the path, which is not commit
      - ss_cold
      - ff_cold
      - budget
-   * - S11 against 50 ohm (dB)
-     - -17.5
-     - -15.7
-     - -16.4
-     - -13.6
+   * - S11 against 50 ohm, mixer load alone on the outputs (dB)
+     - -17.7
+     - -15.8
+     - -16.6
+     - -13.7
      - -10 or less
    * - balun loss with the core attached (dB)
      - 1.48
      - 1.48
-     - 1.49
+     - 1.50
      - 1.54
      - 1.6 or less
    * - amplitude imbalance at rfp, rfn (dB)
-     - 0.30
-     - 0.29
-     - 0.30
-     - 0.31
+     - 0.38
+     - 0.37
+     - 0.38
+     - 0.39
      - 1 or less
    * - phase imbalance at rfp, rfn (degrees)
-     - 0.62
-     - 0.51
-     - 0.45
-     - 0.83
+     - 1.17
+     - 1.08
+     - 1.07
+     - 1.28
      - 10 or less
    * - gain, best code (dB)
-     - 18.45
-     - 17.26
-     - 16.68
-     - 20.77
+     - 18.43
+     - 17.24
+     - 16.65
+     - 20.76
      - 14 or more
    * - gain, worst code (dB)
      - 14.60
-     - 11.90
-     - 11.31
-     - 17.67
+     - 11.89
+     - 11.29
+     - 17.64
      -
    * - noise figure (dB)
      - 3.17
      - 3.76
-     - 2.78
+     - 2.79
      - 2.51
      - 4.0 or less
 
-At tt, ngspice's own S-parameter analysis (``sp`` at 1.9 GHz, port on the pad) gives the same worst-code S11 of -17.47 dB. The worst-code gain is that of a code at the end of the bank, whose tank peak lies far from 1.9 GHz. The calibration picks the best code, so the best code's gain is the one that the 14 dB budget applies to.
+The worst-code gain is that of a code at the end of the bank, whose tank peak lies far from 1.9 GHz. The calibration picks the best code, so the best code's gain is the one that the 14 dB budget applies to. The imbalance is larger than the first estimate of this note (0.30 dB, 0.45 to 0.83 degrees), which came from a testbench that was not committed and cannot be rerun. The record above replaces it.
 
-The loss margin is smallest at ff_cold, where the core's input resistance is highest. Two of the model's values are estimates from geometry, so we reran ff_cold with each moved. With the coupling to the whole secondary at 0.75 (kpri 0.70) the loss is 1.64 dB, over the budget, and S11 is -12.7 dB. With 1.2 pF of interwinding capacitance the loss is 1.58 dB and the imbalance 0.50 dB and 1.7 degrees. The design therefore needs a coupling of about 0.78, which a stacked pair gives and a side-by-side pair usually does not.
+.. image:: s11_nf_se_tt.png
+
+S11 at the pad with the mixer load alone, and the noise figure from 50 ohm, at every code at tt, from the same run (20 MHz steps). The match is centred a little above the band, at about 1.97 GHz. At the worst code it stays under -15 dB from 1.88 to 2.08 GHz and under -10 dB from 1.82 to 2.24 GHz, so the band sits on its lower slope.
+
+The loss margin is smallest at ff_cold, where the core's input resistance is highest. Two of the model's values are estimates from geometry, so the same run repeats each corner with each moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - loss with the coupling to the whole secondary at 0.75 (kpri 0.70) (dB)
+     - 1.57
+     - 1.57
+     - 1.58
+     - 1.63
+   * - S11 with that coupling (dB)
+     - -17.3
+     - -16.8
+     - -17.9
+     - -12.8
+   * - loss with 1.2 pF between the windings (dB)
+     - 1.53
+     - 1.54
+     - 1.56
+     - 1.58
+   * - imbalance with 1.2 pF (dB, degrees)
+     - 0.56, 2.0
+     - 0.55, 1.9
+     - 0.56, 1.9
+     - 0.57, 2.2
+
+A coupling of 0.75 takes the loss at ff_cold over the 1.6 dB budget, so the design needs a coupling of about 0.78, which a stacked pair gives and a side-by-side pair usually does not. More interwinding capacitance costs less and keeps the imbalance well inside its budget.
