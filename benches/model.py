@@ -175,6 +175,7 @@ xdet outp outn det_en idet vdet vdd 0 detector
 xbias ilna idet bias_ok vdd vdd 0 bias
 rlna ilna 0 5k
 .nodeset v(xbias.vgn)=0.75 v(xbias.vgp)=0.5 v(xbias.vr)=0.09 v(xbias.kick)=0
+.options klu
 
 .control
 set num_threads=1
