@@ -11,7 +11,7 @@ CELLS := lna_core cap_bank bias detector comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-LAYOUTS := lna_core cap_bank bias detector
+LAYOUTS := lna_core cap_bank bias detector comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist rtl layout model venv test check calibrate signoff ramp20 iip3 sp-check balun detector crossings plots pictures cputime flow model-records clean
@@ -229,6 +229,7 @@ pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/cap_bank.gds doc/cap_bank_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/bias.gds doc/bias_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/detector.gds doc/detector_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/comparator.gds doc/comparator_layout.png
 
 # tune_fsm through the stock OpenROAD flow into build/flow/work, with its slack and violations
 flow:

@@ -40,10 +40,12 @@ is above hold 1. ``cmp`` is a full logic level within 4 ns of ``strobe`` rising 
 until the next strobe, because the SR latch holds it while the StrongARM resets.
 
 ``trk`` and ``strobe`` change on the same clock edge, and so do ``strobe`` and ``swap``. A chain
-of four inverters with L = 0.5 um delays ``strobe`` inside the cell by 0.8 ns (tt) to 1.2 ns
-(ss_hot), so the hold switch is open and its charge step has reached the StrongARM input before
+of four inverters with L = 0.5 um delays ``clk`` inside the cell by 0.7 ns (tt) to 0.9 ns
+(ss_hot, ss_cold) from the middle of the ``strobe`` edge, and by 1.2 to 1.7 ns in the drawn
+cell, so the hold switch is open and its charge step has reached the StrongARM input before
 the tails turn on. A chain of six inverters with L = 1 um delays ``swap``, so the crossbar
-moves only once the StrongARM is back in reset.
+moves only once the StrongARM is back in reset. The chain inverters are 4 um (pfet) and 2 um
+(nfet) wide, so that the drawn wiring of about 13 fF a stage adds little to the delay.
 
 Design
 ------
@@ -69,7 +71,18 @@ The nfet pair is low-Vt and works from about 0.55 V up at ss_cold, and the pfet 
 0.7 V, so at 0.2 V only the pfet pair decides, at 1.25 V only the nfet pair, and near the middle
 both add. With a standard-Vt nfet pair the gap between the two ranges sat at 0.55 to 0.65 V at
 ss_cold, where a decision with 50 mV between the holds took 8 to 10 ns. The model bench found it,
-because at ss_cold the best code's held level lies there. The pfet pair cannot work on ``dp`` and ``dn`` directly, because they start
+because at ss_cold the best code's held level lies there.
+
+The handover is still the slowest spot. At 0.55 V and ss_cold both pairs are weak, and with a
+34/0.5 pfet pair a decision with 1 mV between the holds took 8.3 ns. There the pfet pair is
+limited by its own gate voltage and not by its tail, so its current follows W/L. The pair is
+therefore 48/0.35, which doubles W/L on the same 17 um2 and keeps the threshold mismatch and
+the gate capacitance of the 34/0.5 pair. The same decision now takes 5.5 ns, and the slowest
+level at ss_cold, 0.575 V, 5.9 ns. A low-Vt pfet pair was faster still, but it raised the offset
+sigma at ss_cold to 3.8 to 4.1 mV (the trials are in the failure note "Comparator: slow decisions
+where the pfet pair hands over to the nfet pair").
+
+The pfet pair cannot work on ``dp`` and ``dn`` directly, because they start
 at vdd and a pfet can only pull them up. Its current therefore reaches the latch through ``fp``,
 ``fn`` and the fold devices ``MF1`` and ``MF2``. Since ``fp`` and ``fn`` start from ground, the
 fold threshold adds some delay at ss_cold, but the fold mismatch is divided by the gain from the
@@ -120,7 +133,7 @@ track switches    nfet 12/0.15, bootstrapped     50 to 110 ohm from 0.3 to 1.3 V
 boot capacitors   10 x 10 um (track), 6 x 6 um   gate boost of about 0.85 vdd
 crossbar          nfet 2/0.15, bootstrapped      small diffusion on the StrongARM input
 nfet pair         16/0.5, nf 4 (8 um2)           about 1.7 mV of pair offset
-pfet pair         34/0.5, nf 4 (17 um2)          about 2 mV of pair offset; well on ``tp``
+pfet pair         48/0.35, nf 8 (17 um2)         about 2 mV of pair offset; well on ``tp``
 tails             nfet 2/1, pfet 4/0.5           gain at the ends of the range
 fold              nfet 4/0.5                     L for matching
 latch             nfet 2/0.3, pfet 2/0.15        nfet L for matching, pfet for speed
@@ -129,7 +142,7 @@ precharge, reset  1/0.15                         a whole cycle is available
 
 The pair areas follow from the kit's threshold mismatch of 3.36 mV um (nfet) and 5.86 mV um
 (pfet) over the square root of the area. The pfet pair's gate, in inversion after a decision,
-is most of the input capacitance (about 160 to 200 fF), and the holds are sized against it.
+is most of the input capacitance (about 155 to 210 fF), and the holds are sized against it.
 
 Bench
 -----
@@ -196,40 +209,182 @@ Runs at one level differ only in their sources, which ``alter`` changes directly
 ``alterparam`` with ``reset`` reloads the models and is used only to change the level, so that
 the initial conditions follow it.
 
+Decision time
+~~~~~~~~~~~~~
+
+``benches/comparator_speed.py`` is the command bench of the comparator's own configuration,
+``signoff/comparator.toml``, whose one row asks for a full level on ``cmp`` within 8 ns of
+``strobe``. It uses the source, switch timing and held levels of the comparator bench, without
+mismatch, and walks the corner's whole span of held levels in equal steps of at most 25 mV (25
+levels at tt, 17 at ss_cold, 21 at ss_hot).
+
+At each level it bisects the source step for the flip point, reading each trial 8 ns after
+``strobe``: 8 halvings of +-32 mV at the first level, then 4 halvings of +-2 mV around the
+neighbouring level's flip point, widened again if the flip point lies at the edge. Hold 2 has not
+settled through the 300 ohm source when it opens, so a source step reaches it as about 0.55 of
+itself. The bench takes that ratio from the held difference of the first two trials and then
+makes two timed comparisons with 1 mV of held difference beyond the flip point, one either way.
+
+Before each comparison the SR latch is forced to the wrong level until 0.4 ns through a B source
+on its ``q`` node (``xsa.q`` in the schematic, the labelled net ``xsa_q`` in the layout), so
+``cmp`` has to move. The time runs from the middle of the strobe edge (5.05 ns) to ``cmp``
+crossing 90% or 10% of vdd.
+
+=================== ===========================================================================
+figure              what it is
+=================== ===========================================================================
+decision_ns         slowest of the timed comparisons over all levels
+slowest_level_v     the level where it was taken
+overdrive_least_mv, smallest and largest held difference from the flip point in the timed
+overdrive_most_mv   comparisons, a check of the step ratio
+cpu_s               CPU time of the ngspice run
+=================== ===========================================================================
+
+The bench stops with an error, so the row fails, when a trial of a bisection is not a full
+level, when a flip point lies outside its range, when the latch was not preset, or when a timed
+comparison does not end at the correct full level within 12 ns.
+
 Results
 -------
 
-Results for 30 mismatch samples of the schematic per corner, from the CI run of commit 90bf295,
-with the low-Vt nfet pair, are below. The two end columns are population sigmas of
-``offset_low_mv`` and ``offset_high_mv``.
+Results for 30 mismatch samples of the schematic per corner are below, from runs on the working
+tree with the 48/0.35 pfet pair (``signoff sim`` of the comparator bench, one corner at a time).
+The two end columns are population sigmas of ``offset_low_mv`` and ``offset_high_mv``.
 
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 corner   sigma,   low end, high     share_factor,   hold_ratio c_in_ff,   late /  CPU a run, s
          mV       mV       end, mV  least           least      ff, most   range
 ======== ======== ======== ======== =============== ========== ========== ======= =============
-tt       2.37     1.54     2.03     0.979           60.4       171        0 / 0   7.4 to 11.3
-ss_hot   2.58     1.64     2.22     0.982           67.3       173        0 / 0   6.7 to 9.2
-ss_cold  2.41     1.55     2.08     0.984           74.3       156        30 / 0  6.4 to 12.3
-ff_cold  2.55     1.41     2.30     0.976           49.2       186        0 / 0   11.5 to 17.6
+tt       2.46     1.60     2.15     0.980           56.9       182        0 / 0   6.4 to 12.3
+ss_hot   2.52     1.68     2.21     0.983           54.8       212        0 / 0   6.5 to 11.2
+ss_cold  2.45     1.59     2.14     0.985           74.7       155        0 / 0   6.4 to 10.4
+ff_cold  2.46     1.43     2.23     0.978           48.7       188        0 / 0   8.2 to 14.0
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 
 The offset column is the sigma of ``offset_mv``, the signed larger of the two ends, which is what
 the specification's row reads. Every sample decided correctly 100 mV beyond the held levels of its
-corner. The tracking error after three cycles is under 0.1 mV at every corner. The CPU time is
-the bench's ``cpu_s``, taken while CI ran eight jobs at once.
+corner. The tracking error after three cycles is under 0.1 mV at every corner. No sample had a
+late comparison at 4 ns (with the 34/0.5 pair all 30 samples at ss_cold had). The wider pfet
+pair has more overlap capacitance, which raised ``c_in_ff`` at ss_hot from 173 fF to 212 fF.
+The CPU time is the bench's ``cpu_s``, with two simulations running at once.
 
-A whole calibration at tt with this comparator, on the schematic netlists of every block, ended
-at the best code for lscale 0.9, 1.0 and 1.1 (codes 13, 10 and 7, a loss of 0 dB), with search
-times of 0.73, 0.51 and 0.51 us.
+The decision-time bench on the schematic gave the following (its CPU time is the bench's
+``cpu_s``):
+
+======== ============ ================ ========
+corner   decision, ns slowest level, V CPU, s
+======== ============ ================ ========
+tt       2.32         0.670            40.1
+ss_hot   3.33         0.640            30.9
+ss_cold  5.89         0.575            29.4
+ff_cold  1.66         0.665            62.4
+======== ============ ================ ========
+
+With the 34/0.5 pair the same bench could not finish at ss_cold, because the bisection at 0.55 V
+was not decided 8 ns after ``strobe``.
 
 Open items:
 
-- At ss_cold every sample is late at the low end of the held levels (0.40 V, where the pfet pair
-  works alone): with 1 mV of overdrive ``cmp`` is not a full level 4 ns after ``strobe``. Near
-  0.55 V at ss_cold a decision with a few mV takes up to 9 ns. The flow constrains ``cmp`` at
-  9.8 ns after the clock edge that raises ``strobe``, and a comparison that is still undecided
-  at the sampling edge can only turn a win into a tie, because a neighbour must win both
-  comparisons.
-- A run at ff_cold takes 11.5 to 17.6 s of CPU in CI, over the 10 s budget.
-- At ff_cold the holds are 49.2 times the input capacitance, just short of the 50 budgeted,
-  because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.976.
+- A run at ff_cold takes 8.2 to 14.0 s of CPU, over the 10 s budget.
+- At ff_cold the holds are 48.7 times the input capacitance, just short of the 50 budgeted,
+  because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.978.
+
+Layout
+------
+
+``layout/comparator.tcl`` draws the cell in one Magic script. It places the kit's generated
+transistors and MIM capacitors and draws every wire as explicit boxes, from a net table in the
+script that lists each device with its size and nets. The cell is 408.5 x 243.1 um: the
+transistors take a block about 70 um wide at the left, and the ten hold units a row along the
+bottom. The schematic's estimated wire loads were removed once the layout existed.
+
+.. image:: comparator_layout.png
+
+The transistors stand in six rows, from the bottom up:
+
+=== ==========================================================================================
+row contents
+=== ==========================================================================================
+1   boot nfets of the four boot circuits, each track switch (four 3/0.15 fingers) beside its
+    own boot circuit, and the crossbar
+2   boot pfets, each boot circuit in a well of its own on its top plate
+3   SR latch nfets, then the StrongARM nfets and the nfet pair
+4   SR latch pfets, then the StrongARM pfets, and the pfet pair in a well of its own on ``tp``
+5   nfets of the input buffers and the delay chains
+6   their pfets, in the same order
+=== ==========================================================================================
+
+Every source and drain rises on metal2 into a band of metal3 tracks above its row, and every
+gate falls into a band below it, one track for each net. A net that leaves its band has a
+metal4 line near the middle of its contacts, so the tracks stay short. ``inp``, ``vss`` and
+``inn`` have lines beside the rows, with ``vss`` between the two inputs. The capacitor nets come
+down onto their plates on metal4 lines of their own. Each row has a tap strip, each pfet well
+has its own, and there is one substrate ground (``vss``).
+
+In a band the StrongARM's nets take the tracks next to their row and the clocks the farthest
+ones. Each differential pair gets two tracks a net in the order A B B' A', and the contacts on
+the left of the pair's middle go to A and B, the others to B' and A', so both nets have the
+same length of metal2.
+
+Matching:
+
+- nfet pair: four 2-finger halves in the order MN1 MN2 MN2 MN1, with a dummy at each end;
+- pfet pair: four 4-finger halves in the same order, with a dummy at each end;
+- ``MR1 MF2 MLN1 | MLN2 MF1 MR2`` and ``MC1 MC3 MLP1 | MLP2 MC4 MC2`` mirror-symmetric about the
+  StrongARM axis, with the SR latch beside them;
+- hold units in one row, hold 1 and hold 2 alternating (ABABABABAB). The top plates of hold 1
+  meet on a metal5 bus above the row and those of hold 2 on one below it, and a metal3 strip
+  above the row takes the bottom plates to ``vss``;
+- crossbar in the order MX1 MX4 MX3 MX2, which maps onto itself when ``inp`` and ``inn`` and the
+  two holds change places.
+
+The extracted netlist (capacitance only, parallel fingers folded) puts 46 fF of wiring on
+``inp`` and 41 fF on ``inn``, 22 fF on ``dp`` and ``dn``, 30 fF on ``fp`` and ``fn`` and 32 fF on
+``lp`` and ``ln``. A first routing took every net to a spine of lines beside the rows. Its long
+parallel tracks put 30 fF between neighbouring stages of the strobe delay chain, and ``clk`` did
+not rise within 3 ns of ``strobe``. With lines near the contacts, the minimum-width chain still
+took 4.0 ns at ss_cold, and the chain inverters were widened (Operation).
+
+Runs of the working tree on the drawn cell (``signoff run`` of the comparator's configuration,
+and ``signoff sim`` of the comparator bench with the extracted netlist):
+
+============================ ===================================================================
+check                        result
+============================ ===================================================================
+DRC, Magic and KLayout       no errors
+LVS                          match
+decision time, tt            5.05 ns (CPU 55 s)
+decision time, ss_hot        7.40 ns (CPU 55 s)
+decision time, ss_cold       fails: the bisection at 0.45 V is not decided 8 ns after ``strobe``;
+                             the timed comparisons at 0.40 V took 7.1 and 7.7 ns, at 0.45 V 7.7
+                             and 8.4 ns
+comparator bench, tt         every sample stops in the swap run, because hold 2 does not track
+                             again after its switch restarts; 309 s of CPU for the 30 samples,
+                             10.3 s a run, against 6.4 to 12.3 s on the schematic
+============================ ===================================================================
+
+The bisections of those runs had finished before the swap run, and their logs give an offset
+sigma of 2.77 mV over the 30 samples at tt (2.46 mV on the schematic), with a mean of 4.2 mV
+(0.2 mV on the schematic) that comes from the high held level. The bench itself printed no
+figures.
+
+Open items of the layout:
+
+- The boot circuits do not restart with the drawn wiring. ``t2_x`` and ``t2_g`` carry 18 and
+  24 fF of wiring against a few fF in the schematic. When ``trk2`` falls, ``MBT26`` keeps the
+  gate up against ``MBT23`` and ``MBT24``, and when it rises again ``MBT28`` loses to ``MBT27``
+  and dumps ``t2_x`` onto the bottom plate. In the extracted netlist, a pull-down twice as wide
+  mended the turn-off, but a four times wider ``MBT28`` with ``MBT27`` at L = 0.5 left the gate
+  boosted only to 1.64 V instead of 1.83 V. The boot circuit needs a start that does not rest
+  on this ratio, or a drawing with far less wiring on these nodes.
+- The StrongARM's wiring slows its decisions by 2.5 to 4 ns, so the row fails at ss_cold on the
+  drawn cell. At 0.40 V the pfet pair now takes about 1.5 ns longer to lift ``fp`` and ``fn``
+  past the fold threshold, because each carries 30 fF of wiring, and ``clk`` rises 0.5 ns
+  later. Magic's extraction also gives the MN1 and MP1 halves more junction area than the MN2
+  and MP2 halves of the same cell (``dp`` 7.25 um2 against 4.35 um2 on ``dn``, ``fp`` 10.73 um2
+  against 7.25 um2 on ``fn``). Setting them equal in a copy of the netlist moved one comparison
+  at 0.40 V and ss_cold (a 0.5 mV source step) only from 6.96 ns to 6.86 ns, so the wiring is
+  the cause. ``clk_b`` couples 0.57 fF to ``lp`` and 1.14 fF to ``ln``, so at 0.40 V and ss_cold
+  ``lp`` and ``ln`` are 13 mV apart when the tails turn on, and near the flip point the decision
+  first has to undo that.
+- The cell is an L of 408.5 x 243.1 um, because the ten hold units stand in one row.

@@ -22,11 +22,13 @@ BOOT_SMALL = (1, 0.15)
 CROSS = (2, 0.15)
 HOLD_UNIT = (32, 32)
 HOLD_UNITS = 5
-DELAY_P = (1, 1)
-DELAY_N = (0.5, 1)
-STROBE_DELAY_P = (1, 0.5)
-STROBE_DELAY_N = (0.5, 0.5)
-WIRE_FF = {"vin": 20, "hold1": 10, "hold2": 10, "inp": 2, "inn": 2, "clk": 5, "clk_b": 5}
+# Delay chains: L sets the delay. W is four times the minimum so that the drawn wiring, about
+# 13 fF a stage, adds little to it (with 1/0.5 and 0.5/0.5 the strobe delay grew from 1.2 ns to
+# 4 ns at ss_cold once drawn).
+DELAY_P = (4, 1)
+DELAY_N = (2, 1)
+STROBE_DELAY_P = (4, 0.5)
+STROBE_DELAY_N = (2, 0.5)
 
 
 class Sheet:
@@ -66,11 +68,6 @@ class Sheet:
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
         self.note(x + 40, y + 40, note)
-
-    def wire_load(self, name, x, y, net, farads):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={farads}}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
 
     def port(self, kind, x, y, net):
         self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p_{net} lab={net}}}")
@@ -163,11 +160,6 @@ def build():
     sheet.subcircuit("xsa", 1600, 500, "strongarm.sym", {
         "inp": (-80, -30), "inn": (-80, -10), "clk": (-80, 10), "clk_b": (-80, 30),
         "cmp": (80, 0), "vdd": (0, -70), "vss": (0, 70)})
-
-    # wire estimates
-    for index, (net, femto) in enumerate(WIRE_FF.items()):
-        sheet.wire_load(f"CW{index}", 3700 + index * 120, 0, net, f"{femto}f")
-    sheet.note(3700, 80, "wire estimates")
     return sheet
 
 

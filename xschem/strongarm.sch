@@ -100,10 +100,10 @@ N 540 -290 640 -290 {lab=tp}
 N 440 -290 440 -270 {lab=tp}
 N 640 -290 640 -270 {lab=tp}
 C {lab_pin.sym} 540 -290 0 1 {name=l31 sig_type=std_logic lab=tp}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -240 0 0 {name=MP1 W=34 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -240 0 0 {name=MP1 W=48 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -240 0 1 {name=l32 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 400 -240 0 0 {name=l33 sig_type=std_logic lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 660 -240 0 1 {name=MP2 W=34 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -240 0 1 {name=MP2 W=48 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -240 0 0 {name=l34 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 680 -240 0 1 {name=l35 sig_type=std_logic lab=inn}
 N 440 -210 440 -180 {lab=fp}
@@ -227,7 +227,7 @@ T {MLN1, MLN2: L 0.3, their mismatch is divided by the pair's gain} -420 -250 0 
 T {MLP1, MLP2: minimum L for regeneration speed} -420 -350 0 0 0.2 0.2 {}
 T {MC1 to MC4: precharge, minimum size, a whole cycle is available} -460 -210 0 0 0.2 0.2 {}
 T {MF1, MF2: fold the pfet pair onto dp and dn with the same sign; L 0.5 for matching} -60 -160 0 0 0.2 0.2 {}
-T {MP1, MP2: 17 um2 each, about 2 mV of pair offset; the only pair that works below 0.5 V} 700 -250 0 0 0.2 0.2 {}
+T {MP1, MP2: 17 um2 each, about 2 mV of pair offset; L 0.35 doubles W/L, so the pair is still fast at 0.55 V at ss_cold} 700 -250 0 0 0.2 0.2 {}
 T {MP1, MP2 wells on tp: no body effect, more headroom below vdd} 700 -220 0 0 0.2 0.2 {}
 T {MTP: long L limits the current, so the pair stays near weak inversion at 0.2 V} 580 -360 0 0 0.2 0.2 {}
 T {MR1, MR2: discharge fp and fn in reset} 700 -110 0 0 0.2 0.2 {}

@@ -1,0 +1,746 @@
+# DUBLA comparator, drawn with the kit's device generators; the wiring follows the net table below
+
+# Coordinates are in um, rounded to the 5 nm grid
+proc snapped {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snapped [expr {min($x1, $x2)}]]um [snapped [expr {min($y1, $y2)}]]um \
+        [snapped [expr {max($x1, $x2)}]]um [snapped [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.26 0.38
+    pad m2 $x $y 0.26 0.38
+    pad via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.28 0.38
+    pad m3 $x $y 0.38 0.38
+    pad via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    pad m3 $x $y 0.44 0.38
+    pad m4 $x $y 0.34 0.34
+    pad via3 $x $y 0.32 0.32
+}
+
+proc via4 {x y} {
+    pad m4 $x $y 1.8 1.8
+    pad m5 $x $y 2.0 2.0
+    pad via4 $x $y 1.2 1.2
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
+}
+
+proc net_label {name layer x1 y1 x2 y2 {port 0}} {
+    box [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# Start from empty cells: load would otherwise read and add to a previous run's views
+foreach view [glob -nocomplain comparator.mag comparator_*.mag] {
+    file delete $view
+}
+
+# Rectangles of a saved cell by layer, in um. The .mag grid is 10 nm, or finer by its magscale.
+proc mag_rects {cell} {
+    set rects [dict create]
+    set handle [open $cell.mag r]
+    set layer ""
+    set unit 0.01
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / double($b)}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# Transistor cells, one for each size, and what the wiring needs of them: source and drain
+# columns, bottom gate contacts and the horizontal extent
+proc transistor {model w l nf} {
+    global geometry
+    set cell [string map {. p} "comparator_${model}_${w}_${l}_${nf}"]
+    if {[info exists geometry($cell)]} { return $cell }
+    load $cell
+    box values 0 0 0 0
+    set generator sky130_fd_pr__$model
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] [list w $w l $l nf $nf guard 0]]
+    save $cell
+
+    set rects [mag_rects $cell]
+    set columns {}
+    set gates {}
+    set tops {}
+    foreach r [dict get $rects viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 < 0 && $y2 > 0} {
+            lappend columns [expr {($x1 + $x2) / 2.0}]
+        } elseif {$y2 < 0} {
+            lappend gates [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        } else {
+            lappend tops [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        }
+    }
+    if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} {
+        error "$cell: [llength $columns] contact columns and [llength $gates] bottom gate contacts"
+    }
+    set left 1e9
+    set right -1e9
+    foreach layer {ndiff pdiff poly locali metal1} {
+        if {![dict exists $rects $layer]} { continue }
+        foreach r [dict get $rects $layer] {
+            set left [expr {min($left, [lindex $r 0])}]
+            set right [expr {max($right, [lindex $r 2])}]
+        }
+    }
+    set geometry($cell) [dict create columns [lsort -real $columns] gates [lsort -real -index 0 $gates] \
+        tops [lsort -real -index 0 $tops] left $left right $right]
+    return $cell
+}
+
+# MIM cells: the top plate (its contact on m4), the bottom plate's via3 and the m3 extent
+proc capacitor {w l} {
+    global geometry
+    set cell [string map {. p} "comparator_mim_${w}_${l}"]
+    if {[info exists geometry($cell)]} { return $cell }
+    load $cell
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    save $cell
+    set rects [mag_rects $cell]
+    set m3 {1e9 1e9 -1e9 -1e9}
+    foreach r [concat [dict get $rects metal3] [dict get $rects via3]] {
+        lassign $r x1 y1 x2 y2
+        lassign $m3 a b c d
+        set m3 [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    }
+    set geometry($cell) [dict create top [lindex [dict get $rects mimcapcontact] 0] \
+        bottom [lindex [dict get $rects via3] 0] m3 $m3]
+    return $cell
+}
+
+# Net table: rows from the bottom up, each of segments that share a well or a tap strip.
+# A device is {name model finger_width length fingers drain gate source}.
+set rows {
+    {n {
+        {vss 0 {
+            {MBT11 nfet_01v8 1 0.15 1 t1_bot trk1_b vss}
+            {MBT13 nfet_01v8 1 0.15 1 t1_c trk1_b vss}
+            {MBT14 nfet_01v8 1 0.15 1 t1_g vdd t1_c}
+            {MBT15 nfet_01v8 1 0.15 1 t1_bot t1_g vin}
+            {MBT18 nfet_01v8 1 0.15 1 t1_x trk1_on t1_bot}
+            {MBT19 nfet_01v8 1 0.15 1 t1_x t1_g t1_bot}
+            {MNT1a nfet_01v8 3 0.15 1 vin t1_g hold1}
+            {MNT1b nfet_01v8 3 0.15 1 vin t1_g hold1}
+            {MNT1c nfet_01v8 3 0.15 1 vin t1_g hold1}
+            {MNT1d nfet_01v8 3 0.15 1 vin t1_g hold1}
+            {MNT2a nfet_01v8 3 0.15 1 vin t2_g hold2}
+            {MNT2b nfet_01v8 3 0.15 1 vin t2_g hold2}
+            {MNT2c nfet_01v8 3 0.15 1 vin t2_g hold2}
+            {MNT2d nfet_01v8 3 0.15 1 vin t2_g hold2}
+            {MBT21 nfet_01v8 1 0.15 1 t2_bot trk2_b vss}
+            {MBT23 nfet_01v8 1 0.15 1 t2_c trk2_b vss}
+            {MBT24 nfet_01v8 1 0.15 1 t2_g vdd t2_c}
+            {MBT25 nfet_01v8 1 0.15 1 t2_bot t2_g vin}
+            {MBT28 nfet_01v8 1 0.15 1 t2_x trk2_on t2_bot}
+            {MBT29 nfet_01v8 1 0.15 1 t2_x t2_g t2_bot}
+            {MBXA1 nfet_01v8 1 0.15 1 xa_bot swap_on vss}
+            {MBXA3 nfet_01v8 1 0.15 1 xa_c swap_on vss}
+            {MBXA4 nfet_01v8 1 0.15 1 xa_g vdd xa_c}
+            {MBXA5 nfet_01v8 1 0.15 1 xa_bot xa_g vin}
+            {MBXA8 nfet_01v8 1 0.15 1 xa_x swap_b xa_bot}
+            {MBXA9 nfet_01v8 1 0.15 1 xa_x xa_g xa_bot}
+            {MX1 nfet_01v8 2 0.15 1 hold1 xa_g inp}
+            {MX4 nfet_01v8 2 0.15 1 hold2 xb_g inp}
+            {MX3 nfet_01v8 2 0.15 1 hold1 xb_g inn}
+            {MX2 nfet_01v8 2 0.15 1 hold2 xa_g inn}
+            {MBXB1 nfet_01v8 1 0.15 1 xb_bot swap_b vss}
+            {MBXB3 nfet_01v8 1 0.15 1 xb_c swap_b vss}
+            {MBXB4 nfet_01v8 1 0.15 1 xb_g vdd xb_c}
+            {MBXB5 nfet_01v8 1 0.15 1 xb_bot xb_g vin}
+            {MBXB8 nfet_01v8 1 0.15 1 xb_x swap_on xb_bot}
+            {MBXB9 nfet_01v8 1 0.15 1 xb_x xb_g xb_bot}
+        }}
+    }}
+    {p {
+        {t1_top 0 {
+            {MBT12 pfet_01v8 1 0.15 1 vdd t1_g t1_top}
+            {MBT16 pfet_01v8 1 0.15 1 t1_g t1_x t1_top}
+            {MBT17 pfet_01v8 1 0.15 1 t1_x t1_g t1_top}
+        }}
+        {t2_top 0 {
+            {MBT22 pfet_01v8 1 0.15 1 vdd t2_g t2_top}
+            {MBT26 pfet_01v8 1 0.15 1 t2_g t2_x t2_top}
+            {MBT27 pfet_01v8 1 0.15 1 t2_x t2_g t2_top}
+        }}
+        {xa_top 0 {
+            {MBXA2 pfet_01v8 1 0.15 1 vdd xa_g xa_top}
+            {MBXA6 pfet_01v8 1 0.15 1 xa_g xa_x xa_top}
+            {MBXA7 pfet_01v8 1 0.15 1 xa_x xa_g xa_top}
+        }}
+        {xb_top 0 {
+            {MBXB2 pfet_01v8 1 0.15 1 vdd xb_g xb_top}
+            {MBXB6 pfet_01v8 1 0.15 1 xb_g xb_x xb_top}
+            {MBXB7 pfet_01v8 1 0.15 1 xb_x xb_g xb_top}
+        }}
+    }}
+    {n {
+        {vss 0 {
+            {MNS nfet_01v8 0.5 0.15 1 xsa_set xsa_lp vss}
+            {MNR nfet_01v8 0.5 0.15 1 xsa_rst xsa_ln vss}
+            {MNQa nfet_01v8 1 0.15 1 xsa_q xsa_rst vss}
+            {MNQb nfet_01v8 1 0.15 1 xsa_q xsa_qb vss}
+            {MNBa nfet_01v8 1 0.15 1 xsa_qb xsa_set vss}
+            {MNBb nfet_01v8 1 0.15 1 xsa_qb xsa_q vss}
+            {MNO nfet_01v8 1 0.15 1 cmp xsa_qb vss}
+            {MND nfet_01v8 1 0.15 1 xsa_q_load xsa_q vss}
+            {MR1 nfet_01v8 1 0.15 1 xsa_fp clk_b vss}
+            {MF2 nfet_01v8 4 0.5 1 xsa_dp xsa_fn vss}
+            {MLN1 nfet_01v8 2 0.3 1 xsa_lp xsa_ln xsa_dp}
+            {MLN2 nfet_01v8 2 0.3 1 xsa_ln xsa_lp xsa_dn}
+            {MF1 nfet_01v8 4 0.5 1 xsa_dn xsa_fp vss}
+            {MR2 nfet_01v8 1 0.15 1 xsa_fn clk_b vss}
+            {MTN nfet_01v8 2 1 1 xsa_tn clk vss}
+        }}
+        {vss 1 {
+            {DN1 nfet_01v8_lvt 4 0.5 1 vss vss vss}
+            {MN1a nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
+            {MN2a nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
+            {MN2b nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
+            {MN1b nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
+            {DN2 nfet_01v8_lvt 4 0.5 1 vss vss vss}
+        }}
+    }}
+    {p {
+        {vdd 0 {
+            {MPS pfet_01v8 1 0.15 1 xsa_set xsa_lp vdd}
+            {MPR pfet_01v8 1 0.15 1 xsa_rst xsa_ln vdd}
+            {MPQa pfet_01v8 2 0.15 1 xsa_net1 xsa_rst vdd}
+            {MPQb pfet_01v8 2 0.15 1 xsa_q xsa_qb xsa_net1}
+            {MPBa pfet_01v8 2 0.15 1 xsa_net2 xsa_set vdd}
+            {MPBb pfet_01v8 2 0.15 1 xsa_qb xsa_q xsa_net2}
+            {MPO pfet_01v8 2 0.15 1 cmp xsa_qb vdd}
+            {MPD pfet_01v8 2 0.15 1 xsa_q_load xsa_q vdd}
+            {MC1 pfet_01v8 1 0.15 1 xsa_lp clk vdd}
+            {MC3 pfet_01v8 1 0.15 1 xsa_dp clk vdd}
+            {MLP1 pfet_01v8 2 0.15 1 xsa_lp xsa_ln vdd}
+            {MLP2 pfet_01v8 2 0.15 1 xsa_ln xsa_lp vdd}
+            {MC4 pfet_01v8 1 0.15 1 xsa_dn clk vdd}
+            {MC2 pfet_01v8 1 0.15 1 xsa_ln clk vdd}
+            {MTP pfet_01v8 4 0.5 1 xsa_tp clk_b vdd}
+        }}
+        {xsa_tp 0 {
+            {DP1 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
+            {MP1a pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
+            {MP2a pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
+            {MP2b pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
+            {MP1b pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
+            {DP2 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
+        }}
+    }}
+    {n {
+        {vss 0 {
+            {MNstrobed1 nfet_01v8 2 0.5 1 strobe_d1 strobe vss}
+            {MNstrobed2 nfet_01v8 2 0.5 1 strobe_d2 strobe_d1 vss}
+            {MNstrobed3 nfet_01v8 2 0.5 1 strobe_d3 strobe_d2 vss}
+            {MNstrobed4 nfet_01v8 2 0.5 1 strobe_late strobe_d3 vss}
+            {MNclkb nfet_01v8 2 0.15 1 clk_b strobe_late vss}
+            {MNclk nfet_01v8 2 0.15 1 clk clk_b vss}
+            {MNtrk11 nfet_01v8 1 0.15 1 trk1_b trk1 vss}
+            {MNtrk12 nfet_01v8 2 0.15 1 trk1_on trk1_b vss}
+            {MNtrk21 nfet_01v8 1 0.15 1 trk2_b trk2 vss}
+            {MNtrk22 nfet_01v8 2 0.15 1 trk2_on trk2_b vss}
+            {MNswap_late1 nfet_01v8 1 0.15 1 swap_b swap_late vss}
+            {MNswap_late2 nfet_01v8 2 0.15 1 swap_on swap_b vss}
+            {MNswapd1 nfet_01v8 2 1 1 swap_d1 swap vss}
+            {MNswapd2 nfet_01v8 2 1 1 swap_d2 swap_d1 vss}
+            {MNswapd3 nfet_01v8 2 1 1 swap_d3 swap_d2 vss}
+            {MNswapd4 nfet_01v8 2 1 1 swap_d4 swap_d3 vss}
+            {MNswapd5 nfet_01v8 2 1 1 swap_d5 swap_d4 vss}
+            {MNswapd6 nfet_01v8 2 1 1 swap_late swap_d5 vss}
+        }}
+    }}
+    {p {
+        {vdd 0 {
+            {MPstrobed1 pfet_01v8 4 0.5 1 strobe_d1 strobe vdd}
+            {MPstrobed2 pfet_01v8 4 0.5 1 strobe_d2 strobe_d1 vdd}
+            {MPstrobed3 pfet_01v8 4 0.5 1 strobe_d3 strobe_d2 vdd}
+            {MPstrobed4 pfet_01v8 4 0.5 1 strobe_late strobe_d3 vdd}
+            {MPclkb pfet_01v8 4 0.15 1 clk_b strobe_late vdd}
+            {MPclk pfet_01v8 4 0.15 1 clk clk_b vdd}
+            {MPtrk11 pfet_01v8 2 0.15 1 trk1_b trk1 vdd}
+            {MPtrk12 pfet_01v8 4 0.15 1 trk1_on trk1_b vdd}
+            {MPtrk21 pfet_01v8 2 0.15 1 trk2_b trk2 vdd}
+            {MPtrk22 pfet_01v8 4 0.15 1 trk2_on trk2_b vdd}
+            {MPswap_late1 pfet_01v8 2 0.15 1 swap_b swap_late vdd}
+            {MPswap_late2 pfet_01v8 4 0.15 1 swap_on swap_b vdd}
+            {MPswapd1 pfet_01v8 4 1 1 swap_d1 swap vdd}
+            {MPswapd2 pfet_01v8 4 1 1 swap_d2 swap_d1 vdd}
+            {MPswapd3 pfet_01v8 4 1 1 swap_d3 swap_d2 vdd}
+            {MPswapd4 pfet_01v8 4 1 1 swap_d4 swap_d3 vdd}
+            {MPswapd5 pfet_01v8 4 1 1 swap_d5 swap_d4 vdd}
+            {MPswapd6 pfet_01v8 4 1 1 swap_late swap_d5 vdd}
+        }}
+    }}
+}
+
+# Pitches and clearances
+set track_pitch 0.76
+set line_pitch 0.76
+set band_margin 0.45
+set device_gap 0.8
+set segment_gap 3.0
+set tap_lead 1.2
+set gate_drop 0.95
+set row_gap 0.35
+
+# Placement along x, and the nets each band carries: band 2r holds the gates of row r, band 2r+1
+# its sources, drains and well taps
+set band_nets [dict create]
+proc use {band net x} {
+    global band_nets
+    dict lappend band_nets $band $net $x
+}
+proc band_stubs {band net} {
+    global band_nets
+    set xs {}
+    if {![dict exists $band_nets $band]} { return $xs }
+    foreach {name x} [dict get $band_nets $band] {
+        if {$name eq $net} { lappend xs $x }
+    }
+    return $xs
+}
+
+set placed {}
+set taps {}
+set wells {}
+set row_width 0
+set row_index 0
+foreach row $rows {
+    lassign $row kind segments
+    set cursor 2.0
+    set tallest 0
+    foreach segment $segments {
+        lassign $segment body lvt devices
+        set segment_left $cursor
+        set cursor [expr {$cursor + $tap_lead}]
+        foreach device $devices {
+            lassign $device name model w l nf drain gate source
+            set cell [transistor $model $w $l $nf]
+            set g $geometry($cell)
+            set x0 [expr {$cursor - [dict get $g left]}]
+            set cursor [expr {$x0 + [dict get $g right] + $device_gap}]
+            set tallest [expr {max($tallest, $w)}]
+            lappend placed [list $row_index $name $cell $x0 $w $drain $gate $source]
+            set gate_xs {}
+            foreach contact [dict get $g gates] { lappend gate_xs [lindex $contact 0] }
+            set gate_x [expr {$x0 + ([lindex $gate_xs 0] + [lindex $gate_xs end]) / 2.0}]
+            use [expr {2 * $row_index}] $gate $gate_x
+            set k 0
+            foreach column [dict get $g columns] {
+                use [expr {2 * $row_index + 1}] [expr {$k % 2 == 0 ? $source : $drain}] [expr {$x0 + $column}]
+                incr k
+            }
+        }
+        set segment_right [expr {$cursor - $device_gap + 0.3}]
+        use [expr {2 * $row_index + 1}] $body [expr {$segment_left + 0.425}]
+        lappend taps [list $row_index $kind $segment_left $segment_right $body]
+        set cursor [expr {$segment_right + $segment_gap}]
+    }
+    set row_width [expr {max($row_width, $cursor)}]
+    set tall($row_index) $tallest
+    incr row_index
+}
+set rows_count $row_index
+
+# Nets of a differential pair get two tracks each in a band, in the order A B B' A'. The
+# contacts left of the pair's middle go to A and B, the others to B' and A', so that both nets
+# have the same length of m2 beside their neighbours.
+set pairs {{inp inn} {xsa_dp xsa_dn} {xsa_fp xsa_fn} {xsa_lp xsa_ln}}
+proc splits {band} {
+    global pairs
+    set result [dict create]
+    foreach pair $pairs {
+        set ok 1
+        set middles {}
+        foreach net $pair {
+            set xs [lsort -real [band_stubs $band $net]]
+            set n [llength $xs]
+            if {$n < 2 || $n % 2} { set ok 0; break }
+            lappend middles [expr {([lindex $xs [expr {$n / 2 - 1}]] + [lindex $xs [expr {$n / 2}]]) / 2.0}]
+        }
+        if {$ok} {
+            foreach net $pair middle $middles { dict set result $net $middle }
+        }
+    }
+    return $result
+}
+proc band_list {band} {
+    global band_nets pairs
+    set nets {}
+    if {[dict exists $band_nets $band]} {
+        foreach {name x} [dict get $band_nets $band] { lappend nets $name }
+    }
+    set nets [lsort -unique $nets]
+    set split [splits $band]
+    set order {}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {[dict exists $split $a]} {
+            lappend order $a $b "$b~2" "$a~2"
+        } elseif {$a in $nets && $b in $nets} {
+            lappend order $a $b
+        }
+    }
+    foreach net {xsa_tn xsa_tp} {
+        if {$net in $nets} { lappend order $net }
+    }
+    foreach net $nets {
+        if {$net ni $order && $net ni {clk clk_b}} { lappend order $net }
+    }
+    # the clocks as far from the pairs as the band allows
+    foreach net {clk clk_b} {
+        if {$net in $nets} { lappend order $net }
+    }
+    # The first tracks lie next to the row, so the StrongARM's nodes get the shortest m2
+    if {$band % 2 == 0} { set order [lreverse $order] }
+    return $order
+}
+
+# The track a contact at x of a net goes to
+proc track_key {band net x} {
+    set split [splits $band]
+    if {[dict exists $split $net] && $x > [dict get $split $net]} { return "$net~2" }
+    return $net
+}
+proc key_stubs {band key} {
+    set net [lindex [split $key ~] 0]
+    set xs [band_stubs $band $net]
+    set split [splits $band]
+    if {![dict exists $split $net]} { return $xs }
+    set middle [dict get $split $net]
+    set chosen {}
+    foreach x $xs {
+        if {($x > $middle) == [string match *~2 $key]} { lappend chosen $x }
+    }
+    return $chosen
+}
+
+# Heights: bands and rows from the bottom up
+set cursor 0.0
+for {set r 0} {$r < $rows_count} {incr r} {
+    foreach band [list [expr {2 * $r}] [expr {2 * $r + 1}]] {
+        if {$band % 2 == 1} {
+            # the row itself, below its own band of sources and drains
+            set base($r) [expr {$cursor + 1.2 + $row_gap}]
+            set cursor [expr {$base($r) + $tall($r) + 1.6 + 0.3 + $row_gap}]
+        }
+        set index 0
+        foreach net [band_list $band] {
+            set track($band,$net) [expr {$cursor + $band_margin + 0.19 + $index * $track_pitch}]
+            incr index
+        }
+        set cursor [expr {$cursor + 2 * $band_margin + 0.38 + max(0, $index - 1) * $track_pitch}]
+    }
+}
+set top_edge [expr {$cursor + 1.0}]
+
+# Capacitor row below the bands: boot capacitors, then the ten hold units alternating
+set cap_top -6.5
+set cap_x 1.0
+set caps {}
+foreach {name w l top bottom} {
+    CBT1 10 10 t1_top t1_bot  CBT2 10 10 t2_top t2_bot  CBXA 6 6 xa_top xa_bot  CBXB 6 6 xb_top xb_bot
+} {
+    set cell [capacitor $w $l]
+    lassign [dict get $geometry($cell) m3] x1 y1 x2 y2
+    set xc [expr {$cap_x - $x1}]
+    lappend caps [list $name $cell $xc [expr {$cap_top - $y2}] $top $bottom]
+    set cap_x [expr {$xc + $x2 + 2.0}]
+}
+set boot_right $cap_x
+set hold_cell [capacitor 32 32]
+lassign [dict get $geometry($hold_cell) m3] hx1 hy1 hx2 hy2
+# 2.5 um between bottom plates keeps each MIM 1.34 um from its neighbour's metal3
+set hold_pitch [expr {$hx2 - $hx1 + 2.5}]
+set hold_units {}
+for {set k 0} {$k < 10} {incr k} {
+    set net [expr {$k % 2 == 0 ? "hold1" : "hold2"}]
+    lappend hold_units [list [expr {$cap_x - $hx1 + $k * $hold_pitch}] [expr {$cap_top - $hy2}] $net]
+}
+
+# Vertical lines on m4, one for each net that leaves its band. A line stands near the middle of
+# its net's contacts, so that the tracks stay short; inp, vss and inn stand beside the rows with
+# vss between the two inputs. The capacitor nets come down onto their plates instead.
+set ports {vin trk1 trk2 swap strobe cmp vdd vss}
+set special [dict create]
+foreach cap $caps {
+    lassign $cap name cell xc yc top bottom
+    set g $geometry($cell)
+    lassign [dict get $g top] a b c d
+    dict set special $top [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 1.0}]]
+    lassign [dict get $g bottom] a b c d
+    dict set special $bottom [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 0.3}]]
+}
+
+set spans {}
+set all_nets {}
+dict for {band entries} $band_nets {
+    foreach {name x} $entries { lappend all_nets $name }
+}
+set all_nets [lsort -unique $all_nets]
+foreach net $all_nets {
+    set ys {}
+    set xs {}
+    for {set band 0} {$band < 2 * $rows_count} {incr band} {
+        if {[info exists track($band,$net)]} {
+            lappend ys $track($band,$net)
+            lappend xs {*}[band_stubs $band $net]
+        }
+        if {[info exists track($band,$net~2)]} { lappend ys $track($band,$net~2) }
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    if {$net eq "vss"} { set low [expr {$cap_top + 4.9}] }
+    if {$net in $ports} { set high $top_edge }
+    if {[dict exists $special $net] || $net in {hold1 hold2}} { continue }
+    if {[llength $ys] > 1 || $net in $ports} {
+        set centre [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
+        lappend spans [list $net $low $high $centre]
+    }
+}
+
+set spine_left [expr {$row_width + 2.0}]
+set occupied {}
+set column 0
+set mirrored {inp vss inn}
+foreach net $mirrored {
+    foreach span $spans {
+        if {[lindex $span 0] eq $net} { lassign $span net low high }
+    }
+    set x [expr {$spine_left + $column * $line_pitch}]
+    set line($net) [list $x $low $high]
+    lappend occupied [list $x $low $high]
+    incr column
+}
+set spine_right [expr {$spine_left + $column * $line_pitch + 2.0}]
+
+# hold1 lands on the tab of the first hold 1 unit past the spine, hold2 on the plate of the first hold 2 unit
+set hold_top [lindex [dict get $geometry($hold_cell) top] 3]
+set hold_bottom [lindex [dict get $geometry($hold_cell) top] 1]
+lassign [dict get $geometry($hold_cell) top] ta tb tc td
+set plate_offset [expr {($ta + $tc) / 2.0}]
+foreach unit $hold_units {
+    lassign $unit xc yc net
+    set x [expr {$xc + $plate_offset}]
+    if {$x - 1.0 > $spine_right && ![dict exists $special $net]} {
+        if {$net eq "hold1"} {
+            dict set special hold1 [list $x [expr {$cap_top + 3.0}]]
+        } else {
+            dict set special hold2 [list $x [expr {$yc + $hold_top - 1.0}]]
+        }
+    }
+}
+dict for {net spot} $special {
+    lassign $spot x bottom
+    set high -1e9
+    for {set band 0} {$band < 2 * $rows_count} {incr band} {
+        if {[info exists track($band,$net)]} { set high [expr {max($high, $track($band,$net))}] }
+    }
+    set line($net) [list $x $bottom $high]
+    lappend occupied [list $x $bottom $high]
+}
+
+proc line_free {x low high} {
+    global occupied line_pitch
+    foreach other $occupied {
+        lassign $other ox olow ohigh
+        if {abs($x - $ox) < $line_pitch - 0.001 && $low - 1.0 < $ohigh && $olow < $high + 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+foreach span [lsort -real -index 3 $spans] {
+    lassign $span net low high centre
+    if {$net in $mirrored} { continue }
+    set home [expr {round(($centre - 1.0) / $line_pitch)}]
+    for {set step 0} {$step < 400} {incr step} {
+        set k [expr {$home + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
+        set x [expr {1.0 + $k * $line_pitch}]
+        if {$x >= 1.0 && [line_free $x $low $high]} { break }
+    }
+    set line($net) [list $x $low $high]
+    lappend occupied [list $x $low $high]
+}
+
+# Drawing starts here
+load comparator
+box values 0 0 0 0
+
+# Devices and their contacts
+foreach device $placed {
+    lassign $device r name cell x0 w drain gate source
+    set g $geometry($cell)
+    set y_bottom $base($r)
+    set y_centre [expr {$y_bottom + $w / 2.0}]
+    place $cell $x0 $y_centre
+
+    # gate contacts joined along the bottom, one via down to the gate band
+    set gates [dict get $g gates]
+    set first [lindex $gates 0]
+    set last [lindex $gates end]
+    set g_low [expr {$y_centre + [lindex $first 1] - 0.03}]
+    set g_high [expr {$y_centre + [lindex $first 2] + 0.03}]
+    rect m1 [expr {$x0 + [lindex $first 0] - 0.145}] $g_low [expr {$x0 + [lindex $last 0] + 0.145}] $g_high
+    set gx [expr {$x0 + ([lindex $first 0] + [lindex $last 0]) / 2.0}]
+    set gy [expr {$y_bottom - $gate_drop}]
+    rect m1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {($g_low + $g_high) / 2.0}]
+    via1 $gx $gy
+    set band [expr {2 * $r}]
+    set ty $track($band,[track_key $band $gate $gx])
+    rect m2 [expr {$gx - 0.14}] [expr {$ty - 0.24}] [expr {$gx + 0.14}] [expr {$gy + 0.19}]
+    via2 $gx $ty
+
+    # The top gate contacts stay unused. They are joined and grown upwards, because a lone
+    # contact pad is under the minimum area of m1.
+    set tops [dict get $g tops]
+    if {[llength $tops] > 0} {
+        set first [lindex $tops 0]
+        set last [lindex $tops end]
+        rect m1 [expr {$x0 + [lindex $first 0] - 0.145}] [expr {$y_centre + [lindex $first 1] - 0.03}] \
+            [expr {$x0 + [lindex $last 0] + 0.145}] [expr {$y_centre + [lindex $first 2] + 0.13}]
+    }
+
+    # sources and drains: a via on the top of each column, up to the band above
+    set k 0
+    foreach column [dict get $g columns] {
+        set net [expr {$k % 2 == 0 ? $source : $drain}]
+        set x [expr {$x0 + $column}]
+        set y [expr {$y_bottom + $w - 0.19}]
+        via1 $x $y
+        set band [expr {2 * $r + 1}]
+        set ty $track($band,[track_key $band $net $x])
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$ty + 0.24}]
+        via2 $x $ty
+        incr k
+    }
+}
+
+# Well taps: a strip over each segment, joined to its net at the left end. Each pfet segment
+# sits in a well of its own.
+foreach tap $taps {
+    lassign $tap r kind x1 x2 body
+    set ys [expr {$base($r) + $tall($r) + 0.8}]
+    if {$kind eq "n"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+        rect nwell [expr {$x1 - 0.4}] [expr {$base($r) - 0.7}] [expr {$x2 + 0.4}] [expr {$ys + 1.1}]
+    }
+    rect $diffusion $x1 $ys $x2 [expr {$ys + 0.8}]
+    rect li $x1 $ys $x2 [expr {$ys + 0.8}]
+    rect $contact [expr {$x1 + 0.23}] [expr {$ys + 0.23}] [expr {$x2 - 0.23}] [expr {$ys + 0.57}]
+    set x [expr {$x1 + 0.425}]
+    set y [expr {$ys + 0.4}]
+    pad mcon $x $y 0.34 0.34
+    pad m1 $x $y 0.46 0.6
+    via1 $x $y
+    set ty $track([expr {2 * $r + 1}],$body)
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$ty + 0.24}]
+    via2 $x $ty
+}
+
+# Tracks on m3, out to the net's line where it has one; lines on m4
+dict for {band entries} $band_nets {
+    foreach key [band_list $band] {
+        set net [lindex [split $key ~] 0]
+        set xs [key_stubs $band $key]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        set y $track($band,$key)
+        if {[info exists line($net)]} {
+            set x [lindex $line($net) 0]
+            set left [expr {min($left, $x - 0.3)}]
+            set right [expr {max($right, $x + 0.3)}]
+            via3 $x $y
+        }
+        if {$right - $left < 1.0} { set right [expr {$left + 1.0}] }
+        rect m3 $left [expr {$y - 0.19}] $right [expr {$y + 0.19}]
+        if {![info exists labelled($net)]} {
+            net_label $net m3 $left [expr {$y - 0.19}] [expr {$left + 0.38}] [expr {$y + 0.19}]
+            set labelled($net) 1
+        }
+    }
+}
+foreach net [array names line] {
+    lassign $line($net) x low high
+    rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+}
+
+# Capacitors
+foreach cap $caps {
+    lassign $cap name cell xc yc top bottom
+    place $cell $xc $yc
+}
+
+# Hold units: top plates to m5 buses, hold 1 above the row and hold 2 below it; bottom plates
+# to vss through an m3 strip above the row
+set hold_height [expr {$hy2 - $hy1}]
+set bus1 [expr {$cap_top + 2.5}]
+set bus2 [expr {$cap_top - $hold_height - 2.5}]
+set first_x [lindex [lindex $hold_units 0] 0]
+set last_x [lindex [lindex $hold_units end] 0]
+foreach unit $hold_units {
+    lassign $unit xc yc net
+    place $hold_cell $xc $yc
+    set x [expr {$xc + $plate_offset}]
+    if {$net eq "hold1"} {
+        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$bus1 + 1.0}]
+        via4 $x $bus1
+    } else {
+        rect m4 [expr {$x - 0.9}] [expr {$bus2 - 1.0}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
+        via4 $x $bus2
+    }
+    rect m3 [expr {$xc + 8.0}] [expr {$cap_top - 0.5}] [expr {$xc + 10.0}] [expr {$cap_top + 5.3}]
+}
+foreach bus [list $bus1 $bus2] {
+    rect m5 [expr {$first_x + $plate_offset - 1.0}] [expr {$bus - 1.0}] [expr {$last_x + $plate_offset + 1.0}] [expr {$bus + 1.0}]
+}
+set vss_x [lindex $line(vss) 0]
+rect m3 [expr {$vss_x - 0.3}] [expr {$cap_top + 4.5}] [expr {$last_x + 10.0}] [expr {$cap_top + 5.3}]
+via3 $vss_x [expr {$cap_top + 4.9}]
+
+# Ports on the top ends of their lines
+foreach net $ports {
+    set x [lindex $line($net) 0]
+    net_label $net m4 [expr {$x - 0.17}] [expr {$top_edge - 0.8}] [expr {$x + 0.17}] [expr {$top_edge + 0.17}] 1
+}
+
+puts "comparator: [llength $placed] transistors, [expr {[llength $caps] + 10}] capacitors, [llength $occupied] vertical lines"
+select top cell
+puts "comparator: [box values]"
+save comparator
+gds write comparator.gds
+quit -noprompt
