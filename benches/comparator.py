@@ -182,10 +182,10 @@ def capacitance_block(tag, level):
 * input and hold capacitance at {level} V
 alter @vlevel[pwl] = [ 0 {level} 1n {level} ]
 alter vother dc = {level + 0.02}
-alter rforce_in = 1m
-alter rforce_hold = 1m
-alter rforce_inn = 1m
-alter rforce_hold2 = 1m
+alter rforce_in = 1
+alter rforce_hold = 1
+alter rforce_inn = 1
+alter rforce_hold2 = 1
 alter @vstrobe[pwl] = [ 0 0 4n 0 4.1n $&vlogic ]
 save i(vforce_in) i(vforce_hold)
 alter @vprobe[pwl] = [ 0 {level} 2.5n {level} 2.6n {level + 0.01} 15n {level + 0.01} 15.1n {level} ]
@@ -265,7 +265,9 @@ xdut vin trk1 trk2 swap strobe cmp vdd vss comparator
 .ic v(xdut.t1_g)={{vcm+0.85*{vdd}}} v(xdut.t2_g)={{vcm+0.85*{vdd}}}
 .ic v(xdut.xa_top)={{vcm+0.85*{vdd}}} v(xdut.xa_g)={{vcm+0.85*{vdd}}}
 
-* ideal sources on the inputs and holds for the capacitance runs, behind 1 Tohm otherwise
+* ideal sources on the inputs and holds for the capacitance runs, behind 1 Tohm otherwise and 1 ohm
+* during them (about 0.2 ps with the inputs' 230 fF; with 1 mohm KLU stopped on the extracted
+* comparator with "timestep too small" at the first strobe edge)
 vprobe probe 0 pwl(0 {{vcm}} 1n {{vcm}})
 vother other 0 {{vcm+0.02}}
 vforce_in probe_in probe 0

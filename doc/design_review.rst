@@ -1,7 +1,7 @@
 Design review
 =============
 
-The DUBLA architecture was reviewed before design work by reviewers who had only the specification, the locked limits and that plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The landed first cut was then read and run as a user would, and the plan's Layout, Model and Logic and flow sections were reviewed, which added cases 11 to 18. The model bench, once built, found case 19. A review of the built design and of the plan's single-ended variant, drawn blocks and modes added cases 20 to 28. The last column names the test or run that covers each case, and says whether its figures come from the schematic netlists or from the extracted core and bank. Where that run has not yet met its limit, or the part is not built, the row stands in the pending list.
+The DUBLA architecture was reviewed before design work by reviewers who had only the specification, the locked limits and that plan. Each fault below came with a case that fails. A second reading of the plan and the specification added cases 9 and 10. The landed first cut was then read and run as a user would, and the plan's Layout, Model and Logic and flow sections were reviewed, which added cases 11 to 18. The model bench, once built, found case 19. A review of the built design and of the plan's single-ended variant, drawn blocks and modes added cases 20 to 28, and a review of the variant and of the plan's drawn blocks added cases 29 to 36. The last column names the test or run that covers each case, and says whether its figures come from schematic netlists or from extracted blocks (the core and bank from case 11 on, bias and detector from case 29 on; the comparator is still simulated from its schematic in the whole-IP benches). Where that run has not yet met its limit, or the part is not built, the row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - medium
      - A calibration run stops 0.15 us after done instead of at a fixed 2.2 us (165 s of CPU at tt and lscale 1.0 on an idle machine, against 265 s). The variant costs 12 calibrations and four rf runs.
      - the CI log's times in the README (the CI run of b1cbb6f, with the modes): 1,249 s of wall time for the whole CI on 8 cores, 6,920 s (115 CPU-minutes) in the four signoff runs; modes runs 384 to 408 s of CPU, one a corner; calibration runs 84 to 170 s in the differential IP and up to 148 s in the variant, within 4 minutes; comparator runs up to 11.0 s at ff_cold against the plan's 10 s (pending comparator_cpu_budget). The CI run of 5606647, before the modes, took 686 s and 4,061 s of CPU on the same machine, which runs at different speeds from hour to hour
+   * - 29
+     - S11 was taken with 50 ohm ports on the outputs beside the mixer load. In use the outputs see the mixer load alone, and the cascode's Cgd carries that load to the input, so the printed S11 was 0.4 to 0.8 dB optimistic.
+     - medium
+     - Both rf benches print S11 for both terminations: with the ports, and as in use, from the same port runs with the output ports opened (rf.open_ports keeps the input's part of the impedance matrix, since an open port carries no current). The s11 row reads the worse (rf.worse_match). ``make sp-check`` runs ngspice's ``sp`` with a second copy of the path that has ports on its inputs alone.
+     - s11 in both configurations; tests/test_rf.py (a tee and a four-port of known impedance with ports opened, the worse match in both orders), tests/test_three_port.py (the variant's post against the stand-in's nodal model for both terminations), tests/test_sp_check_record.py; SP_CHECK
+   * - 30
+     - The three-port test's stand-in switched its bank with ``sw`` elements, which are open in .ac, so every code ran as code 0.
+     - medium
+     - The stand-in's bank switches with B-source currents, which conduct in AC, on commit 5606647.
+     - tests/test_three_port.py: the three-port, the two-ports and the post against the nodal model at codes 0, 8 and 15, all passing, with no listed miss
+   * - 31
+     - The balun note's figures and its sensitivity runs came from a testbench that was not committed.
+     - low
+     - ``make balun`` runs the balun path (benches/balun.sp) at the four corners, nominal and with the coupling to the whole secondary at 0.75 and 1.2 pF between the windings, and commits its record; doc/balun.rst names it.
+     - doc/records/balun.txt (``make balun``, core, bank, bias and detector extracted): loss 1.48 to 1.54 dB nominal, 1.63 dB at ff_cold with a coupling of 0.75, over the 1.6 dB budget; imbalance 0.57 dB and 2.2 degrees at worst with 1.2 pF
+   * - 32
+     - The comparator's row as first planned tested only the lowest, middle and highest held levels and missed the slow spot near 0.55 V at ss_cold, where a decision with a few mV took up to 9 ns.
+     - high
+     - The row bisects the flip point over the corner's whole held span in steps of 25 mV or less and times a decision with 1 mV beyond it either way, at tt, ss_cold and ss_hot. The spot was mended in the schematic before drawing: the pfet pair is 48/0.35 in place of 34/0.5, twice the W/L on the same area (doc/failures/comparator-slow-spot.rst).
+     - CMP_ROW
+   * - 33
+     - The detector's row as first planned read a settled slope, which extra capacitance cannot move, and left out ss_hot, the corner of the lowest slope.
+     - high
+     - The row reads the hold levels tracked for exactly three clock cycles after a 0.5 dB step up from the corner's lowest held level, at tt, ss_hot and ss_cold (and ff_cold, which signoff requires of an analog configuration).
+     - DET_ROW
+   * - 34
+     - CI time: three more analog configurations, and the extracted detector and comparator in every whole-circuit transient and comparator run, would take CI to 40 to 45 minutes and 170 to 210 CPU-minutes.
+     - high
+     - KLU for the transients (16 to 21% less CPU in the calibration and modes runs at tt, with the same codes, times and levels). The small configurations run beside the two whole-IP ones in ``make check``. ``make cputime`` times one calibration and one comparator run with every block extracted.
+     - CI_COST
+   * - 35
+     - LVS of a whole-IP top cell against the simulation top level is not well posed.
+     - medium
+     - A netlist for LVS of each variant, written apart from the simulation top level.
+     - not built yet: the top-cell issue
+   * - 36
+     - A whole-IP calibration from a flat extracted top cell would take 20 to 30 minutes a run.
+     - medium
+     - The top cell's row stays short and on the drawn wiring between blocks; a whole-IP calibration is a make target with a record.
+     - not built yet: the top-cell issue

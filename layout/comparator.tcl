@@ -144,8 +144,8 @@ set rows {
     {n {
         {vss 0 {
             {MBT11 nfet_01v8 1 0.15 1 t1_bot trk1_b vss}
-            {MBT13 nfet_01v8 1 0.15 1 t1_c trk1_b vss}
-            {MBT14 nfet_01v8 1 0.15 1 t1_g vdd t1_c}
+            {MBT13 nfet_01v8 2 0.15 1 t1_c trk1_b vss}
+            {MBT14 nfet_01v8 2 0.15 1 t1_g vdd t1_c}
             {MBT15 nfet_01v8 1 0.15 1 t1_bot t1_g vin}
             {MBT18 nfet_01v8 1 0.15 1 t1_x trk1_on t1_bot}
             {MBT19 nfet_01v8 1 0.15 1 t1_x t1_g t1_bot}
@@ -158,14 +158,14 @@ set rows {
             {MNT2c nfet_01v8 3 0.15 1 vin t2_g hold2}
             {MNT2d nfet_01v8 3 0.15 1 vin t2_g hold2}
             {MBT21 nfet_01v8 1 0.15 1 t2_bot trk2_b vss}
-            {MBT23 nfet_01v8 1 0.15 1 t2_c trk2_b vss}
-            {MBT24 nfet_01v8 1 0.15 1 t2_g vdd t2_c}
+            {MBT23 nfet_01v8 2 0.15 1 t2_c trk2_b vss}
+            {MBT24 nfet_01v8 2 0.15 1 t2_g vdd t2_c}
             {MBT25 nfet_01v8 1 0.15 1 t2_bot t2_g vin}
             {MBT28 nfet_01v8 1 0.15 1 t2_x trk2_on t2_bot}
             {MBT29 nfet_01v8 1 0.15 1 t2_x t2_g t2_bot}
             {MBXA1 nfet_01v8 1 0.15 1 xa_bot swap_on vss}
-            {MBXA3 nfet_01v8 1 0.15 1 xa_c swap_on vss}
-            {MBXA4 nfet_01v8 1 0.15 1 xa_g vdd xa_c}
+            {MBXA3 nfet_01v8 2 0.15 1 xa_c swap_on vss}
+            {MBXA4 nfet_01v8 2 0.15 1 xa_g vdd xa_c}
             {MBXA5 nfet_01v8 1 0.15 1 xa_bot xa_g vin}
             {MBXA8 nfet_01v8 1 0.15 1 xa_x swap_b xa_bot}
             {MBXA9 nfet_01v8 1 0.15 1 xa_x xa_g xa_bot}
@@ -174,8 +174,8 @@ set rows {
             {MX3 nfet_01v8 2 0.15 1 hold1 xb_g inn}
             {MX2 nfet_01v8 2 0.15 1 hold2 xa_g inn}
             {MBXB1 nfet_01v8 1 0.15 1 xb_bot swap_b vss}
-            {MBXB3 nfet_01v8 1 0.15 1 xb_c swap_b vss}
-            {MBXB4 nfet_01v8 1 0.15 1 xb_g vdd xb_c}
+            {MBXB3 nfet_01v8 2 0.15 1 xb_c swap_b vss}
+            {MBXB4 nfet_01v8 2 0.15 1 xb_g vdd xb_c}
             {MBXB5 nfet_01v8 1 0.15 1 xb_bot xb_g vin}
             {MBXB8 nfet_01v8 1 0.15 1 xb_x swap_on xb_bot}
             {MBXB9 nfet_01v8 1 0.15 1 xb_x xb_g xb_bot}
@@ -185,86 +185,35 @@ set rows {
         {t1_top 0 {
             {MBT12 pfet_01v8 1 0.15 1 vdd t1_g t1_top}
             {MBT16 pfet_01v8 1 0.15 1 t1_g t1_x t1_top}
-            {MBT17 pfet_01v8 1 0.15 1 t1_x t1_g t1_top}
+            {MBT17 pfet_01v8 1 0.15 1 t1_x t1_g t1_y}
+            {MBT110 pfet_01v8 1 0.15 1 t1_y trk1_on t1_top}
         }}
         {t2_top 0 {
             {MBT22 pfet_01v8 1 0.15 1 vdd t2_g t2_top}
             {MBT26 pfet_01v8 1 0.15 1 t2_g t2_x t2_top}
-            {MBT27 pfet_01v8 1 0.15 1 t2_x t2_g t2_top}
+            {MBT27 pfet_01v8 1 0.15 1 t2_x t2_g t2_y}
+            {MBT210 pfet_01v8 1 0.15 1 t2_y trk2_on t2_top}
         }}
         {xa_top 0 {
             {MBXA2 pfet_01v8 1 0.15 1 vdd xa_g xa_top}
             {MBXA6 pfet_01v8 1 0.15 1 xa_g xa_x xa_top}
-            {MBXA7 pfet_01v8 1 0.15 1 xa_x xa_g xa_top}
+            {MBXA7 pfet_01v8 1 0.15 1 xa_x xa_g xa_y}
+            {MBXA10 pfet_01v8 1 0.15 1 xa_y swap_b xa_top}
         }}
         {xb_top 0 {
             {MBXB2 pfet_01v8 1 0.15 1 vdd xb_g xb_top}
             {MBXB6 pfet_01v8 1 0.15 1 xb_g xb_x xb_top}
-            {MBXB7 pfet_01v8 1 0.15 1 xb_x xb_g xb_top}
+            {MBXB7 pfet_01v8 1 0.15 1 xb_x xb_g xb_y}
+            {MBXB10 pfet_01v8 1 0.15 1 xb_y swap_on xb_top}
         }}
     }}
     {n {
         {vss 0 {
-            {MNS nfet_01v8 0.5 0.15 1 xsa_set xsa_lp vss}
-            {MNR nfet_01v8 0.5 0.15 1 xsa_rst xsa_ln vss}
-            {MNQa nfet_01v8 1 0.15 1 xsa_q xsa_rst vss}
-            {MNQb nfet_01v8 1 0.15 1 xsa_q xsa_qb vss}
-            {MNBa nfet_01v8 1 0.15 1 xsa_qb xsa_set vss}
-            {MNBb nfet_01v8 1 0.15 1 xsa_qb xsa_q vss}
-            {MNO nfet_01v8 1 0.15 1 cmp xsa_qb vss}
-            {MND nfet_01v8 1 0.15 1 xsa_q_load xsa_q vss}
-            {MR1 nfet_01v8 1 0.15 1 xsa_fp clk_b vss}
-            {MF2 nfet_01v8 4 0.5 1 xsa_dp xsa_fn vss}
-            {MLN1 nfet_01v8 2 0.3 1 xsa_lp xsa_ln xsa_dp}
-            {MLN2 nfet_01v8 2 0.3 1 xsa_ln xsa_lp xsa_dn}
-            {MF1 nfet_01v8 4 0.5 1 xsa_dn xsa_fp vss}
-            {MR2 nfet_01v8 1 0.15 1 xsa_fn clk_b vss}
-            {MTN nfet_01v8 2 1 1 xsa_tn clk vss}
-        }}
-        {vss 1 {
-            {DN1 nfet_01v8_lvt 4 0.5 1 vss vss vss}
-            {MN1a nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
-            {MN2a nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
-            {MN2b nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
-            {MN1b nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
-            {DN2 nfet_01v8_lvt 4 0.5 1 vss vss vss}
-        }}
-    }}
-    {p {
-        {vdd 0 {
-            {MPS pfet_01v8 1 0.15 1 xsa_set xsa_lp vdd}
-            {MPR pfet_01v8 1 0.15 1 xsa_rst xsa_ln vdd}
-            {MPQa pfet_01v8 2 0.15 1 xsa_net1 xsa_rst vdd}
-            {MPQb pfet_01v8 2 0.15 1 xsa_q xsa_qb xsa_net1}
-            {MPBa pfet_01v8 2 0.15 1 xsa_net2 xsa_set vdd}
-            {MPBb pfet_01v8 2 0.15 1 xsa_qb xsa_q xsa_net2}
-            {MPO pfet_01v8 2 0.15 1 cmp xsa_qb vdd}
-            {MPD pfet_01v8 2 0.15 1 xsa_q_load xsa_q vdd}
-            {MC1 pfet_01v8 1 0.15 1 xsa_lp clk vdd}
-            {MC3 pfet_01v8 1 0.15 1 xsa_dp clk vdd}
-            {MLP1 pfet_01v8 2 0.15 1 xsa_lp xsa_ln vdd}
-            {MLP2 pfet_01v8 2 0.15 1 xsa_ln xsa_lp vdd}
-            {MC4 pfet_01v8 1 0.15 1 xsa_dn clk vdd}
-            {MC2 pfet_01v8 1 0.15 1 xsa_ln clk vdd}
-            {MTP pfet_01v8 4 0.5 1 xsa_tp clk_b vdd}
-        }}
-        {xsa_tp 0 {
-            {DP1 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
-            {MP1a pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
-            {MP2a pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
-            {MP2b pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
-            {MP1b pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
-            {DP2 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
-        }}
-    }}
-    {n {
-        {vss 0 {
-            {MNstrobed1 nfet_01v8 2 0.5 1 strobe_d1 strobe vss}
-            {MNstrobed2 nfet_01v8 2 0.5 1 strobe_d2 strobe_d1 vss}
-            {MNstrobed3 nfet_01v8 2 0.5 1 strobe_d3 strobe_d2 vss}
-            {MNstrobed4 nfet_01v8 2 0.5 1 strobe_late strobe_d3 vss}
+            {MNstrobed1 nfet_01v8 2 0.35 1 strobe_d1 strobe vss}
+            {MNstrobed2 nfet_01v8 2 0.35 1 strobe_d2 strobe_d1 vss}
+            {MNstrobed3 nfet_01v8 2 0.35 1 strobe_d3 strobe_d2 vss}
+            {MNstrobed4 nfet_01v8 2 0.35 1 strobe_late strobe_d3 vss}
             {MNclkb nfet_01v8 2 0.15 1 clk_b strobe_late vss}
-            {MNclk nfet_01v8 2 0.15 1 clk clk_b vss}
             {MNtrk11 nfet_01v8 1 0.15 1 trk1_b trk1 vss}
             {MNtrk12 nfet_01v8 2 0.15 1 trk1_on trk1_b vss}
             {MNtrk21 nfet_01v8 1 0.15 1 trk2_b trk2 vss}
@@ -281,12 +230,11 @@ set rows {
     }}
     {p {
         {vdd 0 {
-            {MPstrobed1 pfet_01v8 4 0.5 1 strobe_d1 strobe vdd}
-            {MPstrobed2 pfet_01v8 4 0.5 1 strobe_d2 strobe_d1 vdd}
-            {MPstrobed3 pfet_01v8 4 0.5 1 strobe_d3 strobe_d2 vdd}
-            {MPstrobed4 pfet_01v8 4 0.5 1 strobe_late strobe_d3 vdd}
+            {MPstrobed1 pfet_01v8 4 0.35 1 strobe_d1 strobe vdd}
+            {MPstrobed2 pfet_01v8 4 0.35 1 strobe_d2 strobe_d1 vdd}
+            {MPstrobed3 pfet_01v8 4 0.35 1 strobe_d3 strobe_d2 vdd}
+            {MPstrobed4 pfet_01v8 4 0.35 1 strobe_late strobe_d3 vdd}
             {MPclkb pfet_01v8 4 0.15 1 clk_b strobe_late vdd}
-            {MPclk pfet_01v8 4 0.15 1 clk clk_b vdd}
             {MPtrk11 pfet_01v8 2 0.15 1 trk1_b trk1 vdd}
             {MPtrk12 pfet_01v8 4 0.15 1 trk1_on trk1_b vdd}
             {MPtrk21 pfet_01v8 2 0.15 1 trk2_b trk2 vdd}
@@ -301,11 +249,103 @@ set rows {
             {MPswapd6 pfet_01v8 4 1 1 swap_late swap_d5 vdd}
         }}
     }}
+    {n {
+        {vss 1 {
+            {DN1 nfet_01v8_lvt 4 0.5 1 vss vss vss}
+            {MN1a nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
+            {MN2a nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
+            {MN2b nfet_01v8_lvt 4 0.5 2 xsa_dn inn xsa_tn}
+            {MN1b nfet_01v8_lvt 4 0.5 2 xsa_dp inp xsa_tn}
+            {DN2 nfet_01v8_lvt 4 0.5 1 vss vss vss}
+        }}
+    } centred}
+    {n {
+        {vss 0 {
+            {MR1 nfet_01v8 1 0.15 1 xsa_fp clk_b vss}
+            {MNS nfet_01v8 0.5 0.15 1 xsa_set xsa_lp vss}
+            {MF2 nfet_01v8 4 0.5 1 xsa_dp xsa_fn vss}
+            {MLN1 nfet_01v8 2 0.3 1 xsa_lp xsa_ln xsa_dp}
+            {MTNa nfet_01v8 1 1 1 xsa_tn clk vss}
+            {MNclk1 nfet_01v8 1 0.15 1 clk clk_b vss}
+            {MNclk2 nfet_01v8 1 0.15 1 vss clk_b clk}
+            {MTNb nfet_01v8 1 1 1 vss clk xsa_tn}
+            {MLN2 nfet_01v8 2 0.3 1 xsa_dn xsa_lp xsa_ln}
+            {MF1 nfet_01v8 4 0.5 1 vss xsa_fp xsa_dn}
+            {MNR nfet_01v8 0.5 0.15 1 vss xsa_ln xsa_rst}
+            {MR2 nfet_01v8 1 0.15 1 vss clk_b xsa_fn}
+        }}
+    } centred}
+    {p {
+        {vdd 0 {
+            {MPS pfet_01v8 1 0.15 1 xsa_set xsa_lp vdd}
+            {MC1 pfet_01v8 1 0.15 1 xsa_lp clk vdd}
+            {MC3 pfet_01v8 1 0.15 1 xsa_dp clk vdd}
+            {MLP1 pfet_01v8 2 0.15 1 xsa_lp xsa_ln vdd}
+            {MTPa pfet_01v8 2 0.5 1 xsa_tp clk_b vdd}
+            {MPclk1 pfet_01v8 2 0.15 1 clk clk_b vdd}
+            {MPclk2 pfet_01v8 2 0.15 1 vdd clk_b clk}
+            {MTPb pfet_01v8 2 0.5 1 vdd clk_b xsa_tp}
+            {MLP2 pfet_01v8 2 0.15 1 vdd xsa_lp xsa_ln}
+            {MC4 pfet_01v8 1 0.15 1 vdd clk xsa_dn}
+            {MC2 pfet_01v8 1 0.15 1 vdd clk xsa_ln}
+            {MPR pfet_01v8 1 0.15 1 vdd xsa_ln xsa_rst}
+        }}
+    } centred}
+    {p {
+        {xsa_tp 0 {
+            {DP1 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
+            {MP1a pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
+            {MP2a pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
+            {MP2b pfet_01v8 6 0.35 4 xsa_fn inn xsa_tp}
+            {MP1b pfet_01v8 6 0.35 4 xsa_fp inp xsa_tp}
+            {DP2 pfet_01v8 6 0.35 1 xsa_tp xsa_tp xsa_tp}
+        }}
+    } centred}
+    {n {
+        {vss 0 {
+            {MND nfet_01v8 1 0.15 1 xsa_q_load xsa_q vss}
+            {MNQb nfet_01v8 1 0.15 1 xsa_q xsa_qb vss}
+            {MNQa nfet_01v8 1 0.15 1 xsa_q xsa_rst vss}
+            {MNBa nfet_01v8 1 0.15 1 vss xsa_set xsa_qb}
+            {MNBb nfet_01v8 1 0.15 1 vss xsa_q xsa_qb}
+            {MNO nfet_01v8 1 0.15 1 vss xsa_qb cmp}
+        }}
+    } centred}
+    {p {
+        {vdd 0 {
+            {MPD pfet_01v8 2 0.15 1 xsa_q_load xsa_q vdd}
+            {MPQb pfet_01v8 2 0.15 1 xsa_q xsa_qb xsa_net1}
+            {MPQa pfet_01v8 2 0.15 1 xsa_net1 xsa_rst vdd}
+            {MPBa pfet_01v8 2 0.15 1 vdd xsa_set xsa_net2}
+            {MPBb pfet_01v8 2 0.15 1 xsa_net2 xsa_q xsa_qb}
+            {MPO pfet_01v8 2 0.15 1 vdd xsa_qb cmp}
+        }}
+    } centred}
 }
 
 # Pitches and clearances
 set track_pitch 0.76
 set line_pitch 0.76
+# The StrongARM's bands space their tracks wider, because the coupling between neighbouring
+# tracks of dp and dn, or fp and tp, slows the decision more than its length does
+set quiet_bands {8 9 10 11 12 13 14 15}
+set quiet_pitch 1.14
+set quiet_nets {xsa_dp xsa_dn xsa_fp xsa_fn xsa_lp xsa_ln xsa_tn xsa_tp clk clk_b}
+
+# StrongARM symmetry. A fF more on one side of the latch moves the offset by 1 to 2 mV, so its nets
+# stand in mirrored pairs of lines about the axis (left net first), the nets that are their own
+# mirror have a line on both sides (clk has its own on the axis), and the latch rows' bands
+# shield every pair of tracks that cross the axis with vss on both sides.
+set mirror {xsa_lp xsa_ln xsa_dp xsa_dn xsa_fp xsa_fn xsa_set xsa_rst xsa_q xsa_qb xsa_net1 xsa_net2 xsa_q_load cmp}
+foreach {a b} $mirror { dict set mirror_of $a $b; dict set mirror_of $b $a }
+# The pairs' drain lines stand just outside the pairs, so that the outer and the inner fingers of
+# an ABBA pair reach their line with the same total length of track
+set sa_lines {{1 xsa_lp xsa_ln} {2 xsa_tn xsa_tn} {3 xsa_dp xsa_dn} {4 clk_b clk_b} {5 xsa_fp xsa_fn}
+    {6 xsa_tp xsa_tp} {7 xsa_set xsa_rst} {8 vss vss} {9 vdd vdd} {1 xsa_q xsa_qb}
+    {2 xsa_net1 xsa_net2} {3 xsa_q_load cmp}}
+set mirror_bands {10 11 12 13 16 17 18 19}
+# and the pairs' drain bands put vss between every two tracks, so that each track sees ground only
+set shielded_bands {9 15}
 set band_margin 0.45
 set device_gap 0.8
 set segment_gap 3.0
@@ -330,17 +370,44 @@ proc band_stubs {band net} {
     return $xs
 }
 
+# The StrongARM's rows are centred on one axis, each a mirror image of itself with dp and dn,
+# fp and fn, lp and ln, set and rst swapped. The right half names its sources as drains, so that
+# every contact column has its mirror.
+proc devices_width {devices} {
+    global geometry device_gap
+    set width [expr {-$device_gap}]
+    foreach device $devices {
+        lassign $device name model w l nf
+        set g $geometry([transistor $model $w $l $nf])
+        set width [expr {$width + [dict get $g right] - [dict get $g left] + $device_gap}]
+    }
+    return $width
+}
+set half_width 0
+foreach row $rows {
+    lassign $row kind segments centred
+    if {$centred eq "centred"} {
+        set half_width [expr {max($half_width, [devices_width [lindex $segments 0 2]] / 2.0)}]
+    }
+}
+set sa_pitch [expr {2 * $line_pitch}]
+set sa_columns 9
+set sa_axis [snapped [expr {max($half_width + $tap_lead + 2.0, ($sa_columns + 1) * $sa_pitch + 1.0)}]]
+
 set placed {}
 set taps {}
 set wells {}
 set row_width 0
 set row_index 0
 foreach row $rows {
-    lassign $row kind segments
+    lassign $row kind segments centred
     set cursor 2.0
     set tallest 0
     foreach segment $segments {
         lassign $segment body lvt devices
+        if {$centred eq "centred"} {
+            set cursor [snapped [expr {$sa_axis - [devices_width $devices] / 2.0 - $tap_lead}]]
+        }
         set segment_left $cursor
         set cursor [expr {$cursor + $tap_lead}]
         foreach device $devices {
@@ -377,8 +444,9 @@ set rows_count $row_index
 # have the same length of m2 beside their neighbours.
 set pairs {{inp inn} {xsa_dp xsa_dn} {xsa_fp xsa_fn} {xsa_lp xsa_ln}}
 proc splits {band} {
-    global pairs
+    global pairs mirror_bands
     set result [dict create]
+    if {$band in $mirror_bands} { return $result }
     foreach pair $pairs {
         set ok 1
         set middles {}
@@ -394,15 +462,78 @@ proc splits {band} {
     }
     return $result
 }
+proc sa_line_xs {net} {
+    global sa_lines sa_axis sa_pitch
+    if {$net eq "clk"} { return [list $sa_axis] }
+    foreach entry $sa_lines {
+        lassign $entry k a b
+        set left [expr {$sa_axis - $k * $sa_pitch}]
+        set right [expr {$sa_axis + $k * $sa_pitch}]
+        if {$a eq $b && $net eq $a} { return [list $left $right] }
+        if {$net eq $a} { return [list $left] }
+        if {$net eq $b} { return [list $right] }
+    }
+    return {}
+}
+proc mirror_list {band} {
+    global band_nets mirror_of partner
+    set nets {}
+    foreach {name x} [dict get $band_nets $band] { lappend nets $name }
+    set nets [lsort -unique $nets]
+    set singles {}
+    set crossing {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} { continue }
+        if {![dict exists $mirror_of $net] || [dict get $mirror_of $net] ni $nets} {
+            lappend singles $net
+            continue
+        }
+        set other [dict get $mirror_of $net]
+        lappend done $net $other
+        set extent {}
+        foreach name [list $net $other] {
+            set xs [concat [band_stubs $band $name] [sa_line_xs $name]]
+            lappend extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        lassign $extent a b
+        if {[lindex $a 0] > [lindex $b 0]} { lassign [list $b $a $other $net] a b net other }
+        if {[lindex $a 1] + 1.0 < [lindex $b 0]} {
+            # one track for both, left and right of the axis
+            set partner($band,$net) $other
+            set partner($band,$other) $net
+            lappend singles $net $other
+        } else {
+            lappend crossing $net $other
+        }
+    }
+    # supplies and tails first, the clocks next to the first shield
+    set order {}
+    foreach net {vss vdd xsa_tn xsa_tp} { if {$net in $singles} { lappend order $net } }
+    foreach net $singles { if {$net ni $order && $net ni {clk clk_b}} { lappend order $net } }
+    foreach net {clk clk_b} { if {$net in $singles} { lappend order $net } }
+    set shield 0
+    foreach {a b} $crossing {
+        lappend order "vss~s[incr shield]" $a $b
+    }
+    if {$shield > 0} { lappend order "vss~s[incr shield]" }
+    if {$band % 2 == 0} { set order [lreverse $order] }
+    return $order
+}
 proc band_list {band} {
-    global band_nets pairs
+    global band_nets pairs mirror_bands shielded_bands
+    if {$band in $mirror_bands} { return [mirror_list $band] }
     set nets {}
     if {[dict exists $band_nets $band]} {
         foreach {name x} [dict get $band_nets $band] { lappend nets $name }
     }
     set nets [lsort -unique $nets]
     set split [splits $band]
+    # the tails first, so that their short risers are the ones beside the pairs' drains
     set order {}
+    foreach net {xsa_tn xsa_tp} {
+        if {$net in $nets} { lappend order $net }
+    }
     foreach pair $pairs {
         lassign $pair a b
         if {[dict exists $split $a]} {
@@ -411,15 +542,18 @@ proc band_list {band} {
             lappend order $a $b
         }
     }
-    foreach net {xsa_tn xsa_tp} {
-        if {$net in $nets} { lappend order $net }
-    }
     foreach net $nets {
         if {$net ni $order && $net ni {clk clk_b}} { lappend order $net }
     }
     # the clocks as far from the pairs as the band allows
     foreach net {clk clk_b} {
         if {$net in $nets} { lappend order $net }
+    }
+    if {$band in $shielded_bands} {
+        set shielded {}
+        set shield 0
+        foreach key $order { lappend shielded "vss~s[incr shield]" $key }
+        set order [lappend shielded "vss~s[incr shield]"]
     }
     # The first tracks lie next to the row, so the StrongARM's nodes get the shortest m2
     if {$band % 2 == 0} { set order [lreverse $order] }
@@ -454,12 +588,17 @@ for {set r 0} {$r < $rows_count} {incr r} {
             set base($r) [expr {$cursor + 1.2 + $row_gap}]
             set cursor [expr {$base($r) + $tall($r) + 1.6 + 0.3 + $row_gap}]
         }
+        set pitch [expr {$band in $quiet_bands ? $quiet_pitch : $track_pitch}]
         set index 0
         foreach net [band_list $band] {
-            set track($band,$net) [expr {$cursor + $band_margin + 0.19 + $index * $track_pitch}]
+            if {[info exists partner($band,$net)] && [info exists track($band,$partner($band,$net))]} {
+                set track($band,$net) $track($band,$partner($band,$net))
+                continue
+            }
+            set track($band,$net) [expr {$cursor + $band_margin + 0.19 + $index * $pitch}]
             incr index
         }
-        set cursor [expr {$cursor + 2 * $band_margin + 0.38 + max(0, $index - 1) * $track_pitch}]
+        set cursor [expr {$cursor + 2 * $band_margin + 0.38 + max(0, $index - 1) * $pitch}]
     }
 }
 set top_edge [expr {$cursor + 1.0}]
@@ -521,7 +660,8 @@ foreach net $all_nets {
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     if {$net eq "vss"} { set low [expr {$cap_top + 4.9}] }
-    if {$net in $ports} { set high $top_edge }
+    # ports end on their own lines, so that no line crosses the StrongARM only to reach the edge
+    if {$net in $ports} { set high [expr {max($high, $low + 1.5)}] }
     if {[dict exists $special $net] || $net in {hold1 hold2}} { continue }
     if {[llength $ys] > 1 || $net in $ports} {
         set centre [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
@@ -539,7 +679,7 @@ foreach net $mirrored {
     }
     set x [expr {$spine_left + $column * $line_pitch}]
     set line($net) [list $x $low $high]
-    lappend occupied [list $x $low $high]
+    lappend occupied [list $x $low $high 0]
     incr column
 }
 set spine_right [expr {$spine_left + $column * $line_pitch + 2.0}]
@@ -567,14 +707,55 @@ dict for {net spot} $special {
         if {[info exists track($band,$net)]} { set high [expr {max($high, $track($band,$net))}] }
     }
     set line($net) [list $x $bottom $high]
-    lappend occupied [list $x $bottom $high]
+    lappend occupied [list $x $bottom $high 0]
 }
 
-proc line_free {x low high} {
+# StrongARM lines at their mirrored places; a net that is its own mirror gets a second line
+# over the StrongARM's bands
+set sa_bands {8 9 10 11 12 13 14 15 16 17 18 19}
+proc sa_range {net} {
+    global track sa_bands
+    set ys {}
+    foreach band $sa_bands {
+        foreach name [array names track "$band,$net*"] {
+            if {$name eq "$band,$net" || [string match "$band,$net~*" $name]} { lappend ys $track($name) }
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+foreach span $spans {
+    lassign $span net low high
+    set xs [sa_line_xs $net]
+    if {$xs eq {} || $net in {vss vdd}} { continue }
+    set line($net) [list [lindex $xs 0] $low $high]
+    lappend occupied [list [lindex $xs 0] $low $high 1]
+    if {[llength $xs] > 1} {
+        # the second line mirrors the first over the StrongARM's bands
+        set bottom [lindex [sa_range vss] 0]
+        set extra($net) [list [list [lindex $xs 1] [expr {max($low, $bottom)}] $high]]
+    }
+}
+# The supplies reach the StrongARM's bands on these two lines only, from the track of the row below
+foreach net {vss vdd} {
+    lassign [sa_range $net] low high
+    set below -1e9
+    for {set band 0} {$band < [lindex $sa_bands 0]} {incr band} {
+        if {[info exists track($band,$net)]} { set below [expr {max($below, $track($band,$net))}] }
+    }
+    set extra($net) {}
+    foreach x [sa_line_xs $net] { lappend extra($net) [list $x $below $high] }
+}
+foreach net [array names extra] {
+    foreach entry $extra($net) { lappend occupied [list {*}$entry 1] }
+}
+
+# A line of the StrongARM keeps two empty places from any other line beside it
+proc line_free {x low high quiet} {
     global occupied line_pitch
     foreach other $occupied {
-        lassign $other ox olow ohigh
-        if {abs($x - $ox) < $line_pitch - 0.001 && $low - 1.0 < $ohigh && $olow < $high + 1.0} {
+        lassign $other ox olow ohigh oquiet
+        set clearance [expr {($quiet || $oquiet ? 3 : 1) * $line_pitch - 0.001}]
+        if {abs($x - $ox) < $clearance && $low - 1.0 < $ohigh && $olow < $high + 1.0} {
             return 0
         }
     }
@@ -582,15 +763,16 @@ proc line_free {x low high} {
 }
 foreach span [lsort -real -index 3 $spans] {
     lassign $span net low high centre
-    if {$net in $mirrored} { continue }
+    if {$net in $mirrored || [info exists line($net)]} { continue }
+    set quiet [expr {$net in $quiet_nets}]
     set home [expr {round(($centre - 1.0) / $line_pitch)}]
     for {set step 0} {$step < 400} {incr step} {
         set k [expr {$home + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
         set x [expr {1.0 + $k * $line_pitch}]
-        if {$x >= 1.0 && [line_free $x $low $high]} { break }
+        if {$x >= 1.0 && [line_free $x $low $high $quiet]} { break }
     }
     set line($net) [list $x $low $high]
-    lappend occupied [list $x $low $high]
+    lappend occupied [list $x $low $high $quiet]
 }
 
 # Drawing starts here
@@ -676,17 +858,36 @@ foreach tap $taps {
 dict for {band entries} $band_nets {
     foreach key [band_list $band] {
         set net [lindex [split $key ~] 0]
-        set xs [key_stubs $band $key]
-        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        set shield [string match *~s* $key]
         set y $track($band,$key)
-        if {[info exists line($net)]} {
+        if {$shield} {
+            set left $sa_axis
+            set right $sa_axis
+        } else {
+            set xs [key_stubs $band $key]
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        }
+        if {[info exists line($net)] && !$shield && !($net in {vss vdd} && $band in $sa_bands)} {
             set x [lindex $line($net) 0]
             set left [expr {min($left, $x - 0.3)}]
             set right [expr {max($right, $x + 0.3)}]
             via3 $x $y
         }
-        if {$right - $left < 1.0} { set right [expr {$left + 1.0}] }
+        if {[info exists extra($net)]} {
+            foreach entry $extra($net) {
+                lassign $entry x low high
+                if {$y < $low - 0.01 || $y > $high + 0.01} { continue }
+                set left [expr {min($left, $x - 0.3)}]
+                set right [expr {max($right, $x + 0.3)}]
+                via3 $x $y
+            }
+        }
+        if {$right - $left < 1.0} {
+            set middle [expr {($left + $right) / 2.0}]
+            set left [expr {$middle - 0.5}]
+            set right [expr {$middle + 0.5}]
+        }
         rect m3 $left [expr {$y - 0.19}] $right [expr {$y + 0.19}]
         if {![info exists labelled($net)]} {
             net_label $net m3 $left [expr {$y - 0.19}] [expr {$left + 0.38}] [expr {$y + 0.19}]
@@ -697,6 +898,12 @@ dict for {band entries} $band_nets {
 foreach net [array names line] {
     lassign $line($net) x low high
     rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+}
+foreach net [array names extra] {
+    foreach entry $extra($net) {
+        lassign $entry x low high
+        rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+    }
 }
 
 # Capacitors
@@ -734,13 +941,20 @@ via3 $vss_x [expr {$cap_top + 4.9}]
 
 # Ports on the top ends of their lines
 foreach net $ports {
-    set x [lindex $line($net) 0]
-    net_label $net m4 [expr {$x - 0.17}] [expr {$top_edge - 0.8}] [expr {$x + 0.17}] [expr {$top_edge + 0.17}] 1
+    lassign $line($net) x low high
+    net_label $net m4 [expr {$x - 0.17}] [expr {$high - 0.8}] [expr {$x + 0.17}] [expr {$high + 0.17}] 1
 }
 
 puts "comparator: [llength $placed] transistors, [expr {[llength $caps] + 10}] capacitors, [llength $occupied] vertical lines"
 select top cell
 puts "comparator: [box values]"
+
+# The GDS is flat. Magic's extraction of placed device cells hands a net's whole junction area to
+# one of its devices on top of their own (dp had 3 um2 more than dn), and the flat one does not.
+save comparator
+cellname rename comparator comparator_drawn
+flatten comparator
+load comparator
 save comparator
 gds write comparator.gds
 quit -noprompt

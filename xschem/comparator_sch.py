@@ -19,6 +19,8 @@ TRACK = (12, 0.15)
 BOOT_TRACK = (10, 10)
 BOOT_CROSS = (6, 6)
 BOOT_SMALL = (1, 0.15)
+# Gate pull-down pair: twice the minimum, so the switch gate falls against the drawn wiring on it
+BOOT_PULL = (2, 0.15)
 CROSS = (2, 0.15)
 HOLD_UNIT = (32, 32)
 HOLD_UNITS = 5
@@ -27,8 +29,10 @@ HOLD_UNITS = 5
 # 4 ns at ss_cold once drawn).
 DELAY_P = (4, 1)
 DELAY_N = (2, 1)
-STROBE_DELAY_P = (4, 0.5)
-STROBE_DELAY_N = (2, 0.5)
+# The strobe chain's L is 0.35: drawn, it took 1.7 ns from strobe to clk at ss_cold with L 0.5,
+# while hold 2's switch is off 0.5 ns after strobe (1.2 ns with L 0.35).
+STROBE_DELAY_P = (4, 0.35)
+STROBE_DELAY_N = (2, 0.35)
 
 
 class Sheet:
@@ -83,12 +87,15 @@ class Sheet:
         self.mim(f"CB{name}", x, y, top, bottom, size, note)
         self.nfet(f"MB{name}1", x + 200, y, bottom, off, "vss", "vss", BOOT_SMALL, "empties the bottom plate while off")
         self.pfet(f"MB{name}2", x + 400, y, "vdd", boot, top, top, BOOT_SMALL, "charges the top plate to vdd while off")
-        self.nfet(f"MB{name}3", x + 600, y, f"{prefix}_c", off, "vss", "vss", BOOT_SMALL, "pulls the switch gate low")
-        self.nfet(f"MB{name}4", x + 800, y, boot, "vdd", f"{prefix}_c", "vss", BOOT_SMALL,
+        self.nfet(f"MB{name}3", x + 600, y, f"{prefix}_c", off, "vss", "vss", BOOT_PULL, "pulls the switch gate low")
+        self.nfet(f"MB{name}4", x + 800, y, boot, "vdd", f"{prefix}_c", "vss", BOOT_PULL,
                   "cascode, keeps the boosted gate off MB3's drain")
         self.nfet(f"MB{name}5", x + 1000, y, bottom, boot, "vin", "vss", BOOT_SMALL, "puts vin under the capacitor while on")
         self.pfet(f"MB{name}6", x + 1200, y, boot, pgate, top, top, BOOT_SMALL, "lifts the switch gate to vin + vdd")
-        self.pfet(f"MB{name}7", x + 1400, y, pgate, boot, top, top, BOOT_SMALL, "turns MB6 off while off")
+        self.pfet(f"MB{name}7", x + 1400, y, pgate, boot, f"{prefix}_y", top, BOOT_SMALL, "turns MB6 off while off")
+        # MB10 opens the path of MB7 as soon as on rises, so MB8 meets no pull-up at the start
+        # whatever the wiring on pgate and boot (MB7 alone is fully on until boot rises).
+        self.pfet(f"MB{name}10", x + 2000, y, f"{prefix}_y", on, top, top, BOOT_SMALL, "breaks MB7's path while on")
         self.nfet(f"MB{name}8", x + 1600, y, pgate, on, bottom, "vss", BOOT_SMALL, "turns MB6 on at the start")
         self.nfet(f"MB{name}9", x + 1800, y, pgate, boot, bottom, "vss", BOOT_SMALL, "keeps MB6 on once the gate is up")
         return boot
@@ -110,7 +117,8 @@ def build():
     # logic input buffers
     sheet.inverter("clkb", 0, -800, "strobe_late", "clk_b", "drives the pfet tail and the fp, fn reset",
                    pfet=(4, 0.15), nfet=(2, 0.15))
-    sheet.inverter("clk", 200, -800, "clk_b", "clk", "drives the nfet tail and the precharge", pfet=(4, 0.15), nfet=(2, 0.15))
+    sheet.inverter("clk", 200, -800, "clk_b", "clk", "drives the nfet tail and the precharge, drawn on the StrongARM's axis",
+                   pfet=(4, 0.15, 2), nfet=(2, 0.15, 2))
     x = 500
     for source, first, second in [("trk1", "trk1_b", "trk1_on"), ("trk2", "trk2_b", "trk2_on"),
                                   ("swap_late", "swap_b", "swap_on")]:

@@ -77,7 +77,7 @@ N -100 -70 0 -70 {lab=tn}
 N 0 -70 100 -70 {lab=tn}
 N 0 -70 0 -30 {lab=tn}
 C {lab_pin.sym} 0 -70 0 0 {name=l21 sig_type=std_logic lab=tn}
-C {sky130_fd_pr/nfet_01v8.sym} -20 0 0 0 {name=MTN W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 0 0 0 {name=MTN W=2 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 N -40 0 -160 0 {lab=clk}
 C {sky130_fd_pr/nfet_01v8.sym} -220 -100 0 0 {name=MF2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 240 -100 0 1 {name=l27 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 200 -70 0 0 {name=l28 sig_type=std_logic lab=vss}
 N -200 -130 -100 -130 {lab=dp}
 N 200 -130 100 -130 {lab=dn}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -340 0 0 {name=MTP W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -340 0 0 {name=MTP W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -340 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -370 0 1 {name=l30 sig_type=std_logic lab=vdd}
 N 500 -340 380 -340 {lab=clk_b}
@@ -222,14 +222,14 @@ N 1220 210 1220 230 {lab=q_load}
 N 1220 210 1260 210 {lab=q_load}
 C {lab_pin.sym} 1260 210 0 1 {name=l90 sig_type=std_logic lab=q_load}
 T {MN1, MN2: low-Vt, so the pair works from 0.55 V up at ss_cold; 8 um2 each, L 0.5 for matching} -300 -60 0 0 0.2 0.2 {}
-T {MTN: long and narrow, so the pair keeps its gain with 1.25 V on its gates} 20 20 0 0 0.2 0.2 {}
+T {MTN: long and narrow, so the pair keeps its gain with 1.25 V on its gates; two fingers, one each side of the drawn axis} 20 20 0 0 0.2 0.2 {}
 T {MLN1, MLN2: L 0.3, their mismatch is divided by the pair's gain} -420 -250 0 0 0.2 0.2 {}
 T {MLP1, MLP2: minimum L for regeneration speed} -420 -350 0 0 0.2 0.2 {}
 T {MC1 to MC4: precharge, minimum size, a whole cycle is available} -460 -210 0 0 0.2 0.2 {}
 T {MF1, MF2: fold the pfet pair onto dp and dn with the same sign; L 0.5 for matching} -60 -160 0 0 0.2 0.2 {}
 T {MP1, MP2: 17 um2 each, about 2 mV of pair offset; L 0.35 doubles W/L, so the pair is still fast at 0.55 V at ss_cold} 700 -250 0 0 0.2 0.2 {}
 T {MP1, MP2 wells on tp: no body effect, more headroom below vdd} 700 -220 0 0 0.2 0.2 {}
-T {MTP: long L limits the current, so the pair stays near weak inversion at 0.2 V} 580 -360 0 0 0.2 0.2 {}
+T {MTP: long L limits the current, so the pair stays near weak inversion at 0.2 V; two fingers, as MTN} 580 -360 0 0 0.2 0.2 {}
 T {MR1, MR2: discharge fp and fn in reset} 700 -110 0 0 0.2 0.2 {}
 T {MPS/MNS, MPR/MNR: lp and ln always see equal loads, whatever the SR state} -320 320 0 0 0.2 0.2 {}
 T {NOR latch: holds cmp while the StrongARM resets} 420 360 0 0 0.2 0.2 {}

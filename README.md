@@ -88,14 +88,14 @@ On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, the OpenROA
 | what | command |
 |---|---|
 | the main job: the whole circuit calibrating itself at the typical corner, printing the final code, gain, loss and search time for lscale 0.9, 1.0 and 1.1 | `make calibrate` |
-| the tests: Python tests, then `signoff run` on every configuration in signoff/ (dubla, dubla_se, lna_core, cap_bank), then the open items | `make check` (CI runs `.ci/run`, which installs the system packages and calls it) |
+| the tests: Python tests, then `signoff run` on every configuration in signoff/ (dubla, dubla_se, lna_core, cap_bank, bias, detector, comparator), then the open items | `make check` (CI runs `.ci/run`, which installs the system packages and calls it) |
 
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make netlist`, `make rtl`, `make model` | netlists the xschem cells into build/xschem/, compiles tune_fsm and the model bench's search top for Icarus, compiles the Verilog-A model with OpenVAF |
-| `make layout` | draws lna_core and cap_bank in Magic into build/layout/, extracts their capacitance and folds parallel fingers into build/layout/CELL.pex.spice |
+| `make layout` | draws lna_core, cap_bank, bias, detector and comparator in Magic into build/layout/, extracts their capacitance and folds parallel fingers into build/layout/CELL.pex.spice |
 | `make pictures` | the layout PNGs in doc/ from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and one calibration at x_ff_hot_low; record in doc/records/crossings.txt |
 | `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's testbench, reset test and search-levels cases, the flow bench's report parsing) |
@@ -103,7 +103,8 @@ Other targets:
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at lscale 1.0 with a 20 us supply ramp at tt, ss_cold and ff_cold, side by side; records in doc/records/ramp20_CORNER.txt |
 | `make detector` | the detector bench at every corner (slope, tie window, drift after the wait); record in doc/records/detector.txt |
-| `make sp-check` | the rf benches' S11 at 1.9 GHz against ngspice's own S-parameter analysis, at tt and ss_cold for the differential IP and at tt and ff_cold for the variant; record in doc/records/sp_check.txt |
+| `make sp-check` | the rf benches' S11 at 1.9 GHz, with 50 ohm ports on the outputs and with the mixer load alone, against ngspice's own S-parameter analysis, at tt and ss_cold for the differential IP and at tt and ff_cold for the variant; record in doc/records/sp_check.txt |
+| `make balun` | the variant's balun path at every corner, nominal and with its coupling and interwinding capacitance moved, and the variant's S11 and noise figure curves at tt; record in doc/records/balun.txt |
 | `make iip3` | the two-tone bench on the extracted core at tt (a stretch row); record in doc/records/iip3_tt.txt |
 | `make cputime` | CPU time of one run of each bench at tt, one at a time; record in doc/records/cputime.txt |
 | `make plots` | the datasheet plots in doc/ from the last whole signoff run (`make check`): calibration transient, modes timing at tt, gain, S11 and noise figure at every code, tuning curve of the model against the transistors |
@@ -112,21 +113,21 @@ The datasheet is doc/datasheet.rst. The design is described in doc/: the LNA cor
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of signoff/dubla.toml at the corners of the specification, holds each figure to the locked limits in signoff/dubla.limits.toml, and prints a verdict as its last line. signoff/dubla_se.toml does the same for the single-ended variant against signoff/dubla_se.limits.toml. signoff/lna_core.toml and signoff/cap_bank.toml judge the two drawn blocks (DRC in Magic and KLayout, LVS in Netgen, the extraction, one row on each block and the layout fault). Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of signoff/dubla.toml at the corners of the specification, holds each figure to the locked limits in signoff/dubla.limits.toml, and prints a verdict as its last line. signoff/dubla_se.toml does the same for the single-ended variant against signoff/dubla_se.limits.toml. signoff/lna_core.toml, cap_bank.toml, bias.toml, detector.toml and comparator.toml judge the five drawn blocks one by one (DRC in Magic and KLayout, LVS in Netgen, the extraction, one row on the block alone, and the layout fault in lna_core.toml). Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | xschem/ | leaf schematics (lna_core, cap_bank, bias, detector, comparator with its StrongARM), netlisted by `make netlist` |
-| layout/ | Magic Tcl for lna_core and cap_bank, the extraction script, the finger folding, the layout pictures |
+| layout/ | Magic Tcl for lna_core, cap_bank, bias, detector and comparator, the extraction script, the finger folding, the layout pictures |
 | spice/ | hand-written top levels (dubla.spice, and dubla_se.spice for the single-ended variant), coil and balun models (coils.spice, balun.spice), the search logic's co-simulation wrapper |
 | rtl/ | tune_fsm.sv, the search controller |
 | model/ | dubla_lna.va, the Verilog-A model of the RF path |
 | flow/ | the OpenROAD flow's configuration, constraints and report scripts for tune_fsm |
 | benches/ | ngspice decks (rf, startup, wake, detector, iip3, sp checks), the calibration, modes, comparator, model, logic and flow command benches, tune_fsm's leakage from a gate-level netlist, the hold path model and search top for Icarus, the crossing corners |
 | dubla/ | Python RF measures (gain, S-parameters, mixed-mode stability, noise figure), the model's fitting, the model records, the plots |
-| signoff/ | the four configurations, the locked limits, the pending list |
+| signoff/ | the seven configurations (both variants and each drawn block), the locked limits, the pending list |
 | tests/ | Python tests, the search logic's testbench and reset test in tests/rtl/, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, design review, failure notes, records |
 
