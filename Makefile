@@ -206,13 +206,13 @@ RUN := build/signoff/dubla/spec
 RUN_NAME ?= $(RUN)
 plots:
 	$(PYTHON) -m dubla.plots calibration $(RUN)/calibration/tt_lscale_0.9/transient.dat \
-	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, extracted core and bank"
+	    doc/calibration_tt.png --title "Calibration at tt, lscale 0.9, core, bank, bias and detector extracted"
 	$(PYTHON) -m dubla.plots modes $(RUN)/modes/tt/transient.dat doc/modes_tt.png \
 	    --title "Modes at tt, lscale 1.0: override to 0, sleep, wake and re-track, override to 15 and recal"
 	$(PYTHON) -m dubla.plots gain $(RUN)/rf/tt doc/gain_codes_tt.png \
-	    --title "Gain from source EMF at every code, tt, lscale 1.0, extracted core and bank"
+	    --title "Gain from source EMF at every code, tt, lscale 1.0, core, bank, bias and detector extracted"
 	$(PYTHON) -m dubla.plots match $(RUN)/rf/tt doc/s11_nf_tt.png \
-	    --title "S11 and noise figure (.noise, no induced gate noise) at every code, tt, extracted core and bank"
+	    --title "S11 and noise figure (.noise, no induced gate noise) at every code, tt, core, bank, bias, detector extracted"
 	$(PYTHON) -m dubla.plots tuning $(RUN)/model doc/tuning_model.png \
 	    --title "Gain at 1.9 GHz against code: Verilog-A model and extracted transistors, plain corners"
 

@@ -150,9 +150,10 @@ open start-up branch as a fault, which fails the row in this way. The plan's tt,
 ss_hot and ss_cold are joined by ff_cold, because signoff requires both extremes of process
 in a configuration.
 
-The figures below come from the signoff run of signoff/bias.toml on the working tree
-(DRC in Magic and KLayout clean, LVS matched). Settling is counted from the end of the ramp,
-and the schematic column is the same testbench run with --schematic. A negative bias_ok_us
+The extracted column comes from signoff/bias.toml in the CI run of commit d877a6c (DRC in
+Magic and KLayout clean, LVS matched), and the other columns from the same testbench on the
+working tree before it, which gave the same extracted settling. Settling is counted from the
+end of the ramp, and the schematic column is the same testbench run with --schematic. A negative bias_ok_us
 means that the flag rose before the ramp ended.
 
 =========  ==============  ===========  ====================  ====================
@@ -165,5 +166,5 @@ ff_cold    139.6           -0.041       0.053                 0.034
 =========  ==============  ===========  ====================  ====================
 
 With the extracted cell in place of its schematic, the IP's own startup and wake benches
-at tt give a bias settling of 0.346 us (0.319 us from the schematic) and a wake of 0.406 us
+at tt (the same CI run) give a bias settling of 0.346 us (0.319 us from the schematic) and a wake of 0.406 us
 after the long sleep (0.389 us), with no bias_ok pulse.

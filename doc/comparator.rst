@@ -247,29 +247,34 @@ comparison does not end at the correct full level within 12 ns.
 Results
 -------
 
-Results for 30 mismatch samples of the schematic per corner are below, from runs on the working
-tree with the 48/0.35 pfet pair (``signoff sim`` of the comparator bench, one corner at a time).
-The two end columns are population sigmas of ``offset_low_mv`` and ``offset_high_mv``.
+Results for 30 mismatch samples of the schematic per corner are below, from the comparator bench
+of signoff/dubla.toml in the CI run of commit d877a6c (the comparator's schematic, with the
+48/0.35 pfet pair, the boot pull-down pair and ``MB10``). The sigma column is what the
+specification's row reads; the two end columns are population sigmas of ``offset_low_mv`` and
+``offset_high_mv``.
 
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 corner   sigma,   low end, high     share_factor,   hold_ratio c_in_ff,   late /  CPU a run, s
          mV       mV       end, mV  least           least      ff, most   range
 ======== ======== ======== ======== =============== ========== ========== ======= =============
-tt       2.46     1.60     2.15     0.980           56.9       182        0 / 0   6.4 to 12.3
-ss_hot   2.52     1.68     2.21     0.983           54.8       212        0 / 0   6.5 to 11.2
-ss_cold  2.45     1.59     2.14     0.985           74.7       155        0 / 0   6.4 to 10.4
-ff_cold  2.46     1.43     2.23     0.978           48.7       188        0 / 0   8.2 to 14.0
+tt       2.78     2.06     2.18     0.980           51.4       199        0 / 0   5.4 to 6.4
+ss_hot   2.77     2.16     2.09     0.983           54.6       209        0 / 0   4.3 to 5.7
+ss_cold  2.76     2.03     2.19     0.985           65.5       174        0 / 0   4.6 to 5.9
+ff_cold  2.70     1.81     2.26     0.977           43.1       210        0 / 0   7.0 to 8.8
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 
-The offset column is the sigma of ``offset_mv``, the signed larger of the two ends, which is what
-the specification's row reads. Every sample decided correctly 100 mV beyond the held levels of its
-corner. The tracking error after three cycles is under 0.1 mV at every corner. No sample had a
-late comparison at 4 ns (with the 34/0.5 pair all 30 samples at ss_cold had). The wider pfet
-pair has more overlap capacitance, which raised ``c_in_ff`` at ss_hot from 173 fF to 212 fF.
-The CPU time is the bench's ``cpu_s``, with two simulations running at once.
+The offset column is the sigma of ``offset_mv``, the signed larger of the two ends. Every sample
+decided correctly 100 mV beyond the held levels of its corner. The tracking error after three
+cycles is under 0.06 mV at every corner. No sample had a late comparison at 4 ns. The wider pfet
+pair has more overlap capacitance than the 34/0.5 pair had, so the holds are 43 times the input
+capacitance at ff_cold; the plan's budget reads the share factor (0.96 or more) in place of
+that ratio. The CPU time is the bench's ``cpu_s``, with the rest of CI running beside it; a run
+takes at most 8.8 s, within the plan's 10 s.
 
-The decision-time bench on the schematic gave the following (its CPU time is the bench's
-``cpu_s``):
+The decision-time bench on the schematic gave the following, from ``signoff sim`` on the working
+tree with the 48/0.35 pair, before the boot pull-down pair and ``MB10`` were added (its CPU time
+is the bench's ``cpu_s``). With them, the schematic gives 5.62 ns at ss_cold (0.575 V), the run
+of the failure note "Comparator: the drawn cell against the schematic".
 
 ======== ============ ================ ========
 corner   decision, ns slowest level, V CPU, s
@@ -283,20 +288,14 @@ ff_cold  1.66         0.665            62.4
 With the 34/0.5 pair the same bench could not finish at ss_cold, because the bisection at 0.55 V
 was not decided 8 ns after ``strobe``.
 
-Open items:
-
-- A run at ff_cold takes 8.2 to 14.0 s of CPU, over the 10 s budget.
-- At ff_cold the holds are 48.7 times the input capacitance, just short of the 50 budgeted,
-  because the low-Vt nfet pair has more gate capacitance. The share factor stays at 0.978.
-
 Layout
 ------
 
 ``layout/comparator.tcl`` draws the cell in one Magic script. It places the kit's generated
 transistors and MIM capacitors and draws every wire as explicit boxes, from a net table in the
-script that lists each device with its size and nets. The cell is 408.5 x 243.1 um: the
-transistors take a block about 70 um wide at the left, and the ten hold units a row along the
-bottom. The schematic's estimated wire loads were removed once the layout existed.
+script that lists each device with its size and nets. The cell is 408.5 x 304.8 um: the
+transistors take a column about 70 um wide at the left, and the ten hold units a row along the
+bottom, which leaves most of the bounding box empty. The schematic's estimated wire loads were removed once the layout existed.
 
 .. image:: comparator_layout.png
 
@@ -345,46 +344,37 @@ parallel tracks put 30 fF between neighbouring stages of the strobe delay chain,
 not rise within 3 ns of ``strobe``. With lines near the contacts, the minimum-width chain still
 took 4.0 ns at ss_cold, and the chain inverters were widened (Operation).
 
-Runs of the working tree on the drawn cell (``signoff run`` of the comparator's configuration,
-and ``signoff sim`` of the comparator bench with the extracted netlist):
+The StrongARM is drawn as a mirror about its axis: the right half's sources and drains are
+swapped, the pairs stand in rows of their own, the SR latch rows are mirrored too, and the
+``clk`` inverter sits on the axis between the tail halves, so that no pair of the StrongARM's
+nets differs by more than 0.7 fF of wiring. Hold 2's boot circuit restarts with a 2/0.15
+pull-down pair (``BOOT_PULL``) and ``MB10`` in series with ``MB7``. The steps, the earlier
+drawings and their figures are in the failure note "Comparator: the drawn cell against the
+schematic".
+
+signoff/comparator.toml in the CI run of commit d877a6c, on the extracted cell:
 
 ============================ ===================================================================
 check                        result
 ============================ ===================================================================
 DRC, Magic and KLayout       no errors
 LVS                          match
-decision time, tt            5.05 ns (CPU 55 s)
-decision time, ss_hot        7.40 ns (CPU 55 s)
-decision time, ss_cold       fails: the bisection at 0.45 V is not decided 8 ns after ``strobe``;
-                             the timed comparisons at 0.40 V took 7.1 and 7.7 ns, at 0.45 V 7.7
-                             and 8.4 ns
-comparator bench, tt         every sample stops in the swap run, because hold 2 does not track
-                             again after its switch restarts; 309 s of CPU for the 30 samples,
-                             10.3 s a run, against 6.4 to 12.3 s on the schematic
+decision time, tt            4.07 ns at 0.718 V (CPU 48 s)
+decision time, ss_hot        5.88 ns at 0.690 V (CPU 39 s)
+decision time, ss_cold       open: a bisection at 0.5 V is not a full level 8 ns after
+                             ``strobe``; with later reads the slowest decision is 12.4 ns at
+                             0.60 V (failure note)
 ============================ ===================================================================
-
-The bisections of those runs had finished before the swap run, and their logs give an offset
-sigma of 2.77 mV over the 30 samples at tt (2.46 mV on the schematic), with a mean of 4.2 mV
-(0.2 mV on the schematic) that comes from the high held level. The bench itself printed no
-figures.
 
 Open items of the layout:
 
-- The boot circuits do not restart with the drawn wiring. ``t2_x`` and ``t2_g`` carry 18 and
-  24 fF of wiring against a few fF in the schematic. When ``trk2`` falls, ``MBT26`` keeps the
-  gate up against ``MBT23`` and ``MBT24``, and when it rises again ``MBT28`` loses to ``MBT27``
-  and dumps ``t2_x`` onto the bottom plate. In the extracted netlist, a pull-down twice as wide
-  mended the turn-off, but a four times wider ``MBT28`` with ``MBT27`` at L = 0.5 left the gate
-  boosted only to 1.64 V instead of 1.83 V. The boot circuit needs a start that does not rest
-  on this ratio, or a drawing with far less wiring on these nodes.
-- The StrongARM's wiring slows its decisions by 2.5 to 4 ns, so the row fails at ss_cold on the
-  drawn cell. At 0.40 V the pfet pair now takes about 1.5 ns longer to lift ``fp`` and ``fn``
-  past the fold threshold, because each carries 30 fF of wiring, and ``clk`` rises 0.5 ns
-  later. Magic's extraction also gives the MN1 and MP1 halves more junction area than the MN2
-  and MP2 halves of the same cell (``dp`` 7.25 um2 against 4.35 um2 on ``dn``, ``fp`` 10.73 um2
-  against 7.25 um2 on ``fn``). Setting them equal in a copy of the netlist moved one comparison
-  at 0.40 V and ss_cold (a 0.5 mV source step) only from 6.96 ns to 6.86 ns, so the wiring is
-  the cause. ``clk_b`` couples 0.57 fF to ``lp`` and 1.14 fF to ``ln``, so at 0.40 V and ss_cold
-  ``lp`` and ``ln`` are 13 mV apart when the tails turn on, and near the flip point the decision
-  first has to undo that.
-- The cell is an L of 408.5 x 243.1 um, because the ten hold units stand in one row.
+- The decision time at ss_cold. At 0.5 to 0.65 V both input pairs are weak, and the drawn wiring
+  adds about 60% to ``fp`` and ``fn`` (29 fF each) and slows the pfet tail and the strobe chain.
+  A low-Vt pfet pair met the row (4.66 ns at ss_cold) but took the offset sigma at the low held
+  level to 5.8 mV. The next step is a tail with a set current, or a drawing with far less
+  wiring on the fold nodes.
+- The whole-IP benches of both variants still simulate the comparator's schematic: with the
+  drawn cell their bisections, read 5 ns after ``strobe``, fail at ss_hot and ss_cold.
+- The outline: the ten hold units in one row set an L of 408.5 x 304.8 um, most of it empty.
+  Two rows of five units beside the transistor column would keep the interleave and take the
+  bounding box to about half.

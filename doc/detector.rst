@@ -235,6 +235,10 @@ ss_cold    0.393      38.8       38.6       40.0       0.70
 ff_cold    0.528      58.3       58.8       59.0       0.08
 =========  =========  =========  =========  =========  =========
 
+In the CI run of commit d877a6c signoff/detector.toml gave 44.4, 31.9, 38.7 and 59.3 mV/dB on
+the extracted detector at tt, ss_hot, ss_cold and ff_cold, SIGNOFF PASS; the table comes from an
+earlier working tree.
+
 The held level is the previous code's, which the schematic gives as 0.380,
 0.290, 0.396 and 0.519 V. ss_hot stays the tight corner, with 1.7 mV/dB to
 spare. Extraction slows the step most at ss_cold, where hold 1 is 0.7 mV

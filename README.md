@@ -17,37 +17,37 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit b1cbb6f (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-24), unless a row names another run. lna_core and cap_bank are simulated from their extracted layouts (capacitance only, parallel fingers folded) and bias, detector and comparator from their schematics. signoff's own tables call such a mix "schematic", because not every block is drawn. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, signoff/dubla_se.toml, signoff/lna_core.toml and signoff/cap_bank.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught. signoff/pending holds the comparator's decision time and CPU time, and the re-track time from a far code, which no row reads. No test case is a listed miss.
+All figures come from the CI run of commit d877a6c (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-25), unless a row names another run. In that run the whole-IP benches of both variants simulate lna_core, cap_bank, bias and detector from their extracted layouts (capacitance only, parallel fingers folded) and the comparator from its schematic; the source column below calls this "four blocks extracted". The comparator is drawn and extracted too, and judged on its own (signoff/comparator.toml), but its extracted cell is not yet fast enough at ss_cold to stand in the whole-IP benches (pending rows comparator:spec:decision_time and comparator_extracted_in_benches). signoff's own tables call such a mix "schematic" or "configured", because not every block is drawn into them. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, dubla_se.toml, lna_core.toml, cap_bank.toml, bias.toml and detector.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught (the open start-up branch in two configurations). signoff/comparator.toml gave SIGNOFF OPEN: DRC, LVS and the extraction pass, and its decision-time row is met at tt and ss_hot and missed at ss_cold, which stands in signoff/pending. No test case is a listed miss.
 
 ### Differential IP
 
 | row | limit | worst (where) | range over corners | source |
 |---|---|---|---|---|
-| gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.14 dB (ss_cold, lscale 0.9) | 14.14 to 19.57 dB | extracted core and bank |
-| noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.80 dB (ss_hot) | 0.89 to 1.80 dB | extracted core and bank |
-| S11 at 1.9 GHz, worst code, simulated at 1.9 GHz | <= -8 dB | -10.95 dB (ss_cold) | -12.79 to -10.95 dB | extracted core and bank |
-| Rollett K, 0.1 to 10 GHz, worst of differential and common mode, mixer load inside and outside the two-port | > 1 | 2.81 (ff_cold) | 2.81 to 5.93 | extracted core and bank |
-| Rollett abs(Delta), same sweep | < 1 | 0.991 (ff_cold) | 0.990 to 0.991 | extracted core and bank |
-| function_tt: calibrated gain below the best code's, tt | <= 0.5 dB | 0 dB | 0 dB at all three lscale | extracted core and bank |
-| search_loss, every corner | <= 0.5 dB | 0.005 dB (ss_hot, lscale 1.1) | 0 to 0.005 dB | extracted core and bank |
-| search_time, from bias settling | <= 1.5 us | 0.77 us (tt, lscale 1.1) | 0.39 to 0.77 us | extracted core and bank |
-| mid-code loss (reported, stretch) | none | 2.19 dB (ss_hot, lscale 1.1) | 0 to 2.19 dB | extracted core and bank |
-| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.053 dB (ss_cold, sample 10) | 0 to 0.053 dB | model, with the sample's detector and comparator on transistors |
-| search_time_model, from bias_ok | <= 1.5 us | 1.11 us (ss_hot, sample 1) | 0.94 to 1.11 us | model with tune_fsm in Icarus |
+| gain, EMF to loaded output at 1.9 GHz, calibrated code | >= 12 dB | 14.14 dB (ss_cold, lscale 0.9) | 14.14 to 19.57 dB | four blocks extracted |
+| noise figure (.noise estimate, no induced gate noise, so it reads low) | <= 4.5 dB | 1.80 dB (ss_hot) | 0.89 to 1.80 dB | four blocks extracted |
+| S11 at 1.9 GHz, worst code, simulated at 1.9 GHz, the worse of the two output terminations | <= -8 dB | -10.57 dB (ss_cold, mixer load alone) | -11.98 to -10.57 dB (with 50 ohm output ports beside the mixer load: -12.78 to -10.94 dB) | four blocks extracted |
+| Rollett K, 0.1 to 10 GHz, worst of differential and common mode, mixer load inside and outside the two-port | > 1 | 2.80 (ff_cold) | 2.80 to 5.91 | four blocks extracted |
+| Rollett abs(Delta), same sweep | < 1 | 0.991 (ff_cold) | 0.990 to 0.991 | four blocks extracted |
+| function_tt: calibrated gain below the best code's, tt | <= 0.5 dB | 0 dB | 0 dB at all three lscale | four blocks extracted |
+| search_loss, every corner | <= 0.5 dB | 0.0012 dB (ss_hot, lscale 1.1) | 0 to 0.0012 dB | four blocks extracted |
+| search_time, from bias settling | <= 1.5 us | 0.79 us (tt, lscale 1.1) | 0.39 to 0.79 us | four blocks extracted |
+| mid-code loss (reported, stretch) | none | 2.18 dB (ss_hot, lscale 1.1) | 0 to 2.18 dB | four blocks extracted |
+| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.079 dB (ff_cold, sample 23) | 0 to 0.079 dB | model, with the sample's extracted detector and comparator schematic on transistors |
+| search_time_model, from bias_ok | <= 1.5 us | 1.11 us (ss_hot, samples 5 and 11) | 0.86 to 1.11 us | model with tune_fsm in Icarus |
 | model_agreement, largest error over the 16 codes | <= 1 dB | 0.025 dB (ss_hot, code 11) | 0.010 to 0.025 dB, always at code 11 | model against extracted core and bank |
-| comparator offset sigma, 30 samples | <= 5 mV | 2.58 mV (ss_hot) | 2.37 to 2.58 mV | schematic |
-| comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | schematic |
-| bias settling after the supply ramp | <= 2 us | 0.59 us (ss_hot) | 0.13 to 0.59 us | schematic bias, extracted core |
-| receive power, 1.8 V, 27 C | <= 12 mW | 10.44 mW | 10.44 mW at all three lscale | extracted core and bank |
-| IIP3 at tt (stretch) | >= -10 dBm | 4.06 dBm | | extracted core and bank |
-| sleep_current: analog blocks from the modes transient plus tune_fsm's leakage (own row) | <= 1 uA | 0.071 uA (ss_hot) | 0.006 to 0.071 uA | schematic bias, detector, comparator; extracted core and bank; gate-level tune_fsm |
-| sleep_current_tt (own row) | <= 0.1 uA | 0.036 uA | | as above |
-| wake_bias: en rising to the core current within 5% (own row) | <= 1 us | 0.51 us (ss_hot) | 0.26 to 0.51 us | schematic bias, extracted core |
-| retrack_loss: re-track from an overridden code 0 after a wake and from code 15 after recal, lscale 1.0 (own row) | <= 0.5 dB | 0 dB | 0 dB, the best code at every corner | extracted core and bank |
-| retrack_time, from bias settling after a wake or from recal (own row) | <= 1.5 us | 1.37 us (ss_hot and ss_cold, from code 15) | 1.20 to 1.37 us | extracted core and bank |
-| wake_after_long_sleep: as wake_bias after 0.3 and 20 us of sleep, bias and core alone (own row) | <= 1 us | 0.56 us (ss_hot) | 0.27 to 0.56 us | schematic bias, extracted core |
-| bias_ok_pulses after a wake (own row) | 0 | 0 | 0 at every corner | schematic bias, extracted core |
-| retrack_loss_model, re-tracks from codes 0 and 15, 30 samples at every corner (own row) | <= 0.5 dB | 0.052 dB (ss_cold, sample 5) | 0 to 0.052 dB | model with tune_fsm in Icarus |
+| comparator offset sigma, 30 samples | <= 5 mV | 2.78 mV (tt) | 2.70 to 2.78 mV | comparator schematic, extracted detector |
+| comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | comparator schematic |
+| bias settling after the supply ramp | <= 2 us | 0.63 us (ss_hot) | 0.15 to 0.63 us | extracted bias and core |
+| receive power, 1.8 V, 27 C | <= 12 mW | 10.43 mW | 10.43 mW at all three lscale | four blocks extracted |
+| IIP3 at tt (stretch) | >= -10 dBm | 4.07 dBm | | extracted core and bank |
+| sleep_current: analog blocks from the modes transient plus tune_fsm's leakage (own row) | <= 1 uA | 0.069 uA (ss_hot) | 0.014 to 0.069 uA | four blocks extracted, comparator schematic, gate-level tune_fsm |
+| sleep_current_tt (own row) | <= 0.1 uA | 0.035 uA | | as above |
+| wake_bias: en rising to the core current within 5% (own row) | <= 1 us | 0.53 us (ss_hot) | 0.27 to 0.53 us | four blocks extracted |
+| retrack_loss: re-track from an overridden code 0 after a wake and from code 15 after recal, lscale 1.0 (own row) | <= 0.5 dB | 0 dB | 0 dB, the best code at every corner | four blocks extracted |
+| retrack_time, from bias settling after a wake or from recal (own row) | <= 1.5 us | 1.37 us (ss_hot and ss_cold, from code 15) | 1.20 to 1.37 us | four blocks extracted |
+| wake_after_long_sleep: as wake_bias after 0.3 and 20 us of sleep, bias and core alone (own row) | <= 1 us | 0.59 us (ss_hot) | 0.28 to 0.59 us | extracted bias and core |
+| bias_ok_pulses after a wake (own row) | 0 | 0 | 0 at every corner | extracted bias and core |
+| retrack_loss_model, re-tracks from codes 0 and 15, 30 samples at every corner (own row) | <= 0.5 dB | 0.107 dB (ff_cold, sample 23) | 0 to 0.107 dB | model with tune_fsm in Icarus |
 | logic_bench: failures of the self-checking bench | 0 | 0 in 25,682 cases (7,258 start-up searches, 17,424 recals, 18,624 overrides, 400 sleeps, 200 recals and 200 overrides during a search, 200 bias_ok dips) | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
 | flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
@@ -56,30 +56,45 @@ All figures come from the CI run of commit b1cbb6f (`bash .ci/run` on a clean cl
 | flow derate | >= 5% | 5% | | measured on the routed paths |
 | cmp_registers / rst_n_unsynchronised (own rows) | 1 / 0 | 1 / 0 | | routed tune_fsm |
 
+At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. At ss_hot and lscale 1.1 it stops at code 4, where code 3 is 0.0012 dB better; every other corner and lscale ends at the best code. The receive power at ff_cold (not a row of the specification) is 14.0 mW.
+
 ### Single-ended variant
 
-The same IP behind an on-chip balun (spice/balun.spice, a stacked-transformer model with k 0.78 and Q 8 windings and a kit MIM across its primary), fed from a 50 ohm source, with the board's two Lg at 14 nH (doc/balun.rst). Gain is from the 50 ohm source's EMF, so an ideal balun would give 3 dB more than the differential IP at the same available power. Figures from signoff/dubla_se.toml in the same CI run, on the balun model with the extracted core and bank.
+The same IP behind an on-chip balun (spice/balun.spice, a stacked-transformer model with k 0.78 and Q 8 windings and a kit MIM across its primary), fed from a 50 ohm source, with the board's two Lg at 14 nH (doc/balun.rst). Gain is from the 50 ohm source's EMF, so an ideal balun would give 3 dB more than the differential IP at the same available power. Figures from signoff/dubla_se.toml in the same CI run, on the balun model with four blocks extracted and the comparator schematic.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB) | >= 12 | 17.86 / 18.43 / 18.94 | 16.59 / 17.24 / 17.76 | 16.05 / 16.66 / 17.15 | 20.23 / 20.76 / 21.23 |
+| gain at the calibrated code, lscale 0.9 / 1.0 / 1.1 (dB) | >= 12 | 17.85 / 18.43 / 18.93 | 16.59 / 17.24 / 17.76 | 16.05 / 16.65 / 17.15 | 20.22 / 20.76 / 21.22 |
 | noise figure from 50 ohm, worst code (.noise, reads low) (dB) | <= 4.5 | 3.17 | 3.76 | 2.79 | 2.51 |
-| S11 against 50 ohm at 1.9 GHz, worst code (dB) | <= -8 | -17.42 | -15.87 | -16.63 | -13.62 |
-| Rollett K, to the differential and common-mode output, load inside and outside | > 1 | 13.5 | 22.2 | 22.2 | 8.61 |
+| S11 against 50 ohm at 1.9 GHz, worst code, the worse termination (dB) | <= -8 | -17.42 | -15.83 | -16.56 | -13.62 |
+| the same, with output ports / mixer load alone (dB) | | -17.42 / -17.73 | -15.87 / -15.83 | -16.63 / -16.56 | -13.62 / -13.74 |
+| Rollett K, to the differential and common-mode output, load inside and outside | > 1 | 13.5 | 22.2 | 22.2 | 8.62 |
 | Rollett abs(Delta), same two-ports | < 1 | 0.980 | 0.981 | 0.981 | 0.980 |
-| search_loss, lscale 0.9 / 1.0 / 1.1 (dB) | <= 0.5 | 0 / 0 / 0 | 0 / 0 / 0.019 | 0 / 0 / 0 | 0 / 0 / 0 |
-| search_time from bias settling, lscale 0.9 / 1.0 / 1.1 (us) | <= 1.5 | 0.52 / 0.52 / 0.77 | 0.39 / 0.56 / 0.72 | 0.42 / 0.58 / 0.75 | 0.75 / 0.49 / 0.74 |
+| search_loss, lscale 0.9 / 1.0 / 1.1 (dB) | <= 0.5 | 0 / 0 / 0 | 0 / 0 / 0.015 | 0 / 0 / 0 | 0 / 0 / 0 |
+| search_time from bias settling, lscale 0.9 / 1.0 / 1.1 (us) | <= 1.5 | 0.54 / 0.53 / 0.78 | 0.39 / 0.56 / 0.73 | 0.42 / 0.59 / 0.75 | 0.75 / 0.49 / 0.73 |
 | balun loss with the core attached, worst code (dB) (own figure, plan 1.6) | | 1.48 | 1.48 | 1.50 | 1.54 |
 | amplitude / phase imbalance at rfp, rfn (own figure, plan 1 dB, 10 degrees) | | 0.38 dB / 1.17 deg | 0.37 / 1.08 | 0.38 / 1.07 | 0.39 / 1.28 |
 | real part at pad rf, at the worst-S11 code (ohm) (own figure) | | 63.4 | 53.4 | 51.0 | 71.3 |
 
-At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.019 dB better. The mid-code loss (stretch, reported) is 0 to 2.24 dB. The modes rows are judged on the differential IP alone; the variant shares its core, bias cell and logic.
+At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.015 dB better. The mid-code loss (stretch, reported) is 0 to 2.23 dB. The modes rows are judged on the differential IP alone; the variant shares its core, bias cell and logic. `make sp-check` on the circuits of this commit (doc/records/sp_check.txt) agrees with ngspice's own S-parameter analysis at 1.9 GHz within 0.0007 dB in both variants and both terminations.
 
-The drawn blocks pass DRC (Magic and KLayout, zero errors), LVS and their own rows: lna_core's gain at the tank peak with a fixed tank, and cap_bank's tuning ratio. lna_core now holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS, the open start-up branch by bias_settling, the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases, the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.20 to 5.18 dB of error, and the bias header's rail pull-down left unconnected by bias_ok_pulses at ss_hot and ss_cold, where bias_ok pulses high for a few ns as the header closes. At tt the search leaves the middle code as it must: it ends at code 10 for lscale 0.9, 7 for 1.0 and 4 for 1.1, each the best code. The receive power at ff_cold (not a row of the specification) is 14.0 mW.
+### Drawn blocks
 
-In sleep the IP draws 0.036 uA at tt and 0.071 uA at worst (ss_hot): bias 16.8 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 19.2 nA, bank 3.6 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.85 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b) now ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
+Each block is drawn by a Magic Tcl script in layout/ and judged in a configuration of its own: DRC in Magic and KLayout with zero errors, LVS in Netgen, the extraction, and one row on the extracted block.
 
-CPU time in that run, on 8 cores: `signoff run` took 5,376 s of user and system time (90 CPU-minutes) and 905 s of wall time for signoff/dubla.toml, 1,509 s (25 CPU-minutes) and 253 s for signoff/dubla_se.toml, and 16 and 19 s for cap_bank.toml and lna_core.toml, so 6,920 s (115 CPU-minutes) for the four. The CI log does not time the build and the tests (133 Python tests in 45.7 s). The whole CI took 1,249 s (20 min 49 s) of wall time, against 30 minutes and 180 CPU-minutes. A modes run took 384 to 408 s of CPU, a calibration run 84 to 170 s in the differential IP and up to 148 s in the variant against 4 minutes, a model run at most 11.2 s against 30 s, and a comparator run at most 11.0 s at ff_cold against 10 s (pending comparator_cpu_budget). The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day, on the circuits of this run.
+| block | area (um2) | own row | limit | tt | ss_hot | ss_cold | ff_cold | verdict |
+|---|---|---|---|---|---|---|---|---|
+| lna_core | 23,111 | gain at the tank peak with a fixed tank (dB) | own | 16.67 | | 16.84 | 19.17 | SIGNOFF PASS |
+| cap_bank | 10,192 | tuning ratio, code 15 over code 0 | own | 1.315 | | 1.353 | 1.279 | SIGNOFF PASS |
+| bias | 10,417 | start-up: core-mirror current within 5% of final after a supply ramp from zero (us) | <= 1 | 0.24 | 0.50 | 0.44 | 0.05 | SIGNOFF PASS |
+| detector | 6,372 | slope from hold levels tracked three clock cycles after a 0.5 dB step up to the lowest held level (mV/dB) | >= 30 | 44.4 | 31.9 | 38.7 | 59.3 | SIGNOFF PASS |
+| comparator | 124,540 | slowest decision with 1 mV beyond the flip point, over the held span (ns) | <= 8 | 4.07 (0.718 V) | 5.88 (0.690 V) | not a full level 8 ns after strobe in a bisection at 0.5 V | not a corner of the row | SIGNOFF OPEN |
+
+The comparator's area is mostly its two hold capacitors. At ss_cold its extracted cell takes up to 12.4 ns with 1 mV at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic (failure note "Comparator: the drawn cell against the schematic"). lna_core holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS; the open start-up branch, patched into bias.sch and layout/bias.tcl alike, by bias_settling in dubla.toml and by the start-up row in bias.toml (no value at any corner); the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases; the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.21 to 5.18 dB of error; and the bias header's rail pull-down left unconnected by bias_ok_pulses (up to 2 pulses), where bias_ok pulses high for a few ns as the header closes.
+
+In sleep the IP draws 0.035 uA at tt and 0.069 uA at worst (ss_hot): bias 19.1 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 14.5 nA, bank 3.7 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.85 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal, 149 cycles in the logic bench), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b, with bias and detector from their schematics) ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
+
+CPU time in that run, on 8 cores: `signoff run` took 5,368 s of user and system time (89 CPU-minutes) and 942 s of wall time for signoff/dubla.toml, 1,519 s (25 CPU-minutes) and 248 s for signoff/dubla_se.toml, and 198, 152, 22, 20 and 20 s for detector.toml, comparator.toml, lna_core.toml, bias.toml and cap_bank.toml, which run beside them. The 145 Python tests took 58.6 s. The whole CI took 1,290 s (21 min 30 s) of wall time and 7,420 s (124 CPU-minutes) of user and system time, against 30 minutes and 180 CPU-minutes. On a machine of 2 cores the same CPU time needs at least 62 minutes of wall time, within the 120 allowed; that was estimated from this run, not run. A modes run took 376 to 400 s of CPU, a calibration run 87 to 173 s in the differential IP and 88 to 145 s in the variant against 4 minutes, a model run at most 10.5 s against 30 s, and a comparator run at most 8.8 s (ff_cold) against 10 s. The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day.
 
 ## Running it
 
