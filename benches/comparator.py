@@ -8,15 +8,17 @@ import sys
 from pathlib import Path
 
 # Lowest and highest held detector level at each corner (detector bench, all codes, lscale 0.9 to 1.1)
+# The single-ended variant holds lower levels at the slow corners (0.269 V at ss_hot and 0.372 V
+# at ss_cold in its calibrations), so their low ends sit about 25 mV below those
 HELD_LEVELS = {
     "tt": (0.38, 0.96),
-    "ss_hot": (0.29, 0.79),
-    "ss_cold": (0.40, 0.80),
+    "ss_hot": (0.24, 0.79),
+    "ss_cold": (0.35, 0.80),
     "ff_cold": (0.52, 1.15),
 }
 
 # Any other corner, such as a crossing, takes the span of all four
-FALLBACK_LEVELS = (0.29, 1.15)
+FALLBACK_LEVELS = (0.24, 1.15)
 
 RANGE_HEADROOM = 0.1
 RANGE_STEP = 0.015

@@ -7,11 +7,12 @@ DUBLA detector slope after a search step: hold levels tracked for three clock cy
 .param rsource=250
 .param edge=100p
 
-* The previous code holds the lowest level of the corner: 100 mV a side less 0.5 dB, the low end
-* of the detector bench's sweep, which the comparator bench also takes as the corner's lowest
-* held level. The new code is 0.5 dB above it, so this is the lowest pair that a search compares.
-.param amp_new=0.1
-.param amp_previous={0.1 * pow(10, -0.5 / 20)}
+* The previous code holds the lowest level of the corner over both variants: 88 mV a side, where
+* the single-ended variant's calibration at ss_hot and lscale 1.1 held 0.269 V (its output is
+* about 1 dB below the differential IP's at the same tone). The new code is 0.5 dB above it, so
+* this is the lowest pair that a search compares.
+.param amp_previous=0.088
+.param amp_new={0.088 * pow(10, 0.5 / 20)}
 
 * step at 250 ns; hold 2 keeps the previous code's level from the step, hold 1 tracks the
 * new one for three cycles of the 82.944 MHz clock, then tracks again until 450 ns

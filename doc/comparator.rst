@@ -155,16 +155,19 @@ level under test. Hold 1 opens at 1 ns, the source then steps by dv, and hold 2 
 strobe edge at 5 ns as in the search logic.
 
 The levels come from the corner's name. They are the lowest and highest held detector levels of
-the detector bench at that corner, over all codes and lscale 0.9 to 1.1:
+the detector bench at that corner, over all codes and lscale 0.9 to 1.1. The single-ended variant
+holds lower levels at the slow corners, because its output is about 1 dB lower at the same tone
+(0.269 V at ss_hot and 0.372 V at ss_cold in the calibrations of the CI run of commit d877a6c), so
+there the low end is taken about 25 mV below the variant's:
 
 ========= ============= ==============
 corner    lowest, V     highest, V
 ========= ============= ==============
 tt        0.38          0.96
-ss_hot    0.29          0.79
-ss_cold   0.40          0.80
+ss_hot    0.24          0.79
+ss_cold   0.35          0.80
 ff_cold   0.52          1.15
-other     0.29          1.15
+other     0.24          1.15
 ========= ============= ==============
 
 Any other corner (a crossing, for example) takes the span of all four.
