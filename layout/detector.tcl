@@ -203,8 +203,7 @@ foreach side {repl_left repl_right} {
 
 # idet switches and the current sinks (L = 1 um). The rectifier and replica sinks sit side by
 # side beside the idet diode; the tail sinks and the output sink sit under the undegenerated pair, whose
-# columns stop at the top track, so that no column crosses another net's column. The output
-# sink's right drain lands on the same spot as the follower's first source.
+# columns stop at the top track, so that no column crosses another net's column.
 # x w l nf dir source drain gate side tap
 set sinks {
     {-26.0 2 0.15 1 1 nb ibias en -1 top}
@@ -213,10 +212,10 @@ set sinks {
     {-13.8 2 1 1 -1 vss nb nb -1 bottom}
     {-11.2 3 1 1 -1 vss repl nb -1 bottom}
     {-8.6 3 1 1 -1 vss rect nb -1 bottom}
-    {-5.0 6 1 1 1 vss tail1 nref -1 bottom}
-    {0.0 6 1 4 1 vss tail3 nref -1 bottom}
-    {5.0 6 1 1 1 vss tail2 nref 1 bottom}
-    {8.765 10 1 3 1 vss vdet nb 1 bottom}
+    {-6.0 6 1 1 1 vss tail1 nref -1 bottom}
+    {0.0 8 1 6 1 vss tail3 nref -1 bottom}
+    {6.0 6 1 1 1 vss tail2 nref 1 bottom}
+    {10.3 10 1 3 1 vss vdet nb 1 bottom}
 }
 foreach sink $sinks {
     lassign $sink x w l nf dir source drain gate_net side where
@@ -224,21 +223,22 @@ foreach sink $sinks {
     riser $tx $ty [expr {$where eq "top" ? "chB" : "chA"}] $gate_net
 }
 
-# Gain stage: M21 and M22 as ABBA in 4-finger halves about the axis, M14 and M15 as ABBA
-# in single fingers beside them, then the output follower. Gates are tapped at the top.
-set half_pairs {{-6.9 filt vdd_sw -1} {-2.3 filt_r gain -1} {2.3 filt_r gain 1} {6.9 filt vdd_sw 1}}
+# Gain stage: M21 and M22 as ABBA in halves about the axis (M21 8 fingers of 10 um, M22 4 of
+# 7.5 um), M14 and M15 as ABBA in single fingers beside them, then the output follower. Gates
+# are tapped at the top.
+set half_pairs {{-8.48 filt vdd_sw -1 8 10} {-2.3 filt_r gain -1 4 7.5} {2.3 filt_r gain 1 4 7.5} {8.48 filt vdd_sw 1 8 10}}
 foreach unit $half_pairs {
-    lassign $unit x gate_net drain side
-    lassign [mos nfet $x $row_gain 4 10 0.5 1 chB chV tail3 $drain $side top] tx ty
+    lassign $unit x gate_net drain side nf w
+    lassign [mos nfet $x $row_gain $nf $w 0.5 1 chB chV tail3 $drain $side top] tx ty
     riser $tx $ty chB $gate_net
 }
-set degenerated {{-20.6 filt vdd_sw tail1} {-18.0 filt_r gain tail2} {-15.4 filt_r gain tail2} {-12.8 filt vdd_sw tail1}}
+set degenerated {{-21.3 filt vdd_sw tail1} {-18.7 filt_r gain tail2} {-16.1 filt_r gain tail2} {-13.5 filt vdd_sw tail1}}
 foreach unit $degenerated {
     lassign $unit x gate_net drain source
     lassign [mos nfet $x $row_gain 1 10 0.5 1 chB chV $source $drain -1 top] tx ty
     riser $tx $ty chB $gate_net
 }
-lassign [mos nfet 15.5 $row_gain 20 10 0.15 1 chB chV vdet vdd_sw 1 middle] tx ty
+lassign [mos nfet 17.9 $row_gain 20 10 0.15 1 chB chV vdet vdd_sw 1 middle] tx ty
 riser $tx $ty chB gain
 
 # Enable: inverter nfets, the vdd_sw pull-down and the header's pfets above them

@@ -74,9 +74,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -280 0 0 {name=C3 W=6 L=6 MF=1 model=cap_m
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -280 0 0 {name=C4 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1640 -500 0 0 {name=R5 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -200 0 0 {name=M24 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -420 0 1 {name=M21 W=80 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -420 0 0 {name=M22 W=80 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=M23 W=24 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -420 0 1 {name=M21 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -420 0 0 {name=M22 W=60 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=M23 W=48 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -420 0 0 {name=M14 W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 1 {name=M15 W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1900 -340 3 0 {name=R3 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
@@ -271,9 +271,16 @@ C {lab_pin.sym} 2380 -420 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {M21, M22: undegenerated pair,
 weak inversion for most gain
 per volt of load drop} 2200 -860 0 0 0.2 0.2 {}
+T {M21 160/0.5 against M22 60/0.5:
+at the lowest held level most of the
+tail flows in M21, which gives more
+gain for the same drop in R4. Equal
+halves held 28.7 mV/dB at ss_hot.} 2200 -790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 -200 0 0 {name=l53 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2300 -200 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {120 uA tail at tt} 2320 -140 0 0 0.2 0.2 {}
+T {240 uA tail at tt, twice the
+former 24/1 to keep the DC level
+with the wider M21} 2320 -140 0 0 0.2 0.2 {}
 N 2220 -450 2220 -520 {lab=gain}
 N 2380 -450 2380 -620 {lab=vdd_sw}
 N 2220 -390 2220 -340 {lab=tail3}
