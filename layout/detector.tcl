@@ -203,7 +203,8 @@ foreach side {repl_left repl_right} {
 
 # idet switches and the current sinks (L = 1 um). The rectifier and replica sinks sit side by
 # side beside the idet diode; the tail sinks and the output sink sit under the undegenerated pair, whose
-# columns stop at the top track, so that no column crosses another net's column.
+# columns stop at the top track, so that no column crosses another net's column. The tail sink
+# has six fingers for the doubled tail current, so M16, M17 and the output sink sit further out.
 # x w l nf dir source drain gate side tap
 set sinks {
     {-26.0 2 0.15 1 1 nb ibias en -1 top}
@@ -223,9 +224,10 @@ foreach sink $sinks {
     riser $tx $ty [expr {$where eq "top" ? "chB" : "chA"}] $gate_net
 }
 
-# Gain stage: M21 and M22 as ABBA in halves about the axis (M21 8 fingers of 10 um, M22 4 of
-# 7.5 um), M14 and M15 as ABBA in single fingers beside them, then the output follower. Gates
-# are tapped at the top.
+# Gain stage: M21 and M22 as ABBA in halves about the axis, M14 and M15 as ABBA in single
+# fingers beside them, then the output follower. Gates are tapped at the top. M21's halves have
+# eight 10 um fingers and M22's four of 7.5 um, so that both halves of each stay mirror images
+# with a source at either end; M14, M15 and the follower are moved out to make room.
 set half_pairs {{-8.48 filt vdd_sw -1 8 10} {-2.3 filt_r gain -1 4 7.5} {2.3 filt_r gain 1 4 7.5} {8.48 filt vdd_sw 1 8 10}}
 foreach unit $half_pairs {
     lassign $unit x gate_net drain side nf w
