@@ -27,18 +27,17 @@ Change                                      tt     ss_hot  ss_cold  ff_cold  ss_
 none (80/0.5 pair, M23 24/1)                40.9   29.1    37.5     56.0     0.273     1.151
 1. M23 30/1, 25% more tail                  47.0   31.7    43.8     65.6     0.178     1.147
 2. R4 17 um instead of 14 um                46.6   31.3    43.8     64.7     0.168     1.135
-   and M23 19/1 to keep the level           40.2   28.1    37.4     56.3     0.269     1.138
-3. 16/1 sink from nb beside M23, pair       44.8   33.9    32.9     53.5     0.278     1.149
-   160/60 to keep the level
+2b. R4 17 um, M23 19/1 for the old level    40.2   28.1    37.4     56.3     0.269     1.138
+3. nb sink 16/1 beside M23, pair 160/60     44.8   33.9    32.9     53.5     0.278     1.149
 4. pair 160/60, M23 48/1                    46.9   34.3    40.5     61.3     0.275     1.146
 ==========================================  =====  ======  =======  =======  ========  =========
 
 Attempts 1 and 2 raise the gain as expected but take the ss_hot level down
 by about 100 mV, out of the comparator's span. With R4 larger and the tail
-trimmed to give the old level back, the gain returns to what it was (the
-second line of attempt 2), since in weak inversion it depends on the drop
-and not on R4. Attempt 3 is the
-tail that rises with temperature: idet doubles from -40 C to 85 C at ss,
+trimmed to give the old level back, the gain returns to what it was
+(attempt 2b), since in weak inversion it depends on the drop and not on
+R4. Attempt 3 is the tail that rises with temperature: idet doubles from
+-40 C to 85 C at ss,
 so a sink from nb adds current where it is needed. It met the row at
 ss_hot, but idet halves at ss_cold, where the slope fell by 4.6 mV/dB to
 32.9 mV/dB, too close to the limit. Halving the rectifier sinks (M12, M13
