@@ -232,9 +232,7 @@ KLayout), LVS, extraction and one row. The row reads
 benches/detector_slope.sp, which drives and biases the detector and loads
 it with the comparator's holds as benches/detector.sp does. Bias cell and
 comparator stay schematics. The previous code holds the corner's lowest
-level, 100 mV a side less 0.5 dB, which is the low end of the detector
-bench's sweep and the lowest held level that the comparator bench checks.
-At 250 ns the tone steps up 0.5 dB, hold 2 keeps the previous level and
+level (see below). At 250 ns the tone steps up 0.5 dB, hold 2 keeps the previous level and
 hold 1 tracks the new one for exactly three clock cycles (36.2 ns) before
 it opens. The slope is the difference of the two held levels over 0.5 dB
 and must be 30 mV/dB or more. Hold 1 then tracks again until 450 ns, which
