@@ -579,31 +579,7 @@ proc key_stubs {band key} {
     return $chosen
 }
 
-# Heights: bands and rows from the bottom up
-set cursor 0.0
-for {set r 0} {$r < $rows_count} {incr r} {
-    foreach band [list [expr {2 * $r}] [expr {2 * $r + 1}]] {
-        if {$band % 2 == 1} {
-            # the row itself, below its own band of sources and drains
-            set base($r) [expr {$cursor + 1.2 + $row_gap}]
-            set cursor [expr {$base($r) + $tall($r) + 1.6 + 0.3 + $row_gap}]
-        }
-        set pitch [expr {$band in $quiet_bands ? $quiet_pitch : $track_pitch}]
-        set index 0
-        foreach net [band_list $band] {
-            if {[info exists partner($band,$net)] && [info exists track($band,$partner($band,$net))]} {
-                set track($band,$net) $track($band,$partner($band,$net))
-                continue
-            }
-            set track($band,$net) [expr {$cursor + $band_margin + 0.19 + $index * $pitch}]
-            incr index
-        }
-        set cursor [expr {$cursor + 2 * $band_margin + 0.38 + max(0, $index - 1) * $pitch}]
-    }
-}
-set top_edge [expr {$cursor + 1.0}]
-
-# Capacitor row below the bands: boot capacitors, then the ten hold units alternating
+# Boot capacitors in a row below the bands
 set cap_top -6.5
 set cap_x 1.0
 set caps {}
@@ -616,164 +592,271 @@ foreach {name w l top bottom} {
     lappend caps [list $name $cell $xc [expr {$cap_top - $y2}] $top $bottom]
     set cap_x [expr {$xc + $x2 + 2.0}]
 }
-set boot_right $cap_x
+
+# Hold array beside the rows: two rows of five units, hold 1 and hold 2 alternating along both
+# rows and between them. The lower row's top is level with the boot capacitors' top.
+set spine_left [expr {$row_width + 2.0}]
+set spine_right [expr {$spine_left + 3 * $line_pitch + 2.0}]
 set hold_cell [capacitor 32 32]
 lassign [dict get $geometry($hold_cell) m3] hx1 hy1 hx2 hy2
+lassign [dict get $geometry($hold_cell) top] ta hold_bottom tc hold_top
+set plate_offset [expr {($ta + $tc) / 2.0}]
 # 2.5 um between bottom plates keeps each MIM 1.34 um from its neighbour's metal3
 set hold_pitch [expr {$hx2 - $hx1 + 2.5}]
+set hold_height [expr {$hy2 - $hy1}]
+set hold_gap 9.8
+set vss_strip [expr {$cap_top + $hold_gap / 2.0}]
+set hold_line(hold1) [expr {$spine_right + 1.0}]
+set hold_line(hold2) [expr {$spine_right + 4.0}]
+set hold_left [expr {$hold_line(hold2) + 4.0}]
+set lower_y [expr {$cap_top - $hy2}]
+set upper_y [expr {$lower_y + $hold_height + $hold_gap}]
 set hold_units {}
-for {set k 0} {$k < 10} {incr k} {
-    set net [expr {$k % 2 == 0 ? "hold1" : "hold2"}]
-    lappend hold_units [list [expr {$cap_x - $hx1 + $k * $hold_pitch}] [expr {$cap_top - $hy2}] $net]
+for {set k 0} {$k < 5} {incr k} {
+    set xc [expr {$hold_left - $hx1 + $k * $hold_pitch}]
+    lappend hold_units [list $xc $upper_y [expr {$k % 2 == 0 ? "hold1" : "hold2"}] upper]
+    lappend hold_units [list $xc $lower_y [expr {$k % 2 == 0 ? "hold2" : "hold1"}] lower]
+}
+set bus(hold1) [expr {$upper_y + $hy2 + 2.5}]
+set bus(hold2) [expr {$lower_y + $hy1 - 2.5}]
+
+# Track reach for packing: a track covers its contacts and the lines it lands on
+set packed_bands {0 1 2 3 4 5 6 7}
+set track_space 0.4
+proc reach {band key} {
+    global previous_line previous_extra
+    set net [lindex [split $key ~] 0]
+    set xs [key_stubs $band $key]
+    if {[info exists previous_line($net)]} { lappend xs [lindex $previous_line($net) 0] }
+    if {[info exists previous_extra($net)]} {
+        foreach entry $previous_extra($net) { lappend xs [lindex $entry 0] }
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$right - $left < 1.1} {
+        set middle [expr {($left + $right) / 2.0}]
+        set left [expr {$middle - 0.55}]
+        set right [expr {$middle + 0.55}]
+    }
+    return [list $left $right]
 }
 
-# Vertical lines on m4, one for each net that leaves its band. A line stands near the middle of
-# its net's contacts, so that the tracks stay short; inp, vss and inn stand beside the rows with
-# vss between the two inputs. The capacitor nets come down onto their plates instead.
-set ports {vin trk1 trk2 swap strobe cmp vdd vss}
-set special [dict create]
-foreach cap $caps {
-    lassign $cap name cell xc yc top bottom
-    set g $geometry($cell)
-    lassign [dict get $g top] a b c d
-    dict set special $top [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 1.0}]]
-    lassign [dict get $g bottom] a b c d
-    dict set special $bottom [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 0.3}]]
-}
-
-set spans {}
-set all_nets {}
-dict for {band entries} $band_nets {
-    foreach {name x} $entries { lappend all_nets $name }
-}
-set all_nets [lsort -unique $all_nets]
-foreach net $all_nets {
-    set ys {}
-    set xs {}
-    for {set band 0} {$band < 2 * $rows_count} {incr band} {
-        if {[info exists track($band,$net)]} {
-            lappend ys $track($band,$net)
-            lappend xs {*}[band_stubs $band $net]
+# Left-edge packing: each key takes the lowest track whose other keys it clears
+proc pack_band {band} {
+    global track_space
+    set taken {}
+    set slots {}
+    foreach key [band_list $band] {
+        lassign [reach $band $key] left right
+        set slot 0
+        while {1} {
+            set free 1
+            foreach interval [lindex [concat $taken [list {}]] $slot] {
+                lassign $interval a b
+                if {$left < $b + $track_space && $a < $right + $track_space} { set free 0; break }
+            }
+            if {$free} { break }
+            incr slot
         }
-        if {[info exists track($band,$net~2)]} { lappend ys $track($band,$net~2) }
+        while {[llength $taken] <= $slot} { lappend taken {} }
+        lset taken $slot [concat [lindex $taken $slot] [list [list $left $right]]]
+        lappend slots $key $slot
     }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    if {$net eq "vss"} { set low [expr {$cap_top + 4.9}] }
-    # ports end on their own lines, so that no line crosses the StrongARM only to reach the edge
-    if {$net in $ports} { set high [expr {max($high, $low + 1.5)}] }
-    if {[dict exists $special $net] || $net in {hold1 hold2}} { continue }
-    if {[llength $ys] > 1 || $net in $ports} {
-        set centre [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
-        lappend spans [list $net $low $high $centre]
-    }
+    return [list [llength $taken] $slots]
 }
 
-set spine_left [expr {$row_width + 2.0}]
-set occupied {}
-set column 0
-set mirrored {inp vss inn}
-foreach net $mirrored {
+# Routing passes. The first gives every net its own track in each band; the later ones pack
+# the lower bands with the lines of the pass before, until the lines stop moving.
+for {set pass 0} {$pass < 8} {incr pass} {
+    array unset previous_line
+    array unset previous_extra
+    array set previous_line [array get line]
+    array set previous_extra [array get extra]
+    array unset line
+    array unset extra
+
+    # Heights: bands and rows from the bottom up
+    array unset track
+    set cursor 0.0
+    for {set r 0} {$r < $rows_count} {incr r} {
+        foreach band [list [expr {2 * $r}] [expr {2 * $r + 1}]] {
+            if {$band % 2 == 1} {
+                # the row itself, below its own band of sources and drains
+                set base($r) [expr {$cursor + 1.2 + $row_gap}]
+                set cursor [expr {$base($r) + $tall($r) + 1.6 + 0.3 + $row_gap}]
+            }
+            set pitch [expr {$band in $quiet_bands ? $quiet_pitch : $track_pitch}]
+            set index 0
+            if {$pass > 0 && $band in $packed_bands} {
+                lassign [pack_band $band] index slots
+                foreach {key slot} $slots {
+                    set track($band,$key) [expr {$cursor + $band_margin + 0.19 + $slot * $pitch}]
+                }
+            } else {
+                foreach net [band_list $band] {
+                    if {[info exists partner($band,$net)] && [info exists track($band,$partner($band,$net))]} {
+                        set track($band,$net) $track($band,$partner($band,$net))
+                        continue
+                    }
+                    set track($band,$net) [expr {$cursor + $band_margin + 0.19 + $index * $pitch}]
+                    incr index
+                }
+            }
+            set cursor [expr {$cursor + 2 * $band_margin + 0.38 + max(0, $index - 1) * $pitch}]
+        }
+    }
+    set top_edge [expr {$cursor + 1.0}]
+
+
+    # Vertical lines on m4, one for each net that leaves its band. A line stands near the middle of
+    # its net's contacts, so that the tracks stay short; inp, vss and inn stand beside the rows with
+    # vss between the two inputs. The capacitor nets come down onto their plates instead.
+    set ports {vin trk1 trk2 swap strobe cmp vdd vss}
+    set special [dict create]
+    foreach cap $caps {
+        lassign $cap name cell xc yc top bottom
+        set g $geometry($cell)
+        lassign [dict get $g top] a b c d
+        dict set special $top [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 1.0}]]
+        lassign [dict get $g bottom] a b c d
+        dict set special $bottom [list [expr {$xc + ($a + $c) / 2.0}] [expr {$yc + $d - 0.3}]]
+    }
+
+    set spans {}
+    set all_nets {}
+    dict for {band entries} $band_nets {
+        foreach {name x} $entries { lappend all_nets $name }
+    }
+    set all_nets [lsort -unique $all_nets]
+    foreach net $all_nets {
+        set ys {}
+        set xs {}
+        for {set band 0} {$band < 2 * $rows_count} {incr band} {
+            if {[info exists track($band,$net)]} {
+                lappend ys $track($band,$net)
+                lappend xs {*}[band_stubs $band $net]
+            }
+            if {[info exists track($band,$net~2)]} { lappend ys $track($band,$net~2) }
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net eq "vss"} { set low $vss_strip }
+        # ports end on their own lines, so that no line crosses the StrongARM only to reach the edge
+        if {$net in $ports} { set high [expr {max($high, $low + 1.5)}] }
+        if {[dict exists $special $net] || $net in {hold1 hold2}} { continue }
+        if {[llength $ys] > 1 || $net in $ports} {
+            set centre [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
+            lappend spans [list $net $low $high $centre]
+        }
+    }
+
+
+    set occupied {}
+    set column 0
+    set mirrored {inp vss inn}
+    foreach net $mirrored {
+        foreach span $spans {
+            if {[lindex $span 0] eq $net} { lassign $span net low high }
+        }
+        set x [expr {$spine_left + $column * $line_pitch}]
+        set line($net) [list $x $low $high]
+        lappend occupied [list $x $low $high 0]
+        incr column
+    }
+
+    # The holds' lines run from their tracks beside the spine to their m5 buses
+    foreach net {hold1 hold2} {
+        set ys {}
+        for {set band 0} {$band < 2 * $rows_count} {incr band} {
+            if {[info exists track($band,$net)]} { lappend ys $track($band,$net) }
+        }
+        set low [tcl::mathfunc::min $bus($net) {*}$ys]
+        set high [tcl::mathfunc::max $bus($net) {*}$ys]
+        set line($net) [list $hold_line($net) $low $high]
+        lappend occupied [list $hold_line($net) $low $high 0]
+    }
+    dict for {net spot} $special {
+        lassign $spot x bottom
+        set high -1e9
+        for {set band 0} {$band < 2 * $rows_count} {incr band} {
+            if {[info exists track($band,$net)]} { set high [expr {max($high, $track($band,$net))}] }
+        }
+        set line($net) [list $x $bottom $high]
+        lappend occupied [list $x $bottom $high 0]
+    }
+
+    # StrongARM lines at their mirrored places; a net that is its own mirror gets a second line
+    # over the StrongARM's bands
+    set sa_bands {8 9 10 11 12 13 14 15 16 17 18 19}
+    proc sa_range {net} {
+        global track sa_bands
+        set ys {}
+        foreach band $sa_bands {
+            foreach name [array names track "$band,$net*"] {
+                if {$name eq "$band,$net" || [string match "$band,$net~*" $name]} { lappend ys $track($name) }
+            }
+        }
+        return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
     foreach span $spans {
-        if {[lindex $span 0] eq $net} { lassign $span net low high }
-    }
-    set x [expr {$spine_left + $column * $line_pitch}]
-    set line($net) [list $x $low $high]
-    lappend occupied [list $x $low $high 0]
-    incr column
-}
-set spine_right [expr {$spine_left + $column * $line_pitch + 2.0}]
-
-# hold1 lands on the tab of the first hold 1 unit past the spine, hold2 on the plate of the first hold 2 unit
-set hold_top [lindex [dict get $geometry($hold_cell) top] 3]
-set hold_bottom [lindex [dict get $geometry($hold_cell) top] 1]
-lassign [dict get $geometry($hold_cell) top] ta tb tc td
-set plate_offset [expr {($ta + $tc) / 2.0}]
-foreach unit $hold_units {
-    lassign $unit xc yc net
-    set x [expr {$xc + $plate_offset}]
-    if {$x - 1.0 > $spine_right && ![dict exists $special $net]} {
-        if {$net eq "hold1"} {
-            dict set special hold1 [list $x [expr {$cap_top + 3.0}]]
-        } else {
-            dict set special hold2 [list $x [expr {$yc + $hold_top - 1.0}]]
+        lassign $span net low high
+        set xs [sa_line_xs $net]
+        if {$xs eq {} || $net in {vss vdd}} { continue }
+        set line($net) [list [lindex $xs 0] $low $high]
+        lappend occupied [list [lindex $xs 0] $low $high 1]
+        if {[llength $xs] > 1} {
+            # the second line mirrors the first over the StrongARM's bands
+            set bottom [lindex [sa_range vss] 0]
+            set extra($net) [list [list [lindex $xs 1] [expr {max($low, $bottom)}] $high]]
         }
     }
-}
-dict for {net spot} $special {
-    lassign $spot x bottom
-    set high -1e9
-    for {set band 0} {$band < 2 * $rows_count} {incr band} {
-        if {[info exists track($band,$net)]} { set high [expr {max($high, $track($band,$net))}] }
-    }
-    set line($net) [list $x $bottom $high]
-    lappend occupied [list $x $bottom $high 0]
-}
-
-# StrongARM lines at their mirrored places; a net that is its own mirror gets a second line
-# over the StrongARM's bands
-set sa_bands {8 9 10 11 12 13 14 15 16 17 18 19}
-proc sa_range {net} {
-    global track sa_bands
-    set ys {}
-    foreach band $sa_bands {
-        foreach name [array names track "$band,$net*"] {
-            if {$name eq "$band,$net" || [string match "$band,$net~*" $name]} { lappend ys $track($name) }
+    # The supplies reach the StrongARM's bands on these two lines only, from the track of the row below
+    foreach net {vss vdd} {
+        lassign [sa_range $net] low high
+        set below -1e9
+        for {set band 0} {$band < [lindex $sa_bands 0]} {incr band} {
+            if {[info exists track($band,$net)]} { set below [expr {max($below, $track($band,$net))}] }
         }
+        set extra($net) {}
+        foreach x [sa_line_xs $net] { lappend extra($net) [list $x $below $high] }
     }
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-}
-foreach span $spans {
-    lassign $span net low high
-    set xs [sa_line_xs $net]
-    if {$xs eq {} || $net in {vss vdd}} { continue }
-    set line($net) [list [lindex $xs 0] $low $high]
-    lappend occupied [list [lindex $xs 0] $low $high 1]
-    if {[llength $xs] > 1} {
-        # the second line mirrors the first over the StrongARM's bands
-        set bottom [lindex [sa_range vss] 0]
-        set extra($net) [list [list [lindex $xs 1] [expr {max($low, $bottom)}] $high]]
+    foreach net [array names extra] {
+        foreach entry $extra($net) { lappend occupied [list {*}$entry 1] }
     }
-}
-# The supplies reach the StrongARM's bands on these two lines only, from the track of the row below
-foreach net {vss vdd} {
-    lassign [sa_range $net] low high
-    set below -1e9
-    for {set band 0} {$band < [lindex $sa_bands 0]} {incr band} {
-        if {[info exists track($band,$net)]} { set below [expr {max($below, $track($band,$net))}] }
-    }
-    set extra($net) {}
-    foreach x [sa_line_xs $net] { lappend extra($net) [list $x $below $high] }
-}
-foreach net [array names extra] {
-    foreach entry $extra($net) { lappend occupied [list {*}$entry 1] }
-}
 
-# A line of the StrongARM keeps two empty places from any other line beside it
-proc line_free {x low high quiet} {
-    global occupied line_pitch
-    foreach other $occupied {
-        lassign $other ox olow ohigh oquiet
-        set clearance [expr {($quiet || $oquiet ? 3 : 1) * $line_pitch - 0.001}]
-        if {abs($x - $ox) < $clearance && $low - 1.0 < $ohigh && $olow < $high + 1.0} {
-            return 0
+    # A line of the StrongARM keeps two empty places from any other line beside it
+    proc line_free {x low high quiet} {
+        global occupied line_pitch
+        foreach other $occupied {
+            lassign $other ox olow ohigh oquiet
+            set clearance [expr {($quiet || $oquiet ? 3 : 1) * $line_pitch - 0.001}]
+            if {abs($x - $ox) < $clearance && $low - 1.0 < $ohigh && $olow < $high + 1.0} {
+                return 0
+            }
         }
+        return 1
     }
-    return 1
-}
-foreach span [lsort -real -index 3 $spans] {
-    lassign $span net low high centre
-    if {$net in $mirrored || [info exists line($net)]} { continue }
-    set quiet [expr {$net in $quiet_nets}]
-    set home [expr {round(($centre - 1.0) / $line_pitch)}]
-    for {set step 0} {$step < 400} {incr step} {
-        set k [expr {$home + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
-        set x [expr {1.0 + $k * $line_pitch}]
-        if {$x >= 1.0 && [line_free $x $low $high $quiet]} { break }
+    foreach span [lsort -real -index 3 $spans] {
+        lassign $span net low high centre
+        if {$net in $mirrored || [info exists line($net)]} { continue }
+        set quiet [expr {$net in $quiet_nets}]
+        set home [expr {round(($centre - 1.0) / $line_pitch)}]
+        for {set step 0} {$step < 400} {incr step} {
+            set k [expr {$home + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
+            set x [expr {1.0 + $k * $line_pitch}]
+            if {$x >= 1.0 && [line_free $x $low $high $quiet]} { break }
+        }
+        set line($net) [list $x $low $high]
+        lappend occupied [list $x $low $high $quiet]
     }
-    set line($net) [list $x $low $high]
-    lappend occupied [list $x $low $high $quiet]
+
+    if {$pass > 0 && [lsort -stride 2 [array get line]] eq [lsort -stride 2 [array get previous_line]]
+            && [lsort -stride 2 [array get extra]] eq [lsort -stride 2 [array get previous_extra]]} {
+        break
+    }
+    if {$pass == 7} { error "comparator: the lines did not settle in 8 routing passes" }
 }
+puts "comparator: routing settled after [expr {$pass + 1}] passes"
 
 # Drawing starts here
 load comparator
@@ -912,32 +995,46 @@ foreach cap $caps {
     place $cell $xc $yc
 }
 
-# Hold units: top plates to m5 buses, hold 1 above the row and hold 2 below it; bottom plates
-# to vss through an m3 strip above the row
-set hold_height [expr {$hy2 - $hy1}]
-set bus1 [expr {$cap_top + 2.5}]
-set bus2 [expr {$cap_top - $hold_height - 2.5}]
+# Hold units. Each top plate reaches its own bus, hold 1's above the array and hold 2's below it;
+# a unit on the far row from its bus goes up or down on an m5 strap over the unit beside it.
+# The bottom plates join an m3 strip between the rows that goes to vss.
 set first_x [lindex [lindex $hold_units 0] 0]
 set last_x [lindex [lindex $hold_units end] 0]
 foreach unit $hold_units {
-    lassign $unit xc yc net
+    lassign $unit xc yc net side
     place $hold_cell $xc $yc
     set x [expr {$xc + $plate_offset}]
-    if {$net eq "hold1"} {
-        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$bus1 + 1.0}]
-        via4 $x $bus1
+    if {$net eq "hold1" && $side eq "upper"} {
+        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$bus(hold1) + 1.0}]
+        via4 $x $bus(hold1)
+    } elseif {$net eq "hold2" && $side eq "lower"} {
+        rect m4 [expr {$x - 0.9}] [expr {$bus(hold2) - 1.0}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
+        via4 $x $bus(hold2)
+    } elseif {$net eq "hold1"} {
+        set x [expr {$x - 6.0}]
+        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$vss_strip + 0.9}]
+        via4 $x $vss_strip
+        rect m5 [expr {$x - 1.0}] [expr {$vss_strip - 1.0}] [expr {$x + 1.0}] [expr {$bus(hold1) + 1.0}]
     } else {
-        rect m4 [expr {$x - 0.9}] [expr {$bus2 - 1.0}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
-        via4 $x $bus2
+        set x [expr {$x + 6.0}]
+        rect m4 [expr {$x - 0.9}] [expr {$vss_strip - 0.9}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
+        via4 $x $vss_strip
+        rect m5 [expr {$x - 1.0}] [expr {$bus(hold2) - 1.0}] [expr {$x + 1.0}] [expr {$vss_strip + 1.0}]
     }
-    rect m3 [expr {$xc + 8.0}] [expr {$cap_top - 0.5}] [expr {$xc + 10.0}] [expr {$cap_top + 5.3}]
+    if {$side eq "lower"} {
+        rect m3 [expr {$xc + 8.0}] [expr {$yc + $hy2 - 0.5}] [expr {$xc + 10.0}] [expr {$vss_strip + 0.4}]
+    } else {
+        rect m3 [expr {$xc + 8.0}] [expr {$vss_strip - 0.4}] [expr {$xc + 10.0}] [expr {$yc + $hy1 + 0.5}]
+    }
 }
-foreach bus [list $bus1 $bus2] {
-    rect m5 [expr {$first_x + $plate_offset - 1.0}] [expr {$bus - 1.0}] [expr {$last_x + $plate_offset + 1.0}] [expr {$bus + 1.0}]
+foreach net {hold1 hold2} {
+    set x $hold_line($net)
+    via4 $x $bus($net)
+    rect m5 [expr {$x - 1.0}] [expr {$bus($net) - 1.0}] [expr {$last_x + $plate_offset + 1.0}] [expr {$bus($net) + 1.0}]
 }
 set vss_x [lindex $line(vss) 0]
-rect m3 [expr {$vss_x - 0.3}] [expr {$cap_top + 4.5}] [expr {$last_x + 10.0}] [expr {$cap_top + 5.3}]
-via3 $vss_x [expr {$cap_top + 4.9}]
+rect m3 [expr {$vss_x - 0.3}] [expr {$vss_strip - 0.4}] [expr {$last_x + 10.0}] [expr {$vss_strip + 0.4}]
+via3 $vss_x $vss_strip
 
 # Ports on the top ends of their lines
 foreach net $ports {
