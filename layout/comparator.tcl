@@ -139,7 +139,9 @@ proc capacitor {w l} {
 }
 
 # Net table: rows from the bottom up, each of segments that share a well or a tap strip.
-# A device is {name model finger_width length fingers drain gate source}.
+# A device is {name model finger_width length fingers drain gate source}. The StrongARM's pfet
+# row stands below its nfet row, so that fp and fn reach the fold and reset devices across the
+# pfet pair's gate band only.
 set rows {
     {n {
         {vss 0 {
@@ -259,22 +261,6 @@ set rows {
             {DN2 nfet_01v8_lvt 4 0.5 1 vss vss vss}
         }}
     } centred}
-    {n {
-        {vss 0 {
-            {MR1 nfet_01v8 1 0.15 1 xsa_fp clk_b vss}
-            {MNS nfet_01v8 0.5 0.15 1 xsa_set xsa_lp vss}
-            {MF2 nfet_01v8 4 0.5 1 xsa_dp xsa_fn vss}
-            {MLN1 nfet_01v8 2 0.3 1 xsa_lp xsa_ln xsa_dp}
-            {MTNa nfet_01v8 1 1 1 xsa_tn clk vss}
-            {MNclk1 nfet_01v8 1 0.15 1 clk clk_b vss}
-            {MNclk2 nfet_01v8 1 0.15 1 vss clk_b clk}
-            {MTNb nfet_01v8 1 1 1 vss clk xsa_tn}
-            {MLN2 nfet_01v8 2 0.3 1 xsa_dn xsa_lp xsa_ln}
-            {MF1 nfet_01v8 4 0.5 1 vss xsa_fp xsa_dn}
-            {MNR nfet_01v8 0.5 0.15 1 vss xsa_ln xsa_rst}
-            {MR2 nfet_01v8 1 0.15 1 vss clk_b xsa_fn}
-        }}
-    } centred}
     {p {
         {vdd 0 {
             {MPS pfet_01v8 1 0.15 1 xsa_set xsa_lp vdd}
@@ -289,6 +275,22 @@ set rows {
             {MC4 pfet_01v8 1 0.15 1 vdd clk xsa_dn}
             {MC2 pfet_01v8 1 0.15 1 vdd clk xsa_ln}
             {MPR pfet_01v8 1 0.15 1 vdd xsa_ln xsa_rst}
+        }}
+    } centred}
+    {n {
+        {vss 0 {
+            {MR1 nfet_01v8 1 0.15 1 xsa_fp clk_b vss}
+            {MNS nfet_01v8 0.5 0.15 1 xsa_set xsa_lp vss}
+            {MF2 nfet_01v8 4 0.5 1 xsa_dp xsa_fn vss}
+            {MLN1 nfet_01v8 2 0.3 1 xsa_lp xsa_ln xsa_dp}
+            {MTNa nfet_01v8 1 1 1 xsa_tn clk vss}
+            {MNclk1 nfet_01v8 1 0.15 1 clk clk_b vss}
+            {MNclk2 nfet_01v8 1 0.15 1 vss clk_b clk}
+            {MTNb nfet_01v8 1 1 1 vss clk xsa_tn}
+            {MLN2 nfet_01v8 2 0.3 1 xsa_dn xsa_lp xsa_ln}
+            {MF1 nfet_01v8 4 0.5 1 vss xsa_fp xsa_dn}
+            {MNR nfet_01v8 0.5 0.15 1 vss xsa_ln xsa_rst}
+            {MR2 nfet_01v8 1 0.15 1 vss clk_b xsa_fn}
         }}
     } centred}
     {p {
@@ -775,6 +777,7 @@ for {set pass 0} {$pass < 8} {incr pass} {
         set line($net) [list $hold_line($net) $low $high]
         lappend occupied [list $hold_line($net) $low $high 0]
     }
+
     dict for {net spot} $special {
         lassign $spot x bottom
         set high -1e9
