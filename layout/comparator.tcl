@@ -38,9 +38,9 @@ proc via4 {x y} {
     pad via4 $x $y 1.2 1.2
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
+    getcell $cell $orientation child 0 0 parent [snapped $x]um [snapped $y]um
 }
 
 proc net_label {name layer x1 y1 x2 y2 {port 0}} {
@@ -595,32 +595,44 @@ foreach {name w l top bottom} {
     set cap_x [expr {$xc + $x2 + 2.0}]
 }
 
-# Hold array beside the rows: two rows of five units, hold 1 and hold 2 alternating along both
-# rows and between them. The lower row's top is level with the boot capacitors' top.
+# Hold array beside the rows: two columns of five units, hold 1 and hold 2 alternating down both
+# columns and across them. Hold 1's m5 bus runs up the left side, hold 2's up the right side and
+# along the bottom to its line, and the bottom plates join an m3 strip between the columns.
 set spine_left [expr {$row_width + 2.0}]
 set spine_right [expr {$spine_left + 3 * $line_pitch + 2.0}]
+# The units are turned a quarter clockwise (x, y to y, -x), which puts each bottom plate's via3
+# column along the unit's lower edge, clear of the top plate stubs that leave sideways.
 set hold_cell [capacitor 32 32]
-lassign [dict get $geometry($hold_cell) m3] hx1 hy1 hx2 hy2
-lassign [dict get $geometry($hold_cell) top] ta hold_bottom tc hold_top
-set plate_offset [expr {($ta + $tc) / 2.0}]
+lassign [dict get $geometry($hold_cell) m3] ax1 ay1 ax2 ay2
+lassign [dict get $geometry($hold_cell) top] ta tb tc td
+lassign [list $ay1 [expr {-$ax2}] $ay2 [expr {-$ax1}]] hx1 hy1 hx2 hy2
+set plate_left $tb
+set plate_right $td
+set plate_y [expr {-($ta + $tc) / 2.0}]
 # 2.5 um between bottom plates keeps each MIM 1.34 um from its neighbour's metal3
-set hold_pitch [expr {$hx2 - $hx1 + 2.5}]
-set hold_height [expr {$hy2 - $hy1}]
+set hold_pitch [expr {$hy2 - $hy1 + 2.5}]
 set hold_gap 9.8
-set vss_strip [expr {$cap_top + $hold_gap / 2.0}]
-set hold_line(hold1) [expr {$spine_right + 1.0}]
-set hold_line(hold2) [expr {$spine_right + 4.0}]
-set hold_left [expr {$hold_line(hold2) + 4.0}]
-set lower_y [expr {$cap_top - $hy2}]
-set upper_y [expr {$lower_y + $hold_height + $hold_gap}]
+set cap_bottom 1e9
+foreach cap $caps {
+    lassign $cap name cell xc yc
+    set cap_bottom [expr {min($cap_bottom, $yc + [lindex [dict get $geometry($cell) m3] 1])}]
+}
+set hold_line(hold2) [expr {$spine_right + 1.0}]
+set hold_line(hold1) [expr {$spine_right + 4.0}]
+set bus(hold1) $hold_line(hold1)
+set left_x [expr {$bus(hold1) + 2.5 - $hx1}]
+set right_x [expr {$left_x + $hx2 - $hx1 + $hold_gap}]
+set vss_strip [expr {$left_x + $hx2 + $hold_gap / 2.0}]
+set bus(hold2) [expr {$right_x + $hx2 + 2.5}]
+set bus_low [expr {$cap_bottom - 2.5}]
 set hold_units {}
 for {set k 0} {$k < 5} {incr k} {
-    set xc [expr {$hold_left - $hx1 + $k * $hold_pitch}]
-    lappend hold_units [list $xc $upper_y [expr {$k % 2 == 0 ? "hold1" : "hold2"}] upper]
-    lappend hold_units [list $xc $lower_y [expr {$k % 2 == 0 ? "hold2" : "hold1"}] lower]
+    set yc [expr {$cap_bottom - $hy1 + $k * $hold_pitch}]
+    lappend hold_units [list $left_x $yc [expr {$k % 2 == 0 ? "hold1" : "hold2"}] left]
+    lappend hold_units [list $right_x $yc [expr {$k % 2 == 0 ? "hold2" : "hold1"}] right]
 }
-set bus(hold1) [expr {$upper_y + $hy2 + 2.5}]
-set bus(hold2) [expr {$lower_y + $hy1 - 2.5}]
+set array_top [expr {$yc + $hy2}]
+set vss_y [expr {$cap_top + 4.9}]
 
 # Track reach for packing: a track covers its contacts and the lines it lands on
 set packed_bands {0 1 2 3 4 5 6 7}
@@ -742,7 +754,7 @@ for {set pass 0} {$pass < 8} {incr pass} {
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        if {$net eq "vss"} { set low $vss_strip }
+        if {$net eq "vss"} { set low $vss_y }
         # ports end on their own lines, so that no line crosses the StrongARM only to reach the edge
         if {$net in $ports} { set high [expr {max($high, $low + 1.5)}] }
         if {[dict exists $special $net] || $net in {hold1 hold2}} { continue }
@@ -766,14 +778,19 @@ for {set pass 0} {$pass < 8} {incr pass} {
         incr column
     }
 
-    # The holds' lines run from their tracks beside the spine to their m5 buses
+    # Hold 1's line steps from its track onto its bus, hold 2's runs down to its bus below the array
     foreach net {hold1 hold2} {
         set ys {}
         for {set band 0} {$band < 2 * $rows_count} {incr band} {
             if {[info exists track($band,$net)]} { lappend ys $track($band,$net) }
         }
-        set low [tcl::mathfunc::min $bus($net) {*}$ys]
-        set high [tcl::mathfunc::max $bus($net) {*}$ys]
+        if {$net eq "hold1"} {
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
+        } else {
+            set low $bus_low
+            set high [tcl::mathfunc::max {*}$ys]
+        }
         set line($net) [list $hold_line($net) $low $high]
         lappend occupied [list $hold_line($net) $low $high 0]
     }
@@ -998,46 +1015,46 @@ foreach cap $caps {
     place $cell $xc $yc
 }
 
-# Hold units. Each top plate reaches its own bus, hold 1's above the array and hold 2's below it;
-# a unit on the far row from its bus goes up or down on an m5 strap over the unit beside it.
-# The bottom plates join an m3 strip between the rows that goes to vss.
-set first_x [lindex [lindex $hold_units 0] 0]
-set last_x [lindex [lindex $hold_units end] 0]
+# Hold units. A unit in its bus's column reaches the bus on an m4 stub; one in the other column
+# goes into the gap and crosses the unit beside it on an m5 strap.
 foreach unit $hold_units {
     lassign $unit xc yc net side
-    place $hold_cell $xc $yc
-    set x [expr {$xc + $plate_offset}]
-    if {$net eq "hold1" && $side eq "upper"} {
-        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$bus(hold1) + 1.0}]
-        via4 $x $bus(hold1)
-    } elseif {$net eq "hold2" && $side eq "lower"} {
-        rect m4 [expr {$x - 0.9}] [expr {$bus(hold2) - 1.0}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
-        via4 $x $bus(hold2)
+    place $hold_cell $xc $yc 90
+    set y [expr {$yc + $plate_y}]
+    if {$net eq "hold1" && $side eq "left"} {
+        rect m4 [expr {$bus(hold1) - 0.9}] [expr {$y - 0.9}] [expr {$xc + $plate_left + 0.1}] [expr {$y + 0.9}]
+        via4 $bus(hold1) $y
+    } elseif {$net eq "hold2" && $side eq "right"} {
+        rect m4 [expr {$xc + $plate_right - 0.1}] [expr {$y - 0.9}] [expr {$bus(hold2) + 0.9}] [expr {$y + 0.9}]
+        via4 $bus(hold2) $y
     } elseif {$net eq "hold1"} {
-        set x [expr {$x - 6.0}]
-        rect m4 [expr {$x - 0.9}] [expr {$yc + $hold_top - 0.1}] [expr {$x + 0.9}] [expr {$vss_strip + 0.9}]
-        via4 $x $vss_strip
-        rect m5 [expr {$x - 1.0}] [expr {$vss_strip - 1.0}] [expr {$x + 1.0}] [expr {$bus(hold1) + 1.0}]
+        set y [expr {$y - 6.0}]
+        rect m4 [expr {$vss_strip - 0.9}] [expr {$y - 0.9}] [expr {$xc + $plate_left + 0.1}] [expr {$y + 0.9}]
+        via4 $vss_strip $y
+        rect m5 [expr {$bus(hold1) - 1.0}] [expr {$y - 1.0}] [expr {$vss_strip + 1.0}] [expr {$y + 1.0}]
     } else {
-        set x [expr {$x + 6.0}]
-        rect m4 [expr {$x - 0.9}] [expr {$vss_strip - 0.9}] [expr {$x + 0.9}] [expr {$yc + $hold_bottom + 0.1}]
-        via4 $x $vss_strip
-        rect m5 [expr {$x - 1.0}] [expr {$bus(hold2) - 1.0}] [expr {$x + 1.0}] [expr {$vss_strip + 1.0}]
+        set y [expr {$y + 6.0}]
+        rect m4 [expr {$xc + $plate_right - 0.1}] [expr {$y - 0.9}] [expr {$vss_strip + 0.9}] [expr {$y + 0.9}]
+        via4 $vss_strip $y
+        rect m5 [expr {$vss_strip - 1.0}] [expr {$y - 1.0}] [expr {$bus(hold2) + 1.0}] [expr {$y + 1.0}]
     }
-    if {$side eq "lower"} {
-        rect m3 [expr {$xc + 8.0}] [expr {$yc + $hy2 - 0.5}] [expr {$xc + 10.0}] [expr {$vss_strip + 0.4}]
+    if {$side eq "left"} {
+        rect m3 [expr {$xc + $hx2 - 0.5}] [expr {$yc + 8.0}] [expr {$vss_strip + 0.4}] [expr {$yc + 10.0}]
     } else {
-        rect m3 [expr {$xc + 8.0}] [expr {$vss_strip - 0.4}] [expr {$xc + 10.0}] [expr {$yc + $hy1 + 0.5}]
+        rect m3 [expr {$vss_strip - 0.4}] [expr {$yc + 8.0}] [expr {$xc + $hx1 + 0.5}] [expr {$yc + 10.0}]
     }
 }
-foreach net {hold1 hold2} {
-    set x $hold_line($net)
-    via4 $x $bus($net)
-    rect m5 [expr {$x - 1.0}] [expr {$bus($net) - 1.0}] [expr {$last_x + $plate_offset + 1.0}] [expr {$bus($net) + 1.0}]
-}
+rect m5 [expr {$bus(hold1) - 1.0}] [expr {$cap_bottom + 1.0}] [expr {$bus(hold1) + 1.0}] [expr {$array_top + 1.0}]
+via4 $hold_line(hold1) [lindex $line(hold1) 2]
+rect m5 [expr {$bus(hold2) - 1.0}] [expr {$bus_low - 1.0}] [expr {$bus(hold2) + 1.0}] [expr {$array_top + 1.0}]
+rect m5 [expr {$hold_line(hold2) - 1.0}] [expr {$bus_low - 1.0}] [expr {$bus(hold2) + 1.0}] [expr {$bus_low + 1.0}]
+via4 $hold_line(hold2) $bus_low
+
+# The bottom plates' strip, and its tie to vss through the first unit's plate
+rect m3 [expr {$vss_strip - 0.4}] $cap_bottom [expr {$vss_strip + 0.4}] $array_top
 set vss_x [lindex $line(vss) 0]
-rect m3 [expr {$vss_x - 0.3}] [expr {$vss_strip - 0.4}] [expr {$last_x + 10.0}] [expr {$vss_strip + 0.4}]
-via3 $vss_x $vss_strip
+rect m3 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.4}] [expr {$left_x + $hx1 + 0.5}] [expr {$vss_y + 0.4}]
+via3 $vss_x $vss_y
 
 # Ports on the top ends of their lines
 foreach net $ports {
