@@ -293,13 +293,14 @@ Layout
 
 ``layout/comparator.tcl`` draws the cell in one Magic script. It places the kit's generated
 transistors and MIM capacitors and draws every wire as explicit boxes, from a net table in the
-script that lists each device with its size and nets. The cell is 408.5 x 304.8 um: the
-transistors take a column about 70 um wide at the left, and the ten hold units a row along the
-bottom, which leaves most of the bounding box empty. The schematic's estimated wire loads were removed once the layout existed.
+script that lists each device with its size and nets. The cell is 150.7 x 218.2 um (32,880 um2).
+The transistors stand in a column about 62 um wide at the left, with the four boot capacitors
+below it, and the ten hold units stand beside it in two columns of five. The schematic's
+estimated wire loads were removed once the layout existed.
 
 .. image:: comparator_layout.png
 
-The transistors stand in six rows, from the bottom up:
+The transistors stand in ten rows, from the bottom up:
 
 === ==========================================================================================
 row contents
@@ -307,23 +308,32 @@ row contents
 1   boot nfets of the four boot circuits, each track switch (four 3/0.15 fingers) beside its
     own boot circuit, and the crossbar
 2   boot pfets, each boot circuit in a well of its own on its top plate
-3   SR latch nfets, then the StrongARM nfets and the nfet pair
-4   SR latch pfets, then the StrongARM pfets, and the pfet pair in a well of its own on ``tp``
-5   nfets of the input buffers and the delay chains
-6   their pfets, in the same order
+3   nfets of the input buffers and the delay chains
+4   their pfets, in the same order
+5   nfet pair
+6   StrongARM pfets, with the ``clk`` inverter's pfets on the axis between the tail halves
+7   StrongARM nfets, with the ``clk`` inverter's nfets on the axis
+8   pfet pair in a well of its own on ``tp``
+9   SR latch nfets
+10  SR latch pfets
 === ==========================================================================================
 
-Every source and drain rises on metal2 into a band of metal3 tracks above its row, and every
-gate falls into a band below it, one track for each net. A net that leaves its band has a
-metal4 line near the middle of its contacts, so the tracks stay short. ``inp``, ``vss`` and
-``inn`` have lines beside the rows, with ``vss`` between the two inputs. The capacitor nets come
-down onto their plates on metal4 lines of their own. Each row has a tap strip, each pfet well
-has its own, and there is one substrate ground (``vss``).
+The StrongARM's pfet row stands below its nfet row, so that ``fp`` and ``fn`` run from the pfet
+pair's drains to the fold and reset devices across the pair's gate band only.
 
-In a band the StrongARM's nets take the tracks next to their row and the clocks the farthest
-ones. Each differential pair gets two tracks a net in the order A B B' A', and the contacts on
-the left of the pair's middle go to A and B, the others to B' and A', so both nets have the
-same length of metal2.
+Every source and drain rises on metal2 into a band of metal3 tracks above its row, and every
+gate falls into a band below it. A net that leaves its band has a metal4 line near the middle
+of its contacts. ``inp``, ``vss`` and ``inn`` have lines beside the rows, with ``vss`` between
+the two inputs. The capacitor nets come down onto their plates on metal4 lines of their own.
+Each row has a tap strip, each pfet well has its own, and there is one substrate ground
+(``vss``).
+
+In the bands of the lower four rows, nets whose tracks do not overlap share a track (left-edge
+packing). The script routes in passes: the first gives every net its own track, and each later
+pass packs the bands with the lines of the pass before, until the lines stop moving (three
+passes today). The StrongARM's bands keep one track a net. There its nets take the tracks next
+to their row and the clocks the farthest ones, and each differential pair gets two tracks a net
+in the order A B B' A', with ``vss`` between every two tracks in the pairs' drain bands.
 
 Matching:
 
@@ -331,50 +341,63 @@ Matching:
 - pfet pair: four 4-finger halves in the same order, with a dummy at each end;
 - ``MR1 MF2 MLN1 | MLN2 MF1 MR2`` and ``MC1 MC3 MLP1 | MLP2 MC4 MC2`` mirror-symmetric about the
   StrongARM axis, with the SR latch beside them;
-- hold units in one row, hold 1 and hold 2 alternating (ABABABABAB). The top plates of hold 1
-  meet on a metal5 bus above the row and those of hold 2 on one below it, and a metal3 strip
-  above the row takes the bottom plates to ``vss``;
+- hold units in a checkerboard: each column reads hold 1, hold 2, hold 1, hold 2, hold 1 from the
+  bottom on the left and the opposite on the right, so the two holds share their centre across
+  the columns and differ by a fifth of a unit pitch along them;
 - crossbar in the order MX1 MX4 MX3 MX2, which maps onto itself when ``inp`` and ``inn`` and the
   two holds change places.
 
-The extracted netlist (capacitance only, parallel fingers folded) puts 46 fF of wiring on
-``inp`` and 41 fF on ``inn``, 22 fF on ``dp`` and ``dn``, 30 fF on ``fp`` and ``fn`` and 32 fF on
-``lp`` and ``ln``. A first routing took every net to a spine of lines beside the rows. Its long
-parallel tracks put 30 fF between neighbouring stages of the strobe delay chain, and ``clk`` did
-not rise within 3 ns of ``strobe``. With lines near the contacts, the minimum-width chain still
-took 4.0 ns at ss_cold, and the chain inverters were widened (Operation).
+The hold units are turned a quarter clockwise, so each unit's bottom plate contact (a via3
+column on one edge of the generated cell) lies along its lower edge. A top plate then leaves
+sideways on a metal4 stub. Hold 1's units reach a metal5 bus up the left side of the array and
+hold 2's a bus up the right side, which continues along the bottom to hold 2's line. A unit that
+stands in the column away from its bus goes into the gap between the columns and crosses the
+unit beside it on a metal5 strap. The bottom plates join a metal3 strip in that gap, and the
+first unit's plate ties it to ``vss``.
 
-The StrongARM is drawn as a mirror about its axis: the right half's sources and drains are
-swapped, the pairs stand in rows of their own, the SR latch rows are mirrored too, and the
-``clk`` inverter sits on the axis between the tail halves, so that no pair of the StrongARM's
-nets differs by more than 0.7 fF of wiring. Hold 2's boot circuit restarts with a 2/0.15
-pull-down pair (``BOOT_PULL``) and ``MB10`` in series with ``MB7``. The steps, the earlier
-drawings and their figures are in the failure note "Comparator: the drawn cell against the
-schematic".
+The extracted netlist (capacitance only, parallel fingers folded) puts this wiring on the
+StrongARM's nodes, against the previous drawing (a tall column with the ten holds in one row):
 
-signoff/comparator.toml in the CI run of commit d877a6c, on the extracted cell:
+=============================== ============= =============
+net                             this drawing  previous
+=============================== ============= =============
+``fp``, ``fn``                  27.6 fF       29.6 fF
+``dp``, ``dn``                  19.2, 18.6 fF 19.1, 18.5 fF
+``lp``, ``ln``                  22.3, 22.8 fF 21.6, 22.1 fF
+``tn``                          30.3 fF       24.2 fF
+``tp``                          70.1 fF       62.9 fF
+``clk``, ``clk_b``              19.5, 33.0 fF 18.7, 38.5 fF
+strobe chain, each stage        9.2 to 11.1   11.9 to 14.8
+``inp``, ``inn``                64.4, 54.2 fF 72.5, 62.2 fF
+=============================== ============= =============
+
+Apart from ``inp`` and ``inn``, whose lines run beside the rows, and the SR latch's own nets, no
+mirrored pair of nets differs by more than 0.5 fF. Without mismatch the offset at tt is
+-0.10 mV at the low held level and 0.14 mV at the high one. The steps, the earlier drawings and their figures are in the
+failure note "Comparator: the drawn cell against the schematic".
+
+``signoff run signoff/comparator.toml`` on this drawing:
 
 ============================ ===================================================================
 check                        result
 ============================ ===================================================================
 DRC, Magic and KLayout       no errors
 LVS                          match
-decision time, tt            4.07 ns at 0.718 V (CPU 48 s)
-decision time, ss_hot        5.88 ns at 0.690 V (CPU 39 s)
+decision time, tt            3.94 ns at 0.718 V (CPU 39 s)
+decision time, ss_hot        5.67 ns at 0.690 V (CPU 33 s)
 decision time, ss_cold       open: a bisection at 0.5 V is not a full level 8 ns after
-                             ``strobe``; with later reads the slowest decision is 12.4 ns at
+                             ``strobe``; with later reads the slowest decision is 11.9 ns at
                              0.60 V (failure note)
 ============================ ===================================================================
 
 Open items of the layout:
 
-- The decision time at ss_cold. At 0.5 to 0.65 V both input pairs are weak, and the drawn wiring
-  adds about 60% to ``fp`` and ``fn`` (29 fF each) and slows the pfet tail and the strobe chain.
-  A low-Vt pfet pair met the row (4.66 ns at ss_cold) but took the offset sigma at the low held
-  level to 5.8 mV. The next step is a tail with a set current, or a drawing with far less
-  wiring on the fold nodes.
+- The decision time at ss_cold. At 0.5 to 0.65 V both input pairs are weak, and the StrongARM's
+  wiring (``fp``, ``fn``, ``dp``, ``dn``, ``lp``, ``ln`` above all) still doubles the decision
+  time there. A low-Vt fold, a 32/0.5 nfet pair and tails of 8/0.5 and 4/1 met the row (7.70 ns)
+  but took the offset sigma at tt to 3.4 mV (failure note).
 - The whole-IP benches of both variants still simulate the comparator's schematic: with the
   drawn cell their bisections, read 5 ns after ``strobe``, fail at ss_hot and ss_cold.
-- The outline: the ten hold units in one row set an L of 408.5 x 304.8 um, most of it empty.
-  Two rows of five units beside the transistor column would keep the interleave and take the
-  bounding box to about half.
+- The offset sigma at tt on the drawn cell is 3.4 mV over the bench's 30 samples, above the plan's
+  3 mV. The samples are assigned to the devices in the order of the extracted netlist, so a new
+  drawing draws a new set of samples (failure note).

@@ -634,7 +634,9 @@ for {set k 0} {$k < 5} {incr k} {
 set array_top [expr {$yc + $hy2}]
 set vss_y [expr {$cap_top + 4.9}]
 
-# Track reach for packing: a track covers its contacts and the lines it lands on
+# Track reach for packing: a track covers its contacts and the lines it lands on. Only the lower
+# four rows' bands are packed. The StrongARM's keep one track a net with vss between, because
+# denser tracks there gave mirrored nets different neighbours and moved the offset by 1 to 4 mV.
 set packed_bands {0 1 2 3 4 5 6 7}
 set track_space 0.4
 proc reach {band key} {

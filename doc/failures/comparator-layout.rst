@@ -238,3 +238,145 @@ with the drawn comparator.
 Both variants therefore keep the comparator's schematic until the drawn cell decides within the
 benches' 5 ns. signoff/comparator.toml judges the drawn cell. Its row stays open in the pending
 list, and the use of the drawn cell in the whole-IP benches with it.
+
+Compact outline
+---------------
+
+The cell was then drawn again with a compact outline, in three steps. The decision times at
+ss_cold below come from the copy of the ``comparator_speed`` bench with later reads (20 and 24 ns
+after ``strobe``), the slowest decision at 0.60 V, where every drawing was slowest.
+
+============================================================ ========== ================
+step                                                         ss_cold,   outline, um
+                                                             0.60 V
+============================================================ ========== ================
+previous drawing                                             12.42 ns   408.5 x 304.8
+lower four rows' bands packed (nets that do not overlap      12.25 ns   253.4 x 240.2
+share a track), holds in two rows of five beside the rows
+StrongARM pfet row below its nfet row                        11.88 ns   253.4 x 240.2
+holds in two columns of five, units turned a quarter         11.88 ns   150.7 x 218.2
+============================================================ ========== ================
+
+Packing took the strobe chain's stages from 11.9 to 14.8 fF down to 9.2 to 11.1 fF and ``inp``
+and ``inn`` from 72.5 and 62.2 fF to 64.4 and 54.2 fF. Moving the pfet row took ``fp`` and
+``fn`` from 29.6 to 27.6 fF, and ``tn`` from 24.2 to 30.3 fF. On the last drawing the slowest
+decision at ss_cold with later reads is 11.88 ns (0.60 V); 6.15 ns at 0.40 V, 4.69 ns at 0.80 V.
+
+Wiring that sets the decision
+-----------------------------
+
+At 0.60 V and ss_cold, with the pfet row moved (11.88 ns), dropping groups of wiring from the
+extracted netlist gave:
+
+====================================================== ============
+wiring dropped                                         decision, ns
+====================================================== ============
+none                                                   11.88
+``fp``, ``fn``                                         9.21
+``fp``, ``fn`` and the clocks and strobe chain         8.57
+``fp``, ``fn``, ``dp``, ``dn``, ``lp``, ``ln``         6.60
+those and the clocks and strobe chain                  6.11
+all                                                    5.01
+only ``fp`` and ``fn`` to ``tp`` (10.9 fF each)         12.48
+only those six nets to ``vss``                         9.37
+only those six nets to each other and the clocks       9.56
+====================================================== ============
+
+The coupling from ``tp`` helps: ``tp`` rises as the pfet tail turns on and lifts both fold nodes
+towards the fold threshold. Most of it lies in the pair's own contact columns over their well,
+which is on ``tp``. A probe of one comparison (about 1 mV, on the denser drawing of the next
+section) shows where the time goes. ``clk`` is up 1.05 ns after ``strobe`` (0.57 ns without
+wiring), and ``dp`` and ``dn`` are down to 1.0 V 2.2 ns later. ``fp`` and ``fn`` reach 0.6 V only
+3.4 to 3.9 ns after that, and ``ln`` falls 4.9 ns after ``dp``. Until the fold arrives, the weak
+nfet pair alone builds the difference.
+
+Denser StrongARM bands
+----------------------
+
+Tracks 0.76 um apart in the StrongARM's bands (in place of 1.14 um) and no ``vss`` between the
+tracks of the pairs' drain bands took ``fp`` and ``fn`` to 24 fF and the decision at 0.60 V to
+10.97 ns. Dropping the ``vss`` tracks between crossing pairs in the latch bands too gave 23.7 fF
+and 10.84 ns. Both broke the symmetry. The nominal offsets at tt below are from the extracted
+netlist with the stronger sizes of the next section (pair 32/0.5, tails 8/0.5 and 4/1).
+
+================================================================ ================ ==========
+drain and gate bands of the pairs                                offset low /     ss_cold,
+                                                                 high, mV         ns
+================================================================ ================ ==========
+no ``vss`` tracks at all                                         -4.36 / -0.39    7.89
+``vss`` back between crossing pairs of the latch bands            -1.43 / 0.04     7.94
+``vss`` A B A' B' ``vss``                                        1.58 / -0.53     8.11
+``vss`` A B ``vss`` B' A' ``vss``                                0.12 / -0.10     8.34
+================================================================ ================ ==========
+
+The decision times are the slowest of 0.55 to 0.625 V. The last arrangement gives each net of a
+pair one ``vss`` neighbour and two of the other net, and the same length of metal2. With the
+kit's sizes it was 11.5 ns at 0.60 V, but the comparator bench then had a range failure without
+mismatch and took 58 s of CPU a run, and one mismatch sample at tt fell outside the bisection
+range. The drawing keeps the 1.14 um tracks with ``vss`` between every two.
+
+Device sizes
+------------
+
+Sizes were changed in the extracted netlist (wiring kept) and in the schematic netlist together,
+so that the offsets below compare like with like. Decision times are at ss_cold with later
+reads, for 0.50 to 0.70 V unless one level is named. The offsets are the sigma of the comparator
+bench's ``offset_mv`` over 30 samples at tt, with the low level's in brackets. The schematic gives
+2.78 mV (2.06 mV).
+
+On the drawing with denser bands (10.84 ns at 0.60 V with the kit's sizes):
+
+============================================================== ================ ===============
+change                                                         decision, ns     offset, mV
+                                                                                (schematic)
+============================================================== ================ ===============
+fold ``MF1``, ``MF2`` low-Vt 4/0.5                             9.76 (0.60 V)    2.94 (2.34)
+pfet tail 8/0.5                                                9.72 (0.60 V)    2.89 (2.29)
+both                                                           8.62 at 0.625 V  3.07 (2.58)
+both, nfet tail 4/1                                            7.96
+both, nfet pair 32/0.5                                         8.07 (0.60 V)
+low-Vt fold, pfet tail 16/0.5                                  8.34 at 0.625 V
+latch nfets 4/0.15, or 2/0.15, or latch nfets and pfets 4/0.15 10.73 to 11.24
+low-Vt fold, nfet pair 32/0.5                                                   2.66 (2.35)
+low-Vt fold, pair 32/0.5, nfet tail 4/1                        8.20 at 0.575 V  2.70 (2.33)
+low-Vt fold, pair 32/0.5, tails 8/0.5 and 4/1                  7.02 at 0.575 V  2.88 (2.62)
+as above, fold 8/1                                             8.82 at 0.575 V  2.63 (2.34)
+regular fold, pair 32/0.5, tails 8/0.5 and 4/1                 7.81 at 0.575 V  2.60 (2.31)
+============================================================== ================ ===============
+
+The latch sizes do not matter at 0.60 V, because the decision waits for the input pairs and
+not for the regeneration. The pair at 32/0.5 raises the input capacitance to 258 to 265 fF on
+the schematic (share factor 0.973 at tt, 0.969 at ff_cold), and to 334 to 342 fF on the extracted
+denser drawing (share factor 0.960 to 0.963).
+
+On the extracted cells the same sizes lost their offset margin:
+
+============================================================== ================ ===============
+drawing and sizes                                              decision, ns     offset, mV
+                                                                                (extracted)
+============================================================== ================ ===============
+denser bands, regular fold, pair 32/0.5, tails 8/0.5 and 4/1   8.34             3.53 (2.61);
+                                                                                one range
+                                                                                failure, up to
+                                                                                63 s a run
+this drawing, low-Vt fold, pair 32/0.5, tails 8/0.5 and 4/1    7.70 at 0.575 V  3.43 (2.86)
+as above, latch pfets 4/0.3                                    7.95 at 0.60 V   3.43 (2.87)
+this drawing, regular fold, pair 32/0.5, tails 8/0.5 and 4/1   8.57 at 0.575 V
+============================================================== ================ ===============
+
+So the row at ss_cold can be met with the low-Vt fold, the wider nfet pair and both tails
+stronger, but then the offset sigma at tt is 3.4 mV, above the plan's 3 mV (within the
+specification's 5 mV). The drawing and the schematic keep the kit's previous sizes.
+
+Mismatch samples and the drawing
+--------------------------------
+
+The comparator bench at tt gave these offset sigmas on the extracted cells, with the kit's
+sizes: 2.94 mV (1.91 mV low) on the previous drawing, 3.63 mV over 29 samples on the packed
+drawing with the holds in two rows (one run stopped with "the capacitance run at low gave no
+charge"), and 3.38 mV (2.42 mV low, 2.92 mV high) on this drawing. The seeds are the same, but
+sample by sample the offsets of the previous drawing and of this one are unrelated (their
+differences have a sigma of 3.1 mV at the low level and 3.5 mV at the high one), because the
+mismatch draws go to the devices in the order of the extracted netlist, which changes with the
+drawing. With 30 samples a sigma is known to about 13%, so a drawing can move the figure by
+that much with no change in its matching.
