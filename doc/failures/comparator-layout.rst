@@ -378,5 +378,25 @@ charge"), and 3.38 mV (2.42 mV low, 2.92 mV high) on this drawing. The seeds are
 sample by sample the offsets of the previous drawing and of this one are unrelated (their
 differences have a sigma of 3.1 mV at the low level and 3.5 mV at the high one), because the
 mismatch draws go to the devices in the order of the extracted netlist, which changes with the
-drawing. With 30 samples a sigma is known to about 13%, so a drawing can move the figure by
-that much with no change in its matching.
+drawing. The same extracted netlist of this drawing with its transistor lines in another order
+gave 3.54 mV (2.07 mV low, 3.25 mV high) and one range failure, again with unrelated offsets
+sample by sample. With 30 samples a sigma is known to about 13%, so a drawing can move the
+figure by that much with no change in its matching.
+
+The comparator bench on this drawing
+------------------------------------
+
+With the comparator's layout and extracted keys added to signoff/dubla.toml for the run (not
+committed in that form), ``signoff sim signoff/dubla.toml comparator`` gave:
+
+======== ===================================================================================
+corner   result
+======== ===================================================================================
+tt       offset sigma 3.38 mV (2.42 mV low, 2.92 mV high), no range failures, share factor
+         0.972 to 0.974, input capacitance 255 to 260 fF, 9.0 to 31.1 s of CPU a run
+ss_cold  29 of 30 samples failed: decisions at 0.40 V take about 6.2 ns with 1 mV, and the
+         bisection reads the latch 5 ns after ``strobe``; one sample (0.83 mV) passed, and one
+         run was stopped after 13 minutes of CPU
+ss_hot   every sample failed, in bisections at 0.79 V or 0.29 V not decided 5 ns after
+         ``strobe``; two runs were stopped after about 4.5 minutes of CPU
+======== ===================================================================================
