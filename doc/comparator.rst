@@ -384,7 +384,7 @@ check                        result
 DRC, Magic and KLayout       no errors
 LVS                          match
 decision time, tt            3.94 ns at 0.718 V (CPU 39 s)
-decision time, ss_hot        5.67 ns at 0.690 V (CPU 33 s)
+decision time, ss_hot        5.67 ns at 0.690 V (CPU 32 s)
 decision time, ss_cold       open: a bisection at 0.5 V is not a full level 8 ns after
                              ``strobe``; with later reads the slowest decision is 11.9 ns at
                              0.60 V (failure note)
