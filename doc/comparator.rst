@@ -373,7 +373,7 @@ strobe chain, each stage        9.2 to 11.1   11.9 to 14.8
 
 Apart from ``inp`` and ``inn``, whose lines run beside the rows, and the SR latch's own nets, no
 mirrored pair of nets differs by more than 0.5 fF. Without mismatch the offset at tt is
--0.10 mV at the low held level and 0.14 mV at the high one. The steps, the earlier drawings and their figures are in the
+-0.09 mV at the low held level and 0.14 mV at the high one. The steps, the earlier drawings and their figures are in the
 failure note "Comparator: the drawn cell against the schematic".
 
 ``signoff run signoff/comparator.toml`` on this drawing:
