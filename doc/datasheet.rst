@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit d877a6c on a clean clone (2026-12-25), unless its paragraph names another run. In that run lna_core, cap_bank, bias and detector are simulated from their extracted layouts (capacitance only, parallel fingers folded), and the comparator from its schematic: its drawn cell is judged on its own, and is not yet fast enough at ss_cold to stand in the whole-IP benches (see Layout). The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low. S11 is stated at exactly 1.9 GHz, as the worse of two terminations of the outputs: 50 ohm ports beside the mixer load, and the mixer load alone, as in use.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 30a5fbd on a clean clone (2026-12-25), unless its paragraph names another run. In that run lna_core, cap_bank, bias and detector are simulated from their extracted layouts (capacitance only, parallel fingers folded), and the comparator from its schematic: its drawn cell is judged on its own, and is not yet fast enough at ss_cold to stand in the whole-IP benches (see Layout). The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low. S11 is stated at exactly 1.9 GHz, as the worse of two terminations of the outputs: 50 ohm ports beside the mixer load, and the mixer load alone, as in use.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -161,7 +161,7 @@ From the calibration bench of signoff/dubla.toml: the whole circuit on transisto
      - 5, 0 dB, 0.74 us
      - 18.57 to 19.57
 
-The limits are 0.5 dB of loss and 1.5 us of search, measured from the 5% settling of the core current. Every corner and lscale ends at the best code but ss_hot at lscale 1.1, where code 3 is 0.0012 dB better. Receive power at tt is 10.43 mW (limit 12 mW), and 14.0 mW at ff_cold. Both hold capacitors carry the same level at the end of the bias wait at every corner (0.35 to 0.98 V), and the detector level moved by -0.09 to 1.01 mV over the last 6 cycles of the wait (wait_drift_mv), under a third of the tie window at every corner. The plot shows the run at tt, lscale 0.9.
+The limits are 0.5 dB of loss and 1.5 us of search, measured from the 5% settling of the core current. Every corner and lscale ends at the best code but ss_hot at lscale 1.1, where code 3 is 0.0012 dB better. Receive power at tt is 10.43 mW (limit 12 mW), and 14.0 mW at ff_cold. Both hold capacitors carry the same level at the end of the bias wait at every corner (0.36 to 0.99 V), and the detector level moved by -0.08 to 1.10 mV over the last 6 cycles of the wait (wait_drift_mv), under a third of the tie window at every corner. The plot shows the run at tt, lscale 0.9.
 
 .. image:: calibration_tt.png
 
@@ -370,38 +370,38 @@ Bias, detector and comparator
      - 0.44
      - 0.05
      - 1 or less
-   * - detector slope, three cycles after a 0.5 dB step up to the lowest held level, own configuration (mV/dB)
-     - 44.4
-     - 31.9
-     - 38.7
-     - 59.3
+   * - detector slope, three cycles after a 0.5 dB step up from 88 mV a side, own configuration (mV/dB)
+     - 46.6
+     - 34.0
+     - 39.3
+     - 60.8
      - 30 or more
    * - comparator offset sigma, 30 samples (mV)
      - 2.78
-     - 2.77
+     - 2.80
      - 2.76
      - 2.70
      - 5 or less
    * - comparator input capacitance in evaluation (fF)
      - 195 to 199
      - 196 to 209
-     - 171 to 174
+     - 171 to 173
      - 208 to 210
      -
    * - hold capacitance over comparator input capacitance
      - 51.4 to 52.4
-     - 54.6 to 58.4
-     - 65.5 to 66.6
+     - 54.6 to 58.5
+     - 66.0 to 66.8
      - 43.1 to 43.4
      - reported
    * - difference left after the swap (share factor)
      - 0.980 to 0.981
      - 0.983 to 0.984
-     - 0.985
+     - 0.984 to 0.985
      - 0.977 to 0.979
      - 0.96 or more
 
-The first three rows come from the startup bench of signoff/dubla.toml, with the bias and the core extracted; the bias start-up and detector slope rows from signoff/bias.toml and signoff/detector.toml, each on its extracted block alone; the comparator rows from the comparator bench of signoff/dubla.toml, on the comparator's schematic with the extracted detector, over 30 mismatch samples at each corner. At ff_cold bias_ok rises 42 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. Its 48/0.35 pfet pair (doc/failures/comparator-slow-spot.rst) and low-Vt nfet pair raise its input capacitance, so the hold capacitors are 43 times it at ff_cold; the plan's budget reads the share factor, 0.96 or more, in place of that ratio. A step of 0.5 dB that ends at ss_hot's lowest held level gives 29.1 mV/dB, under the plan's 30, which no row reads; it stands in the pending list. The detector bench of ``make detector`` (circuits of commit 90bf295, detector schematic, doc/records/detector.txt) gives 33.6 to 61.3 mV/dB at 100 mV a side and a tie window of 0.065 to 0.118 dB.
+The first three rows come from the startup bench of signoff/dubla.toml, with the bias and the core extracted; the bias start-up and detector slope rows from signoff/bias.toml and signoff/detector.toml, each on its extracted block alone; the comparator rows from the comparator bench of signoff/dubla.toml, on the comparator's schematic driven by the bench's stand-in for the detector, over 30 mismatch samples at each corner. At ff_cold bias_ok rises 42 ns before the end of the ramp, which is harmless because the host holds rst_n low until vdd is final. The comparator's offset is bisected at both ends of each corner's held levels and the larger is reported. Its 48/0.35 pfet pair (doc/failures/comparator-slow-spot.rst) and low-Vt nfet pair raise its input capacitance, so the hold capacitors are 43 times it at ff_cold; the plan's budget reads the share factor, 0.96 or more, in place of that ratio. The comparator's offset and range are taken over the held levels of both variants: the single-ended variant holds levels down to 0.270 V at ss_hot and 0.383 V at ss_cold in its calibrations, about 1 dB below the differential IP, so the bench's span starts at 0.24 and 0.35 V there. The detector row steps up from 88 mV a side, the lowest level of both variants. Its gain pair is unequal (M21 160/0.5, M22 60/0.5 with the tail doubled), so that the stage is steered toward M21 at low levels and keeps 34.0 mV/dB at ss_hot, where the equal pair gave 28.7 (failure note "Detector slope at the lowest held level, ss_hot"). The detector bench of ``make detector`` on that design (doc/records/detector.txt, extracted detector) gives 39.1 to 65.6 mV/dB at 100 mV a side, a tie window of 0.060 to 0.101 dB, and 1.152 V at ff_cold around 300 mV a side, the top of the comparator's span there. It draws 285 to 582 uA while on, 80 to 140 uA more than the equal pair; it is off in receive and in sleep.
 
 Two-tone IIP3 at tt is 4.07 dBm on the extracted core (stretch row, at least -10 dBm, iip3 bench of signoff/dubla.toml).
 
@@ -434,8 +434,8 @@ The Verilog-A model (model/dubla_lna.va) is fitted in every corner and mismatch 
    * - search loss on the model, lscale 0.9 to 1.1, 30 samples (dB)
      - 0 to 0.042
      - 0 to 0.042
-     - 0 to 0.059
-     - 0 to 0.079
+     - 0 to 0.060
+     - 0 to 0.082
      - 0.5 or less
    * - search time from bias_ok, 30 samples (us)
      - 0.94 to 1.02
@@ -446,8 +446,8 @@ The Verilog-A model (model/dubla_lna.va) is fitted in every corner and mismatch 
    * - re-track loss from codes 0 and 15, 30 samples (dB)
      - 0 to 0.042
      - 0 to 0.084
-     - 0 to 0.099
-     - 0 to 0.107
+     - 0 to 0.101
+     - 0 to 0.108
      - 0.5 or less
    * - fitted gm (mS) / f_T (GHz), plain
      - 26.5 / 10.4
@@ -462,10 +462,10 @@ The Verilog-A model (model/dubla_lna.va) is fitted in every corner and mismatch 
      - 2.75 / 106 / 4.55 / 9
      -
    * - detector slope at the best code, samples (mV/dB)
-     - 57 to 68
-     - 40 to 51
+     - 55 to 67
+     - 44 to 53
      - 40 to 50
-     - 51 to 65
+     - 46 to 59
      - 30 or more (budget)
 
 C0, Cu, G0 and Gu are per side, with the mixer load and the detector input inside. The search on the model uses the sample's own detector curve (extracted detector), comparator offset and swap share factor (comparator schematic) on transistors. Its time is counted from bias_ok, which rises 0.19 to 0.29 us before the core current settles in the calibration bench, so it overstates the specified time from bias settling.
@@ -510,12 +510,12 @@ Each block is drawn by a Magic Tcl script in layout/ and judged in signoff/CELL.
    * - detector
      - 91.7 x 69.5 um (6,372 um2)
      - zero errors in Magic and KLayout, LVS match
-     - slope three cycles after a 0.5 dB step up to the lowest held level: 44.4, 31.9, 38.7 and 59.3 mV/dB at tt, ss_hot, ss_cold and ff_cold, 30 or more
+     - slope three cycles after a 0.5 dB step up from 88 mV a side: 46.6, 34.0, 39.3 and 60.8 mV/dB at tt, ss_hot, ss_cold and ff_cold, 30 or more
      - SIGNOFF PASS
    * - comparator
-     - 408.5 x 304.8 um (124,540 um2 bounding box, L-shaped)
+     - 150.7 x 218.2 um (32,880 um2)
      - zero errors in Magic and KLayout, LVS match
-     - slowest decision with 1 mV beyond the flip point over the held span: 4.07 ns at tt (0.718 V), 5.88 ns at ss_hot (0.690 V); at ss_cold a bisection at 0.5 V is not a full level 8 ns after strobe; 8 ns or less
+     - slowest decision with 1 mV beyond the flip point over the held span: 3.94 ns at tt (0.718 V), 5.67 ns at ss_hot (0.690 V); at ss_cold a bisection at 0.5 V is not a full level 8 ns after strobe; 8 ns or less
      - SIGNOFF OPEN (pending)
 
 .. image:: lna_core_layout.png
@@ -528,7 +528,7 @@ Each block is drawn by a Magic Tcl script in layout/ and judged in signoff/CELL.
 
 .. image:: comparator_layout.png
 
-The core is mirror-symmetric, with M1p and M1n in ABBA finger groups and the cascodes above them. The bank is one column of unit slices with its switches on the axis and a dummy slice at each end. The bias cell holds the beta multiplier's pairs in ABBA rows with dummies and its resistor as one serpentine with a dummy strip each side; the detector holds its two followers and the replica in one row about the replica. The comparator's StrongARM is drawn as a mirror about its axis (nominal offset within 0.4 mV), with the two holds' ten MIM units interleaved in one row below it, which sets the L-shaped outline and leaves most of the bounding box empty.
+The core is mirror-symmetric, with M1p and M1n in ABBA finger groups and the cascodes above them. The bank is one column of unit slices with its switches on the axis and a dummy slice at each end. The bias cell holds the beta multiplier's pairs in ABBA rows with dummies and its resistor as one serpentine with a dummy strip each side; the detector holds its two followers and the replica in one row about the replica. The comparator's StrongARM is drawn as a mirror about its axis (nominal offset within 0.2 mV), with its pfet row below its nfet row so that fp and fn stay short, and the two holds' ten MIM units in two columns of five beside the transistor rows, hold 1 and hold 2 alternating down each column and across.
 
-The drawn comparator is not yet used in the whole-IP benches. With 1 mV beyond the flip point at ss_cold it takes up to 12.4 ns at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic: the drawn wiring adds about 60% to the fold nodes and slows the pfet tail and the strobe chain. A low-Vt pfet pair met the row but took the offset sigma at the low held level to 5.8 mV. In a trial with the drawn cell in both whole-IP configurations, the comparator bench failed at ss_hot and ss_cold because its bisections read the latch 5 ns after strobe. Both items stand in the pending list with their figures (failure note "Comparator: the drawn cell against the schematic").
+The drawn comparator is not yet used in the whole-IP benches. With 1 mV beyond the flip point at ss_cold it takes up to 11.9 ns at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic: the drawn wiring (27.6 fF on each fold node) slows the fold, the pfet tail and the strobe chain. A low-Vt pfet pair met the row but took the offset sigma at the low held level to 5.8 mV. In a trial with the drawn cell in the whole-IP comparator bench, 29 of 30 samples failed at ss_cold and all 30 at ss_hot, because the bisections read the latch 5 ns after strobe, and the offset sigma at tt was 3.38 mV, over the plan's 3. Both items stand in the pending list with their figures (failure note "Comparator: the drawn cell against the schematic").
 

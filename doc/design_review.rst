@@ -171,17 +171,17 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - The comparator's row as first planned tested only the lowest, middle and highest held levels and missed the slow spot near 0.55 V at ss_cold, where a decision with a few mV took up to 9 ns.
      - high
      - The row bisects the flip point over the corner's whole held span in steps of 25 mV or less and times a decision with 1 mV beyond it either way, at tt, ss_cold and ss_hot. The spot was mended in the schematic before drawing: the pfet pair is 48/0.35 in place of 34/0.5, twice the W/L on the same area (doc/failures/comparator-slow-spot.rst).
-     - signoff/comparator.toml in the CI run of d877a6c, on the extracted cell: the slowest decision is 4.07 ns at tt (0.718 V) and 5.88 ns at ss_hot (0.690 V); at ss_cold a bisection at 0.5 V is not a full level 8 ns after strobe, and with later reads the slowest decision is 12.4 ns at 0.60 V, so the row is open (pending comparator:spec:decision_time, three attempts in the failure note "Comparator: the drawn cell against the schematic"). The schematic gives 5.62 ns at its slowest level at ss_cold (0.575 V)
+     - signoff/comparator.toml in the CI run of 30a5fbd, on the extracted compact cell (150.7 x 218.2 um): the slowest decision is 3.94 ns at tt (0.718 V) and 5.67 ns at ss_hot (0.690 V); at ss_cold a bisection at 0.5 V is not a full level 8 ns after strobe, and with later reads the slowest decision is 11.9 ns at 0.60 V, so the row is open (pending comparator:spec:decision_time, four attempts in the failure note "Comparator: the drawn cell against the schematic"). The schematic gives 5.62 ns at its slowest level at ss_cold (0.575 V). The held span covers both variants' levels (down to 0.24 V at ss_hot and 0.35 V at ss_cold)
    * - 33
      - The detector's row as first planned read a settled slope, which extra capacitance cannot move, and left out ss_hot, the corner of the lowest slope.
      - high
      - The row reads the hold levels tracked for exactly three clock cycles after a 0.5 dB step up from the corner's lowest held level, at tt, ss_hot and ss_cold (and ff_cold, which signoff requires of an analog configuration).
-     - signoff/detector.toml in the CI run of d877a6c, on the extracted detector: 44.4 mV/dB at tt, 31.9 at ss_hot, 38.7 at ss_cold and 59.3 at ff_cold, SIGNOFF PASS. A step that ends at ss_hot's lowest held level gives 29.1 mV/dB, under the plan's 30, which no row reads (pending detector_slope_below_lowest)
+     - signoff/detector.toml in the CI run of 30a5fbd, on the extracted detector: 46.6 mV/dB at tt, 34.0 at ss_hot, 39.3 at ss_cold and 60.8 at ff_cold, SIGNOFF PASS. The step starts from 88 mV a side, the lowest level of both variants, since the CI run of d877a6c showed the single-ended variant holding 0.269 V at ss_hot; there the equal gain pair gave 28.7 mV/dB, and the unequal pair mends it (failure note "Detector slope at the lowest held level, ss_hot")
    * - 34
      - CI time: three more analog configurations, and the extracted detector and comparator in every whole-circuit transient and comparator run, would take CI to 40 to 45 minutes and 170 to 210 CPU-minutes.
      - high
      - KLU for the transients (16 to 21% less CPU in the calibration and modes runs at tt, with the same codes, times and levels). The small configurations run beside the two whole-IP ones in ``make check``. ``make cputime`` times one calibration and one comparator run with every block extracted.
-     - the CI run of d877a6c on a clean clone, with bias and detector extracted in every bench and the comparator from its schematic: 1,290 s (21 min 30 s) of wall time and 7,420 s (124 CPU-minutes) for the whole CI on 8 cores; calibration runs 87 to 173 s of CPU, modes runs 376 to 400 s, comparator runs at most 8.8 s. ``make cputime`` on the same circuits (doc/records/cputime.txt): 6.8 s a comparator sample and about 138 s a calibration run at tt. With the extracted comparator in both whole-IP configurations (a trial run, not committed in that form) dubla.toml took 8,019 s of CPU and dubla_se.toml 2,596 s, against 5,368 and 1,519 s here, which would take the whole CI to about 11,100 s (186 CPU-minutes), over the 180 allowed, on the same machine at another hour; the comparator samples took up to 16.5 s at ff_cold against the plan's 10 s (failure note "Comparator: the drawn cell against the schematic")
+     - the CI run of 30a5fbd on a clean clone, with bias and detector extracted in every bench and the comparator from its schematic: 1,306 s (21 min 46 s) of wall time and 7,575 s (126 CPU-minutes) for the whole CI on 8 cores; calibration runs 80 to 156 s of CPU, modes runs 364 to 382 s, comparator runs at most 9.2 s. ``make cputime`` on the circuits of d877a6c (doc/records/cputime.txt): 6.8 s a comparator sample and about 138 s a calibration run at tt. With the extracted comparator in both whole-IP configurations (a trial on the previous drawing, not committed in that form) dubla.toml took 8,019 s of CPU and dubla_se.toml 2,596 s, against 5,368 and 1,519 s with the schematic in the CI run of d877a6c, which would take the whole CI to about 11,100 s (186 CPU-minutes), over the 180 allowed; the comparator samples took up to 16.5 s at ff_cold against the plan's 10 s, and the compact drawing 9 to 31 s at tt (failure note "Comparator: the drawn cell against the schematic")
    * - 35
      - LVS of a whole-IP top cell against the simulation top level is not well posed.
      - medium

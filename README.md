@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit d877a6c (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-25), unless a row names another run. In that run the whole-IP benches of both variants simulate lna_core, cap_bank, bias and detector from their extracted layouts (capacitance only, parallel fingers folded) and the comparator from its schematic; the source column below calls this "four blocks extracted". The comparator is drawn and extracted too, and judged on its own (signoff/comparator.toml), but its extracted cell is not yet fast enough at ss_cold to stand in the whole-IP benches (pending rows comparator:spec:decision_time and comparator_extracted_in_benches). signoff's own tables call such a mix "schematic" or "configured", because not every block is drawn into them. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, dubla_se.toml, lna_core.toml, cap_bank.toml, bias.toml and detector.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught (the open start-up branch in two configurations). signoff/comparator.toml gave SIGNOFF OPEN: DRC, LVS and the extraction pass, and its decision-time row is met at tt and ss_hot and missed at ss_cold, which stands in signoff/pending. No test case is a listed miss.
+All figures come from the CI run of commit 30a5fbd (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-25), unless a row names another run. In that run the whole-IP benches of both variants simulate lna_core, cap_bank, bias and detector from their extracted layouts (capacitance only, parallel fingers folded) and the comparator from its schematic; the source column below calls this "four blocks extracted". The comparator is drawn and extracted too, and judged on its own (signoff/comparator.toml), but its extracted cell is not yet fast enough at ss_cold to stand in the whole-IP benches (pending rows comparator:spec:decision_time and comparator_extracted_in_benches). signoff's own tables call such a mix "schematic" or "configured", because not every block is drawn into them. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, dubla_se.toml, lna_core.toml, cap_bank.toml, bias.toml and detector.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught (the open start-up branch in two configurations). signoff/comparator.toml gave SIGNOFF OPEN: DRC, LVS and the extraction pass, and its decision-time row is met at tt and ss_hot and missed at ss_cold, which stands in signoff/pending. No test case is a listed miss.
 
 ### Differential IP
 
@@ -32,11 +32,11 @@ All figures come from the CI run of commit d877a6c (`bash .ci/run` on a clean cl
 | search_loss, every corner | <= 0.5 dB | 0.0012 dB (ss_hot, lscale 1.1) | 0 to 0.0012 dB | four blocks extracted |
 | search_time, from bias settling | <= 1.5 us | 0.79 us (tt, lscale 1.1) | 0.39 to 0.79 us | four blocks extracted |
 | mid-code loss (reported, stretch) | none | 2.18 dB (ss_hot, lscale 1.1) | 0 to 2.18 dB | four blocks extracted |
-| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.079 dB (ff_cold, sample 23) | 0 to 0.079 dB | model, with the sample's extracted detector and comparator schematic on transistors |
+| search_loss_model, 30 samples at every corner, lscale 0.9 to 1.1 | <= 0.5 dB | 0.082 dB (ff_cold, sample 15) | 0 to 0.082 dB | model, with the sample's extracted detector and comparator schematic on transistors |
 | search_time_model, from bias_ok | <= 1.5 us | 1.11 us (ss_hot, samples 5 and 11) | 0.86 to 1.11 us | model with tune_fsm in Icarus |
 | model_agreement, largest error over the 16 codes | <= 1 dB | 0.025 dB (ss_hot, code 11) | 0.010 to 0.025 dB, always at code 11 | model against extracted core and bank |
-| comparator offset sigma, 30 samples | <= 5 mV | 2.78 mV (tt) | 2.70 to 2.78 mV | comparator schematic, extracted detector |
-| comparator range, 100 mV beyond each corner's held levels (own row) | 0 failures | 0 | 0 in all 120 samples | comparator schematic |
+| comparator offset sigma, 30 samples, over the held levels of both variants | <= 5 mV | 2.80 mV (ss_hot) | 2.70 to 2.80 mV | comparator schematic |
+| comparator range, 100 mV beyond each corner's held levels of both variants (own row) | 0 failures | 0 | 0 in all 120 samples | comparator schematic |
 | bias settling after the supply ramp | <= 2 us | 0.63 us (ss_hot) | 0.15 to 0.63 us | extracted bias and core |
 | receive power, 1.8 V, 27 C | <= 12 mW | 10.43 mW | 10.43 mW at all three lscale | four blocks extracted |
 | IIP3 at tt (stretch) | >= -10 dBm | 4.07 dBm | | extracted core and bank |
@@ -47,7 +47,7 @@ All figures come from the CI run of commit d877a6c (`bash .ci/run` on a clean cl
 | retrack_time, from bias settling after a wake or from recal (own row) | <= 1.5 us | 1.37 us (ss_hot and ss_cold, from code 15) | 1.20 to 1.37 us | four blocks extracted |
 | wake_after_long_sleep: as wake_bias after 0.3 and 20 us of sleep, bias and core alone (own row) | <= 1 us | 0.59 us (ss_hot) | 0.28 to 0.59 us | extracted bias and core |
 | bias_ok_pulses after a wake (own row) | 0 | 0 | 0 at every corner | extracted bias and core |
-| retrack_loss_model, re-tracks from codes 0 and 15, 30 samples at every corner (own row) | <= 0.5 dB | 0.107 dB (ff_cold, sample 23) | 0 to 0.107 dB | model with tune_fsm in Icarus |
+| retrack_loss_model, re-tracks from codes 0 and 15, 30 samples at every corner (own row) | <= 0.5 dB | 0.108 dB (ff_cold, sample 3) | 0 to 0.108 dB | model with tune_fsm in Icarus |
 | logic_bench: failures of the self-checking bench | 0 | 0 in 25,682 cases (7,258 start-up searches, 17,424 recals, 18,624 overrides, 400 sleeps, 200 recals and 200 overrides during a search, 200 bias_ok dips) | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
 | flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
@@ -76,7 +76,7 @@ The same IP behind an on-chip balun (spice/balun.spice, a stacked-transformer mo
 | amplitude / phase imbalance at rfp, rfn (own figure, plan 1 dB, 10 degrees) | | 0.38 dB / 1.17 deg | 0.37 / 1.08 | 0.38 / 1.07 | 0.39 / 1.28 |
 | real part at pad rf, at the worst-S11 code (ohm) (own figure) | | 63.4 | 53.4 | 51.0 | 71.3 |
 
-At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.015 dB better. The mid-code loss (stretch, reported) is 0 to 2.23 dB. The modes rows are judged on the differential IP alone; the variant shares its core, bias cell and logic. `make sp-check` on the circuits of this commit (doc/records/sp_check.txt) agrees with ngspice's own S-parameter analysis at 1.9 GHz within 0.0007 dB in both variants and both terminations.
+At tt the variant calibrates to codes 10, 7 and 4 for lscale 0.9, 1.0 and 1.1, each the best code, as the differential IP does. At ss_hot and lscale 1.1 it stops at code 4 where code 3 is 0.015 dB better. The mid-code loss (stretch, reported) is 0 to 2.23 dB. The modes rows are judged on the differential IP alone; the variant shares its core, bias cell and logic. `make sp-check` on the circuits of commit d877a6c, whose RF path is that of this run (doc/records/sp_check.txt), agrees with ngspice's own S-parameter analysis at 1.9 GHz within 0.0007 dB in both variants and both terminations.
 
 ### Drawn blocks
 
@@ -87,14 +87,14 @@ Each block is drawn by a Magic Tcl script in layout/ and judged in a configurati
 | lna_core | 23,111 | gain at the tank peak with a fixed tank (dB) | own | 16.67 | | 16.84 | 19.17 | SIGNOFF PASS |
 | cap_bank | 10,192 | tuning ratio, code 15 over code 0 | own | 1.315 | | 1.353 | 1.279 | SIGNOFF PASS |
 | bias | 10,417 | start-up: core-mirror current within 5% of final after a supply ramp from zero (us) | <= 1 | 0.24 | 0.50 | 0.44 | 0.05 | SIGNOFF PASS |
-| detector | 6,372 | slope from hold levels tracked three clock cycles after a 0.5 dB step up to the lowest held level (mV/dB) | >= 30 | 44.4 | 31.9 | 38.7 | 59.3 | SIGNOFF PASS |
-| comparator | 124,540 | slowest decision with 1 mV beyond the flip point, over the held span (ns) | <= 8 | 4.07 (0.718 V) | 5.88 (0.690 V) | not a full level 8 ns after strobe in a bisection at 0.5 V | not a corner of the row | SIGNOFF OPEN |
+| detector | 6,372 | slope from hold levels tracked three clock cycles after a 0.5 dB step up from 88 mV a side, the lowest level of both variants (mV/dB) | >= 30 | 46.6 | 34.0 | 39.3 | 60.8 | SIGNOFF PASS |
+| comparator | 32,880 | slowest decision with 1 mV beyond the flip point, over the held span (ns) | <= 8 | 3.94 (0.718 V) | 5.67 (0.690 V) | not a full level 8 ns after strobe in a bisection at 0.5 V | not a corner of the row | SIGNOFF OPEN |
 
-The comparator's area is mostly its two hold capacitors. At ss_cold its extracted cell takes up to 12.4 ns with 1 mV at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic (failure note "Comparator: the drawn cell against the schematic"). lna_core holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS; the open start-up branch, patched into bias.sch and layout/bias.tcl alike, by bias_settling in dubla.toml and by the start-up row in bias.toml (no value at any corner); the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases; the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.21 to 5.18 dB of error; and the bias header's rail pull-down left unconnected by bias_ok_pulses (up to 2 pulses), where bias_ok pulses high for a few ns as the header closes.
+The comparator's two hold capacitors stand in two columns of five units beside its transistor rows, and take most of its area. At ss_cold its extracted cell takes up to 11.9 ns with 1 mV at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic (failure note "Comparator: the drawn cell against the schematic"). The detector's gain pair is unequal (M21 160/0.5, M22 60/0.5, tail doubled), which keeps its slope at the single-ended variant's lowest held level at ss_hot above 30 mV/dB (failure note "Detector slope at the lowest held level, ss_hot"). The comparator bench's held span and the detector row were widened in this run to the single-ended variant's lowest held levels (0.270 V at ss_hot and 0.383 V at ss_cold in its calibrations). lna_core holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS; the open start-up branch, patched into bias.sch and layout/bias.tcl alike, by bias_settling in dubla.toml and by the start-up row in bias.toml (no value at any corner); the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases; the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.21 to 5.18 dB of error; and the bias header's rail pull-down left unconnected by bias_ok_pulses (up to 2 pulses), where bias_ok pulses high for a few ns as the header closes.
 
 In sleep the IP draws 0.035 uA at tt and 0.069 uA at worst (ss_hot): bias 19.1 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 14.5 nA, bank 3.7 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.85 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal, 149 cycles in the logic bench), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b, with bias and detector from their schematics) ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
 
-CPU time in that run, on 8 cores: `signoff run` took 5,368 s of user and system time (89 CPU-minutes) and 942 s of wall time for signoff/dubla.toml, 1,519 s (25 CPU-minutes) and 248 s for signoff/dubla_se.toml, and 198, 152, 22, 20 and 20 s for detector.toml, comparator.toml, lna_core.toml, bias.toml and cap_bank.toml, which run beside them. The 145 Python tests took 58.6 s. The whole CI took 1,290 s (21 min 30 s) of wall time and 7,420 s (124 CPU-minutes) of user and system time, against 30 minutes and 180 CPU-minutes. On a machine of 2 cores the same CPU time needs at least 62 minutes of wall time, within the 120 allowed; that was estimated from this run, not run. A modes run took 376 to 400 s of CPU, a calibration run 87 to 173 s in the differential IP and 88 to 145 s in the variant against 4 minutes, a model run at most 10.5 s against 30 s, and a comparator run at most 8.8 s (ff_cold) against 10 s. The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day.
+CPU time in that run, on 8 cores: `signoff run` took 5,354 s of user and system time (89 CPU-minutes) and 930 s of wall time for signoff/dubla.toml, 1,678 s (28 CPU-minutes) and 266 s for signoff/dubla_se.toml, and 191, 161, 22, 22 and 21 s for detector.toml, comparator.toml, cap_bank.toml, lna_core.toml and bias.toml, which run beside them. The 145 Python tests took 63.6 s. The whole CI took 1,306 s (21 min 46 s) of wall time and 7,575 s (126 CPU-minutes) of user and system time, against 30 minutes and 180 CPU-minutes. On a machine of 2 cores the same CPU time needs at least 63 minutes of wall time, within the 120 allowed; that was estimated from this run, not run. A modes run took 364 to 382 s of CPU, a calibration run 80 to 156 s in the differential IP and 92 to 148 s in the variant against 4 minutes, a model run at most 10.2 s against 30 s, and a comparator run at most 9.2 s (ff_cold) against 10 s. The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day.
 
 ## Running it
 
