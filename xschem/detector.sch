@@ -274,13 +274,13 @@ per volt of load drop} 2200 -860 0 0 0.2 0.2 {}
 T {M21 160/0.5 against M22 60/0.5:
 at the lowest held level most of the
 tail flows in M21, which gives more
-gain for the same drop in R4. Equal
-halves held 28.7 mV/dB at ss_hot.} 2200 -790 0 0 0.2 0.2 {}
+gain for the same drop in R4, so the
+slope holds 30 mV/dB at ss_hot} 2200 -790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 -200 0 0 {name=l53 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2300 -200 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {240 uA tail at tt, twice the
-former 24/1 to keep the DC level
-with the wider M21} 2320 -140 0 0 0.2 0.2 {}
+T {240 uA tail at tt: M22's share
+of it sets the drop in R4 and so
+the DC level} 2320 -140 0 0 0.2 0.2 {}
 N 2220 -450 2220 -520 {lab=gain}
 N 2380 -450 2380 -620 {lab=vdd_sw}
 N 2220 -390 2220 -340 {lab=tail3}
