@@ -6,8 +6,11 @@ The comparator decides which of two held detector levels is higher. The detector
 under test. A bootstrapped crossbar connects the holds to the StrongARM inputs ``inp`` and
 ``inn``, either straight (``swap`` low) or crossed (``swap`` high). The StrongARM has an nfet
 input pair and a pfet input pair, each on its own clocked tail, working into one cross-coupled
-latch, so it decides correctly for any held level from 0.19 V to 1.25 V at every corner. An SR
-latch keeps the decision on ``cmp`` for the rest of the cycle.
+latch. The schematic decides correctly in time for the sampling clock edge for any held level
+from 0.19 V to 1.25 V at every corner. The drawn cell does not at ss_cold near 0.6 V, where a
+decision with 1 mV takes 11.9 ns, later than that edge (pending row
+``comparator:spec:decision_time``). An SR latch keeps the decision on ``cmp`` for the rest of
+the cycle.
 
 The StrongARM and its SR latch are drawn in ``xschem/strongarm.sch`` (symbol
 ``strongarm.sym``). The rest of the cell (holds, boot switches, crossbar, input buffers and delay
@@ -36,8 +39,11 @@ Operation
 ---------
 
 With ``swap`` low, ``cmp`` = 1 means hold 1 is above hold 2. With ``swap`` high it means hold 2
-is above hold 1. ``cmp`` is a full logic level within 4 ns of ``strobe`` rising and stays there
-until the next strobe, because the SR latch holds it while the StrongARM resets.
+is above hold 1. ``cmp`` stays at its level until the next strobe, because the SR latch holds it
+while the StrongARM resets. On the schematic it is a full logic level within 4 ns of ``strobe``
+rising at the ends of the held span at every corner, and within 5.62 ns at the slowest level at
+ss_cold. The drawn cell takes up to 3.94 ns at tt and 5.67 ns at ss_hot, and its slowest
+decision at ss_cold, 11.9 ns with 1 mV at 0.60 V, fails the 8 ns row.
 
 ``trk`` and ``strobe`` change on the same clock edge, and so do ``strobe`` and ``swap``. A chain
 of four inverters with L = 0.5 um delays ``clk`` inside the cell by 0.7 ns (tt) to 0.9 ns

@@ -477,7 +477,7 @@ The model's tuning curve over all samples and corners, as peak frequency against
 Search logic
 ------------
 
-From the same CI run. tune_fsm passes its self-checking testbench in Icarus: 25,682 cases, 0 failures (7,258 start-up searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and its cycle count; 17,424 recals from every code; 18,624 overrides; 400 sleeps, 200 recals and 200 overrides during a search; 200 bias_ok dips). Its reset test gives every output known from the first clock edge in 300 resets at seeded cycles of a search. cmp enters through one flip-flop and rst_n releases through a two-flop synchroniser: on the routed netlist cmp reaches 1 register and rst_n reaches none other than through the synchroniser. The planted search slip fails 19,158 cases. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 282 cells with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator takes up to 9 ns with a few mV between the holds. With a 5% on-chip variation derate the setup slack is 0.705 ns at the slow Liberty corner and 1.666 ns at the fast one, and the hold slack 0.294 and 0.132 ns.
+From the same CI run. tune_fsm passes its self-checking testbench in Icarus: 25,682 cases, 0 failures (7,258 start-up searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and its cycle count; 17,424 recals from every code; 18,624 overrides; 400 sleeps, 200 recals and 200 overrides during a search; 200 bias_ok dips). Its reset test gives every output known from the first clock edge in 300 resets at seeded cycles of a search. cmp enters through one flip-flop and rst_n releases through a two-flop synchroniser: on the routed netlist cmp reaches 1 register and rst_n reaches none other than through the synchroniser. The planted search slip fails 19,158 cases. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 282 cells with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator's schematic decides within 9 ns with a few mV between the holds. The drawn cell's slowest decision there, 11.9 ns with 1 mV at 0.60 V, comes after that and after the sampling edge, where cmp_seen keeps the previous decision (pending row comparator:spec:decision_time). With a 5% on-chip variation derate the setup slack is 0.705 ns at the slow Liberty corner and 1.666 ns at the fast one, and the hold slack 0.294 and 0.132 ns.
 
 Layout
 ------

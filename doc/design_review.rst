@@ -105,7 +105,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
    * - 19
      - The comparator decided slowly between the two pairs' ranges. At ss_cold the best code's held level lies at 0.49 to 0.59 V, where the standard-Vt nfet pair was still off and the pfet pair's folded path weak: a decision with 50 mV took 8 to 10 ns, and the offset bisection there gave no full level. The comparator bench bisects only at the two ends of each corner's levels and never saw it.
      - high
-     - The nfet pair is low-Vt, so it works from about 0.55 V up at ss_cold. A low-Vt pfet pair as well was faster still but raised the offset sigma to 6.7 mV at ss_hot, and a wider pfet tail raised it to 3.2 mV; both were dropped (doc/failures/comparator-mid-range-speed.rst). The model bench measures the offset at each sample's best held level. Decisions with a few mV still take up to 9 ns there, so tune_fsm lets cmp only select between two precomputed outcomes, the flow constrains cmp at 9.8 ns after the clock edge, and the model bench reads it at that moment (doc/failures/logic-late-cmp.rst).
+     - The nfet pair is low-Vt, so it works from about 0.55 V up at ss_cold. A low-Vt pfet pair as well was faster still but raised the offset sigma to 6.7 mV at ss_hot, and a wider pfet tail raised it to 3.2 mV; both were dropped (doc/failures/comparator-mid-range-speed.rst). The model bench measures the offset at each sample's best held level. On the schematic, decisions with a few mV still take up to 9 ns there, so tune_fsm lets cmp only select between two precomputed outcomes, the flow constrains cmp at 9.8 ns after the clock edge, and the model bench reads it at that moment (doc/failures/logic-late-cmp.rst).
      - model bench at every corner, 30 samples (search_loss_model, search_time_model); comparator bench (offset sigma 2.37 to 2.58 mV, no range failure); the calibration at every corner and lscale (the CI run of 90bf295). the flow's setup slack with cmp at 9.8 ns; late_decisions at the 0.40 V end at ss_cold stays pending (comparator_decision_time)
    * - 20
      - The rf bench read S11 at 1.9 GHz by interpolating complex S between two points of its 100-a-decade grid (1.868 and 1.911 GHz), and the gain used for the noise figure the same way. It printed -11.67 dB at tt and -11.07 dB at ss_cold.

@@ -63,8 +63,10 @@ The clock is 82.944 MHz (period 12.056 ns) on ``clk``, with 0.2 ns of setup unce
        clock stopped
    * - cmp
      - input delay 9.8 ns max, 0 min
-     - the comparator decides up to 9 ns after strobe at ss_cold, and may change right after
-       the edge
+     - the comparator's schematic decides within 9 ns of strobe at ss_cold, and ``cmp`` may
+       change right after the edge. The drawn cell's slowest decision at ss_cold (11.9 ns with
+       1 mV at 0.60 V) comes after the 9.8 ns and after the sampling edge, where ``cmp_seen``
+       keeps the previous decision
    * - outputs
      - output delay 2.4 ns max, 0 min
      - the bank and hold switches settle over several cycles, so only the skew is bounded

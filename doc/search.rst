@@ -58,7 +58,7 @@ cleared by the second of them (``running``), which is released on a clock edge. 
 the core switches on at the second clock edge after the release.
 
 ``cmp`` enters ``cmp_seen`` alone, and only that flip-flop's output reaches the rest. A decision
-that lands next to the clock edge (a tie, or a few mV that take 9 ns) could otherwise be taken as
+that lands next to the clock edge (a tie, or a slow decision) could otherwise be taken as
 1 by some of the twenty or so registers behind the decision and as 0 by others, leaving a state
 that no search reaches (case 21 of the same review). The cost is one cycle a step.
 
@@ -104,9 +104,10 @@ cycle what happens
 ===== ============================================================================
 
 ``cmp_seen`` samples ``cmp`` at the rising edge that ends each strobe cycle. At ss_cold, where the
-held levels sit between the comparator's two input pairs, a decision with a few mV takes up to
-9 ns after ``strobe``, so ``cmp`` may arrive late in the cycle (the flow constrains it at 9.8 ns
-after the edge). The first decision is loaded into ``first_win`` at the end of cycle 5. In
+held levels sit between the comparator's two input pairs, the schematic decides within 9 ns of
+``strobe`` with a few mV, so ``cmp`` may arrive late in the cycle (the flow constrains it at
+9.8 ns after the edge). The drawn cell takes up to 11.9 ns there with 1 mV, after the sampling
+edge, and ``cmp_seen`` then keeps the previous decision. The first decision is loaded into ``first_win`` at the end of cycle 5. In
 cycle 7 every register's next value is worked out from registered state alone, and the output of
 ``cmp_seen`` picks the result of the step. With ``swap`` low, ``cmp`` = 1 means hold 1 is higher,
 and with ``swap`` high it means hold 2 is higher. A neighbour wins only if it is higher in both
