@@ -37,7 +37,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # the comparator's StrongARM is a schematic of its own, netlisted into comparator.spice
 $(BUILD)/xschem/comparator.spice: xschem/strongarm.sch xschem/strongarm.sym
 
-rtl: $(BUILD)/rtl/tune_fsm.vvp $(BUILD)/rtl/search_levels.vvp
+rtl: $(BUILD)/rtl/tune_fsm.vvp $(BUILD)/rtl/search_levels.vvp $(BUILD)/rtl/first_step.vvp
 
 # Verilog-A model of the RF path, compiled for ngspice's OSDI
 model: $(BUILD)/model/dubla_lna.osdi
@@ -72,6 +72,11 @@ $(BUILD)/rtl/tune_fsm.vvp: rtl/tune_fsm.sv
 $(BUILD)/rtl/search_levels.vvp: benches/search_levels.sv benches/hold_path.sv rtl/tune_fsm.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s search_levels -o $@ $^
+
+# the search logic from power-up to its first decision, for the first-comparison bench
+$(BUILD)/rtl/first_step.vvp: benches/first_step.sv rtl/tune_fsm.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s first_step -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests

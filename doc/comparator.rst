@@ -127,6 +127,12 @@ and 0.8 V that the step from opening hold 2 had not reached ``inn`` when the com
 Both phases can overlap for a moment at the swap. The holds are within a few mV of each other
 then, so the charge that passes is negligible.
 
+A boot capacitor is charged only while its phase is off. tune_fsm therefore raises ``swap`` for
+the first four cycles of every settle, so that the straight phase is boosted for the first
+comparison after power-up or sleep. Without that pulse the first decision saw whatever charge
+the supply ramp had left on ``inp`` and ``inn`` (failure note "Comparator: the first comparison
+after power-up did not see the holds").
+
 Sizes
 ~~~~~
 
@@ -156,7 +162,7 @@ Bench
 ``benches/comparator.py`` is a command bench. It writes one ngspice deck that includes the
 corner's header and the comparator netlist, runs it in one session, and prints the figures. The
 detector is stood in for by an ideal source behind 300 ohm (its follower) with 100 ps logic
-edges. The track switches and the straight crossbar start on and boosted, with both holds at the
+edges. The track switches and the straight crossbar start on and boosted, as the settle leaves them, with both holds at the
 level under test. Hold 1 opens at 1 ns, the source then steps by dv, and hold 2 opens on the
 strobe edge at 5 ns as in the search logic.
 
@@ -252,6 +258,22 @@ cpu_s               CPU time of the ngspice run
 The bench stops with an error, so the row fails, when a trial of a bisection is not a full
 level, when a flip point lies outside its range, when the latch was not preset, or when a timed
 comparison does not end at the correct full level within 12 ns.
+
+First comparison
+~~~~~~~~~~~~~~~~
+
+``benches/comparator_first.py`` checks the first comparison after power-up, which the other
+benches start past. It runs tune_fsm in Icarus (``benches/first_step.sv``) from its reset at the
+end of a 0.2 us supply ramp to the first strobe, with ``bias_ok`` 50 ns after the release, and
+replays its drives of the comparator as 100 ps edges into one deck. The supply ramps from zero
+with no initial condition. The detector is stood in for as in the comparator bench, at the
+corner's lowest and highest held level, and goes 15 mV up while ``code`` holds the neighbour
+(code 9). ``cmp`` is read 0.1 ns before the clock edge that samples the first decision, and must
+be a full 0, since hold 2 is the higher one. The bench stops with an error when hold 2 is less
+than 10 mV above hold 1 at the strobe or ``swap`` is not low there.
+
+``first_comparison`` in signoff/dubla.toml counts the wrong first decisions of both levels in
+every mismatch sample (30) at ss_cold and ff_cold, both at 1.62 V, and allows none.
 
 Results
 -------

@@ -89,7 +89,10 @@ Sequence
 
 A search waits in ``WAIT_BIAS`` until ``bias_ok`` has passed its synchroniser. It then applies
 the held code with ``det_en``, ``trk1`` and ``trk2`` high for 40 cycles, so both holds start from
-the held code's level while the gate bias settles. The wait was 24 cycles at first, but the core
+the held code's level while the gate bias settles. ``swap`` is high for the first four of them,
+because the boot capacitor of the crossbar's straight phase charges only then and nothing else
+raises ``swap`` between power-up or sleep and the first strobe (document "Comparator", section
+Crossbar). The wait was 24 cycles at first, but the core
 current was then still about 1% below final and the detector level still rose by 8.6 mV over the
 last 6 cycles (failures/search-bias-drift.rst). Each step then takes 7 cycles:
 

@@ -17,6 +17,7 @@ module tune_fsm (
   localparam logic [3:0] MIDDLE = 4'd8;
   localparam logic [5:0] SETTLE_LAST = 6'd39;
   localparam logic [5:0] TRACK_LAST = 6'd2;
+  localparam logic [5:0] BOOT_LAST = 6'd3;
 
   typedef enum logic [2:0] {
     WAIT_BIAS,
@@ -223,7 +224,11 @@ module tune_fsm (
       det_en_drive <= state_next != WAIT_BIAS && state_next != IDLE;
       trk1_drive <= state_next == SETTLE || (state_next == TRACK && held_on_two_next);
       trk2_drive <= state_next == SETTLE || (state_next == TRACK && !held_on_two_next);
-      swap_drive <= state_next == SWAP || state_next == SECOND || state_next == DECIDE;
+      // swap is also high for the first four cycles of the settle. Nothing else raises it between
+      // power-up, or a long sleep, and the first strobe, and the straight crossbar's boot
+      // capacitor only charges while swap is high.
+      swap_drive <= state_next == SWAP || state_next == SECOND || state_next == DECIDE
+                    || (state_next == SETTLE && count_next <= BOOT_LAST);
       strobe_drive <= state_next == FIRST || state_next == SECOND;
       done_drive <= state_next == IDLE;
     end

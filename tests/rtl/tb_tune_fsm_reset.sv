@@ -78,8 +78,8 @@ module tb_tune_fsm_reset;
   function automatic phase_t phase_now();
     if (done === 1'b1) return FINISHED;
     if (strobe === 1'b1) return swap === 1'b1 ? SECOND : FIRST;
-    if (swap === 1'b1) return SWAP;
     if (trk1 === 1'b1 && trk2 === 1'b1) return SETTLE;
+    if (swap === 1'b1) return SWAP;
     if (trk1 === 1'b1 || trk2 === 1'b1) return TRACK;
     return BIAS_WAIT;
   endfunction
