@@ -279,7 +279,7 @@ Results
 -------
 
 Results for 30 mismatch samples of the schematic per corner are below, from the comparator bench
-of signoff/dubla.toml in the CI run of commit 30a5fbd (the comparator's schematic, with the
+of signoff/dubla.toml in the CI run of commit d43144b (the comparator's schematic, with the
 48/0.35 pfet pair, the boot pull-down pair and ``MB10``). The sigma column is what the
 specification's row reads; the two end columns are population sigmas of ``offset_low_mv`` and
 ``offset_high_mv``.
@@ -288,10 +288,10 @@ specification's row reads; the two end columns are population sigmas of ``offset
 corner   sigma,   low end, high     share_factor,   hold_ratio c_in_ff,   late /  CPU a run, s
          mV       mV       end, mV  least           least      ff, most   range
 ======== ======== ======== ======== =============== ========== ========== ======= =============
-tt       2.78     2.06     2.18     0.980           51.4       199        0 / 0   5.2 to 6.2
-ss_hot   2.80     2.20     2.09     0.983           54.6       209        0 / 0   4.6 to 6.3
-ss_cold  2.76     2.03     2.19     0.984           66.0       173        0 / 0   4.9 to 6.4
-ff_cold  2.70     1.81     2.26     0.977           43.1       210        0 / 0   6.5 to 9.2
+tt       2.78     2.06     2.18     0.980           51.4       199        0 / 0   9.2 to 14.4
+ss_hot   2.80     2.20     2.09     0.983           54.6       209        0 / 0   9.1 to 11.6
+ss_cold  2.76     2.03     2.19     0.984           66.0       173        0 / 0   8.7 to 12.8
+ff_cold  2.70     1.81     2.26     0.977           43.1       210        0 / 0   12.4 to 17.2
 ======== ======== ======== ======== =============== ========== ========== ======= =============
 
 The offset column is the sigma of ``offset_mv``, the signed larger of the two ends. Every sample
@@ -300,7 +300,13 @@ cycles is under 0.06 mV at every corner. No sample had a late comparison at 4 ns
 pair has more overlap capacitance than the 34/0.5 pair had, so the holds are 43 times the input
 capacitance at ff_cold; the plan's budget reads the share factor (0.96 or more) in place of
 that ratio. The CPU time is the bench's ``cpu_s``, with the rest of CI running beside it; a run
-takes at most 9.2 s, within the plan's 10 s.
+takes up to 17.2 s, over the plan's 10 s, on a machine where the same bench took at most 9.2 s
+in the CI run of 30a5fbd (pending row ci_time).
+
+In the same run the first-comparison bench found every first decision following the holds, in
+all 30 samples at ss_cold and at ff_cold with 1.62 V. The StrongARM inputs were within 0.1 uV (the printed
+precision) of the holds at the first strobe, where hold 2 stood 15.8 to 16.3 mV above hold 1. A run took 10.9
+to 16.6 s of CPU.
 
 The decision-time bench on the schematic gave the following, from ``signoff sim`` on the working
 tree with the 48/0.35 pair, before the boot pull-down pair and ``MB10`` were added (its CPU time

@@ -1,7 +1,7 @@
 DUBLA datasheet
 ===============
 
-DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit 30a5fbd on a clean clone (2026-12-25), unless its paragraph names another run. In that run lna_core, cap_bank, bias and detector are simulated from their extracted layouts (capacitance only, parallel fingers folded), and the comparator from its schematic: its drawn cell is judged on its own, and is not yet fast enough at ss_cold to stand in the whole-IP benches (see Layout). The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low. S11 is stated at exactly 1.9 GHz, as the worse of two terminations of the outputs: 50 ohm ports beside the mixer load, and the mixer load alone, as in use.
+DUBLA is a 1.9 GHz differential LNA for a DECT ULE receiver on SKY130, with an output tank that tunes itself at start-up. Every figure below comes from the CI run of commit d43144b on a clean clone (2026-12-25), unless its paragraph names another run. In that run lna_core, cap_bank, bias and detector are simulated from their extracted layouts (capacitance only, parallel fingers folded), and the comparator from its schematic: its drawn cell is judged on its own, and is not yet fast enough at ss_cold to stand in the whole-IP benches (see Layout). The figures of the Model section come from the Verilog-A model fitted to those netlists in each corner and sample. The noise figure is a .noise estimate without the induced gate noise, so it reads low. S11 is stated at exactly 1.9 GHz, as the worse of two terminations of the outputs: 50 ohm ports beside the mixer load, and the mixer load alone, as in use.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high), ff_cold (ff, 1.98 V, -40 C, low). The board Lg is 16 nH (Q 30) and the load coil 1.90 nH a side (Q 8).
 
@@ -193,7 +193,7 @@ A duty-cycled ULE node keeps DUBLA asleep nearly all the time. Four pins serve t
      - a rising edge re-tracks from the held code
      - give the tone until done rises again
 
-A re-track is the start-up hill-climb from the held code: it opens both ways, moves inward at codes 0 and 15 and never wraps, and carries on until a tie or a loss. The figures below come from the modes bench of signoff/dubla.toml: one transient a corner on the extracted core, bank, bias and detector with the comparator's schematic and tune_fsm in Icarus, lscale 1.0. The host overrides code 0 through reset, lets override fall 0.1 us after the ramp, sleeps 0.3 us at 0.9 us, wakes, and 2 us later overrides code 15 for 50 ns and pulses recal. The sleep current of each block is read at its supply pins over the last 0.1 us of sleep, with the tone off. tune_fsm's term is an ngspice operating point of a gate-level netlist of tune_fsm, made by the bench, with the kit's standard-cell netlists at the same corner; the cell netlists carry no junction areas, so it leaves out junction leakage, and the nearest Liberty corner's sum is printed beside it (852 nA at ss_100C for the same cells).
+A re-track is the start-up hill-climb from the held code: it opens both ways, moves inward at codes 0 and 15 and never wraps, and carries on until a tie or a loss. The figures below come from the modes bench of signoff/dubla.toml: one transient a corner on the extracted core, bank, bias and detector with the comparator's schematic and tune_fsm in Icarus, lscale 1.0. The host overrides code 0 through reset, lets override fall 0.1 us after the ramp, sleeps 0.3 us at 0.9 us, wakes, and 2 us later overrides code 15 for 50 ns and pulses recal. The sleep current of each block is read at its supply pins over the last 0.1 us of sleep, with the tone off. tune_fsm's term is an ngspice operating point of a gate-level netlist of tune_fsm, made by the bench, with the kit's standard-cell netlists at the same corner; the cell netlists carry no junction areas, so it leaves out junction leakage, and the nearest Liberty corner's sum is printed beside it (864 nA at ss_100C for the same cells).
 
 .. image:: modes_tt.png
 
@@ -477,7 +477,7 @@ The model's tuning curve over all samples and corners, as peak frequency against
 Search logic
 ------------
 
-From the same CI run. tune_fsm passes its self-checking testbench in Icarus: 25,682 cases, 0 failures (7,258 start-up searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and its cycle count; 17,424 recals from every code; 18,624 overrides; 400 sleeps, 200 recals and 200 overrides during a search; 200 bias_ok dips). Its reset test gives every output known from the first clock edge in 300 resets at seeded cycles of a search. cmp enters through one flip-flop and rst_n releases through a two-flop synchroniser: on the routed netlist cmp reaches 1 register and rst_n reaches none other than through the synchroniser. The planted search slip fails 19,158 cases. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 282 cells with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator's schematic decides within 9 ns with a few mV between the holds. The drawn cell's slowest decision there, 11.9 ns with 1 mV at 0.60 V, comes after that and after the sampling edge, where cmp_seen keeps the previous decision (pending row comparator:spec:decision_time). With a 5% on-chip variation derate the setup slack is 0.705 ns at the slow Liberty corner and 1.666 ns at the fast one, and the hold slack 0.294 and 0.132 ns.
+From the same CI run. tune_fsm passes its self-checking testbench in Icarus: 25,682 cases, 0 failures (7,258 start-up searches over lscale, comparator offset, share factor and detector slope, each checked against a reference hill climb, the tie window and its cycle count; 17,424 recals from every code; 18,624 overrides; 400 sleeps, 200 recals and 200 overrides during a search; 200 bias_ok dips). Its reset test gives every output known from the first clock edge in 300 resets at seeded cycles of a search. cmp enters through one flip-flop and rst_n releases through a two-flop synchroniser: on the routed netlist cmp reaches 1 register and rst_n reaches none other than through the synchroniser. The planted search slip fails 19,158 cases. The stock OpenROAD flow on sky130_fd_sc_hd routes it in 279 cells with no violation. The constraints let ``cmp`` arrive 9.8 ns after the clock edge that raises ``strobe``, because at ss_cold the comparator's schematic decides within 9 ns with a few mV between the holds. The drawn cell's slowest decision there, 11.9 ns with 1 mV at 0.60 V, comes after that and after the sampling edge, where cmp_seen keeps the previous decision (pending row comparator:spec:decision_time). With a 5% on-chip variation derate the setup slack is 0.699 ns at the slow Liberty corner and 1.664 ns at the fast one, and the hold slack 0.320 and 0.141 ns. tune_fsm raises ``swap`` for the first four cycles of every settle, so that the crossbar's straight phase is boosted for the first comparison after power-up or sleep. In the first-comparison bench (tune_fsm's drives from Icarus replayed into the comparator's schematic after a supply ramp from zero, the neighbour 15 mV above the held code at both ends of the held span) all 120 first decisions followed the holds, at two levels in each of 30 mismatch samples at ss_cold and at ff_cold with 1.62 V (row first_comparison).
 
 Layout
 ------

@@ -181,7 +181,7 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - CI time: three more analog configurations, and the extracted detector and comparator in every whole-circuit transient and comparator run, would take CI to 40 to 45 minutes and 170 to 210 CPU-minutes.
      - high
      - KLU for the transients (16 to 21% less CPU in the calibration and modes runs at tt, with the same codes, times and levels). The small configurations run beside the two whole-IP ones in ``make check``. ``make cputime`` times one calibration and one comparator run with every block extracted.
-     - the CI run of 30a5fbd on a clean clone, with bias and detector extracted in every bench and the comparator from its schematic: 1,306 s (21 min 46 s) of wall time and 7,575 s (126 CPU-minutes) for the whole CI on 8 cores; calibration runs 80 to 156 s of CPU, modes runs 364 to 382 s, comparator runs at most 9.2 s. ``make cputime`` on the circuits of d877a6c (doc/records/cputime.txt): 6.8 s a comparator sample and about 138 s a calibration run at tt. With the extracted comparator in both whole-IP configurations (a trial on the previous drawing, not committed in that form) dubla.toml took 8,019 s of CPU and dubla_se.toml 2,596 s, against 5,368 and 1,519 s with the schematic in the CI run of d877a6c, which would take the whole CI to about 11,100 s (186 CPU-minutes), over the 180 allowed; the comparator samples took up to 16.5 s at ff_cold against the plan's 10 s, and the compact drawing 9 to 31 s at tt (failure note "Comparator: the drawn cell against the schematic")
+     - the CI run of d43144b on a clean clone, with bias and detector extracted in every bench and the comparator from its schematic: 2,875 s (47 min 55 s) of wall time and 16,720 s (279 CPU-minutes) for the whole CI on 8 cores, over the budget (pending ci_time); benches that did not change took about twice their CPU of the CI run of 30a5fbd on an earlier machine (1,306 s and 126 CPU-minutes there); calibration runs 197 to 392 s of CPU, modes runs 816 to 908 s, comparator runs at most 17.2 s. ``make cputime`` on the circuits of d877a6c (doc/records/cputime.txt): 6.8 s a comparator sample and about 138 s a calibration run at tt. With the extracted comparator in both whole-IP configurations (a trial on the previous drawing, not committed in that form) dubla.toml took 8,019 s of CPU and dubla_se.toml 2,596 s, against 5,368 and 1,519 s with the schematic in the CI run of d877a6c, which would take the whole CI to about 11,100 s (186 CPU-minutes), over the 180 allowed; the comparator samples took up to 16.5 s at ff_cold against the plan's 10 s, and the compact drawing 9 to 31 s at tt (failure note "Comparator: the drawn cell against the schematic")
    * - 35
      - LVS of a whole-IP top cell against the simulation top level is not well posed.
      - medium
@@ -192,3 +192,8 @@ The DUBLA architecture was reviewed before design work by reviewers who had only
      - medium
      - The top cell's row stays short and on the drawn wiring between blocks; a whole-IP calibration is a make target with a record.
      - not built yet: the top-cell issue
+   * - 37
+     - The straight crossbar's boot charged only while swap was high, so the first comparison after power-up ignored the holds.
+     - high
+     - swap high for the settle's first four cycles.
+     - first_comparison, CI run of d43144b: none wrong in 60 samples (schematic)

@@ -32,7 +32,7 @@ setting                            value                                  why
 ``CORNERS``                        slow fast                              the flow repairs setup and hold at both corners
 ``SLOW_LIB_FILES``                 ss_100C_1v60                           1.60 V and 100 C, beyond 1.62 V and 85 C
 ``FAST_LIB_FILES``                 ff_n40C_1v95                           the kit's fastest, 0.03 V short of 1.98 V
-``DIE_AREA``, ``CORE_AREA``        80 by 80 um, core 5 um in              61% utilisation with the modes, see Results
+``DIE_AREA``, ``CORE_AREA``        80 by 80 um, core 5 um in              62% utilisation, see Results
 ``HOLD_SLACK_MARGIN``              0.1 ns                                 hold is met with margin at the fast corner
 ``SETUP_SLACK_MARGIN``             0.1 ns                                 same for setup
 ``TNS_END_PERCENT``                100                                    every failing endpoint is repaired
@@ -141,19 +141,19 @@ missing. No row of signoff/dubla.toml reads them.
 Results
 -------
 
-From ``python3 benches/flow.py`` on the working tree of the modes, outside signoff. The flow bench
-of the CI run of commit b1cbb6f, on the same RTL, printed the same figures. Timing is on the routed layout with the flow's SPEF.
+From the flow bench of the CI run of commit d43144b. Timing is on the routed layout with the
+flow's SPEF.
 
 ============================== ==========
 figure                         value
 ============================== ==========
 violations                     0
-setup_slack_slow_ns            0.7045
-setup_slack_fast_ns            1.6659
-hold_slack_slow_ns             0.2940
-hold_slack_fast_ns             0.1319
+setup_slack_slow_ns            0.6985
+setup_slack_fast_ns            1.6643
+hold_slack_slow_ns             0.3195
+hold_slack_fast_ns             0.1410
 derate_pct                     5.00
-cells                          282
+cells                          279
 cmp_registers                  1
 rst_n_unsynchronised_registers 0
 core_area_um2                  4754.6
@@ -162,22 +162,22 @@ core_area_um2                  4754.6
 The worst setup path at both corners is now ``cmp`` into ``cmp_seen``. At the slow corner
 ``cmp`` arrives 9.8 ns after the edge and passes the input buffer and a delay cell that hold
 repair put in (``cmp`` may change right after the edge), and it reaches the flip-flop at
-11.34 ns against 12.04 ns required. Before the modes, ``cmp`` drove about twenty registers
+11.35 ns against 12.05 ns required. Before the modes, ``cmp`` drove about twenty registers
 through the select of the second comparison, and the worst slow-corner setup slack was 0.279 ns
 (the CI run of 90bf295, doc/failures/logic-late-cmp.rst). The worst hold slack at both corners is
-the removal check of the reset synchroniser's second stage at ``recal_sync[1]``. The modes took
-the cell count from 241 (the CI run of 90bf295) to 282, and the utilisation reported by the flow
-to 61% (2,890 um2 of cells).
+the removal check of the reset synchroniser's second stage at ``recal_sync[1]``. The cell count
+was 241 before the modes (the CI run of 90bf295) and is 279 now, and the utilisation reported by
+the flow is 62% (2,953 um2 of cells).
 
-The flow itself took 181 s of user CPU time and 152 s of wall time in that run, of which global
-and detailed routing took 29 and 59 s. On an idle machine four runs of the first version took
+The flow itself took 197 s of user CPU time and 169 s of wall time in that run, beside the rest of
+CI, of which global and detailed routing took 32 and 70 s. On an idle machine four runs of the first version took
 121 to 159 s of user time.
 
 Limitations
 -----------
 
 The SPEF comes from the flow's single RC corner (the platform's OpenRCX rules), so the slow and
-fast corners differ here only in their Liberty. The fast-corner hold slack of 0.13 ns, a removal
+fast corners differ here only in their Liberty. The fast-corner hold slack of 0.14 ns, a removal
 check on the reset synchroniser's output, is the figure to watch if minimum-RC parasitics are
 added. No Liberty of sky130_fd_sc_hd is characterised at 1.98 V, so the fast corner stops at
 1.95 V.

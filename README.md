@@ -17,7 +17,7 @@ DUBLA is a 1.9 GHz differential low-noise amplifier for the receiver of a DECT U
 
 ## Results
 
-All figures come from the CI run of commit 30a5fbd (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-25), unless a row names another run. In that run the whole-IP benches of both variants simulate lna_core, cap_bank, bias and detector from their extracted layouts (capacitance only, parallel fingers folded) and the comparator from its schematic; the source column below calls this "four blocks extracted". The comparator is drawn and extracted too, and judged on its own (signoff/comparator.toml), but its extracted cell is not yet fast enough at ss_cold to stand in the whole-IP benches (pending rows comparator:spec:decision_time and comparator_extracted_in_benches). signoff's own tables call such a mix "schematic" or "configured", because not every block is drawn into them. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, dubla_se.toml, lna_core.toml, cap_bank.toml, bias.toml and detector.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught (the open start-up branch in two configurations). signoff/comparator.toml gave SIGNOFF OPEN: DRC, LVS and the extraction pass, and its decision-time row is met at tt and ss_hot and missed at ss_cold, which stands in signoff/pending. No test case is a listed miss.
+All figures come from the CI run of commit d43144b (`bash .ci/run` on a clean clone with shared/ beside it, an empty HOME and CI=true, 2026-12-25), unless a row names another run. In that run the whole-IP benches of both variants simulate lna_core, cap_bank, bias and detector from their extracted layouts (capacitance only, parallel fingers folded) and the comparator from its schematic; the source column below calls this "four blocks extracted". The comparator is drawn and extracted too, and judged on its own (signoff/comparator.toml), but its extracted cell is not yet fast enough at ss_cold to stand in the whole-IP benches (pending rows comparator:spec:decision_time and comparator_extracted_in_benches). signoff's own tables call such a mix "schematic" or "configured", because not every block is drawn into them. The model rows come from the Verilog-A model fitted in each corner and mismatch sample, and compared with the extracted core and bank. Each analog row holds at the four corners of the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C and ss_cold 1.62 V -40 C with resistors and capacitors high; ff_cold 1.98 V -40 C with them low), and the calibration rows at lscale 0.9, 1.0 and 1.1 at each corner. signoff/dubla.toml, dubla_se.toml, lna_core.toml, cap_bank.toml, bias.toml and detector.toml each gave SIGNOFF PASS: every row is met and all five planted faults are caught (the open start-up branch in two configurations). signoff/comparator.toml gave SIGNOFF OPEN: DRC, LVS and the extraction pass, and its decision-time row is met at tt and ss_hot and missed at ss_cold, which stands in signoff/pending. No test case is a listed miss.
 
 ### Differential IP
 
@@ -37,6 +37,7 @@ All figures come from the CI run of commit 30a5fbd (`bash .ci/run` on a clean cl
 | model_agreement, largest error over the 16 codes | <= 1 dB | 0.025 dB (ss_hot, code 11) | 0.010 to 0.025 dB, always at code 11 | model against extracted core and bank |
 | comparator offset sigma, 30 samples, over the held levels of both variants | <= 5 mV | 2.80 mV (ss_hot) | 2.70 to 2.80 mV | comparator schematic |
 | comparator range, 100 mV beyond each corner's held levels of both variants (own row) | 0 failures | 0 | 0 in all 120 samples | comparator schematic |
+| first_comparison: first decisions after a supply ramp from zero that do not follow the holds, neighbour 15 mV above, at both ends of the held span, 30 samples at ss_cold and ff_cold, both at 1.62 V (own row) | 0 | 0 | 0 in all 60 samples | comparator schematic, driven by tune_fsm as run in Icarus |
 | bias settling after the supply ramp | <= 2 us | 0.63 us (ss_hot) | 0.15 to 0.63 us | extracted bias and core |
 | receive power, 1.8 V, 27 C | <= 12 mW | 10.43 mW | 10.43 mW at all three lscale | four blocks extracted |
 | IIP3 at tt (stretch) | >= -10 dBm | 4.07 dBm | | extracted core and bank |
@@ -51,8 +52,8 @@ All figures come from the CI run of commit 30a5fbd (`bash .ci/run` on a clean cl
 | logic_bench: failures of the self-checking bench | 0 | 0 in 25,682 cases (7,258 start-up searches, 17,424 recals, 18,624 overrides, 400 sleeps, 200 recals and 200 overrides during a search, 200 bias_ok dips) | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0, 300 resets | | RTL in Icarus |
 | flow violations after routing (DRC, antenna, unrouted) | 0 | 0 | | stock OpenROAD flow, sky130_fd_sc_hd |
-| setup slack slow / fast, 5% derate, cmp at 9.8 ns after the clock edge | >= 0 | 0.705 / 1.666 ns | | routed tune_fsm, 282 cells |
-| hold slack slow / fast, 5% derate | >= 0 | 0.294 / 0.132 ns | | routed tune_fsm |
+| setup slack slow / fast, 5% derate, cmp at 9.8 ns after the clock edge | >= 0 | 0.699 / 1.664 ns | | routed tune_fsm, 279 cells |
+| hold slack slow / fast, 5% derate | >= 0 | 0.320 / 0.141 ns | | routed tune_fsm |
 | flow derate | >= 5% | 5% | | measured on the routed paths |
 | cmp_registers / rst_n_unsynchronised (own rows) | 1 / 0 | 1 / 0 | | routed tune_fsm |
 
@@ -90,11 +91,11 @@ Each block is drawn by a Magic Tcl script in layout/ and judged in a configurati
 | detector | 6,372 | slope from hold levels tracked three clock cycles after a 0.5 dB step up from 88 mV a side, the lowest level of both variants (mV/dB) | >= 30 | 46.6 | 34.0 | 39.3 | 60.8 | SIGNOFF PASS |
 | comparator | 32,880 | slowest decision with 1 mV beyond the flip point, over the held span (ns) | <= 8 | 3.94 (0.718 V) | 5.67 (0.690 V) | not a full level 8 ns after strobe in a bisection at 0.5 V | not a corner of the row | SIGNOFF OPEN |
 
-The comparator's two hold capacitors stand in two columns of five units beside its transistor rows, and take most of its area. At ss_cold its extracted cell takes up to 11.9 ns with 1 mV at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic (failure note "Comparator: the drawn cell against the schematic"). The detector's gain pair is unequal (M21 160/0.5, M22 60/0.5, tail doubled), which keeps its slope at the single-ended variant's lowest held level at ss_hot above 30 mV/dB (failure note "Detector slope at the lowest held level, ss_hot"). The comparator bench's held span and the detector row were widened in this run to the single-ended variant's lowest held levels (0.270 V at ss_hot and 0.383 V at ss_cold in its calibrations). lna_core holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS; the open start-up branch, patched into bias.sch and layout/bias.tcl alike, by bias_settling in dubla.toml and by the start-up row in bias.toml (no value at any corner); the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases; the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.21 to 5.18 dB of error; and the bias header's rail pull-down left unconnected by bias_ok_pulses (up to 2 pulses), where bias_ok pulses high for a few ns as the header closes.
+The comparator's two hold capacitors stand in two columns of five units beside its transistor rows, and take most of its area. At ss_cold its extracted cell takes up to 11.9 ns with 1 mV at 0.60 V, where both input pairs are weak, against 5.62 ns on the schematic (failure note "Comparator: the drawn cell against the schematic"). The detector's gain pair is unequal (M21 160/0.5, M22 60/0.5, tail doubled), which keeps its slope at the single-ended variant's lowest held level at ss_hot above 30 mV/dB (failure note "Detector slope at the lowest held level, ss_hot"). The comparator bench's held span and the detector row reach down to the single-ended variant's lowest held levels (0.270 V at ss_hot and 0.383 V at ss_cold in its calibrations). lna_core holds its sleep switch (doc/lna_core.rst). The five planted faults are caught: the layout slip (one finger group of M1p off its drain net) by LVS; the open start-up branch, patched into bias.sch and layout/bias.tcl alike, by bias_settling in dubla.toml and by the start-up row in bias.toml (no value at any corner); the search slip (a neighbour that wins one comparison of two) by the logic bench with 19,158 failing cases; the bank weight slip (bit 3's units on bit 2's driver, in the schematic and the layout alike, so LVS still matches) by model_agreement with 3.21 to 5.18 dB of error; and the bias header's rail pull-down left unconnected by bias_ok_pulses (up to 2 pulses), where bias_ok pulses high for a few ns as the header closes.
 
-In sleep the IP draws 0.035 uA at tt and 0.069 uA at worst (ss_hot): bias 19.1 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 14.5 nA, bank 3.7 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.85 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal, 149 cycles in the logic bench), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b, with bias and detector from their schematics) ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
+In sleep the IP draws 0.035 uA at tt and 0.069 uA at worst (ss_hot): bias 19.1 nA, core with its load coils 20.4 nA, detector 11.1 nA, comparator 14.5 nA, bank 3.7 nA and tune_fsm 0.35 nA there. The logic term is an ngspice operating point of a gate-level netlist of tune_fsm with the kit's cell netlists; the kit's ss_100C Liberty gives 0.86 uA for the same cells, and the simulation leaves out junction leakage, since the kit's cell netlists carry no junction areas. A re-track from a far code is slower than retrack_time allows (a full 15-step re-track takes 1.80 us from recal, 149 cycles in the logic bench), which stands in the pending list. `make ramp20` (records doc/records/ramp20_*.txt, on commit 5e3992b, with bias and detector from their schematics) ends the search 0.54, 0.55 and 0.50 us after bias settling at tt, ss_cold and ff_cold with a 20 us supply ramp, since the core starts only at the release of rst_n.
 
-CPU time in that run, on 8 cores: `signoff run` took 5,354 s of user and system time (89 CPU-minutes) and 930 s of wall time for signoff/dubla.toml, 1,678 s (28 CPU-minutes) and 266 s for signoff/dubla_se.toml, and 191, 161, 22, 22 and 21 s for detector.toml, comparator.toml, cap_bank.toml, lna_core.toml and bias.toml, which run beside them. The 145 Python tests took 63.6 s. The whole CI took 1,306 s (21 min 46 s) of wall time and 7,575 s (126 CPU-minutes) of user and system time, against 30 minutes and 180 CPU-minutes. On a machine of 2 cores the same CPU time needs at least 63 minutes of wall time, within the 120 allowed; that was estimated from this run, not run. A modes run took 364 to 382 s of CPU, a calibration run 80 to 156 s in the differential IP and 92 to 148 s in the variant against 4 minutes, a model run at most 10.2 s against 30 s, and a comparator run at most 9.2 s (ff_cold) against 10 s. The same machine runs at different speeds from hour to hour: the calibration at tt and lscale 1.0 took 112 s of CPU in the CI run of 5606647 and 242 s in a run alone later that day.
+CPU time in that run, on 8 cores: `signoff run` took 12,495 s of user and system time (208 CPU-minutes) and 2,200 s of wall time for signoff/dubla.toml, 3,144 s (52 CPU-minutes) and 496 s for signoff/dubla_se.toml, and 440, 338, 35, 34 and 34 s for detector.toml, comparator.toml, cap_bank.toml, lna_core.toml and bias.toml, which run beside them. The 158 Python tests took 110 s. The whole CI took 2,875 s (47 min 55 s) of wall time and 16,720 s (279 CPU-minutes) of user and system time, against 30 minutes and 180 CPU-minutes, so both stand in the pending list (ci_time). On a machine of 2 cores the same CPU time would need at least 139 minutes of wall time, over the 120 allowed; that was estimated from this run, not run. A modes run took 816 to 908 s of CPU, a calibration run 197 to 392 s in the differential IP and 183 to 299 s in the variant against 4 minutes, a model run at most 20.2 s against 30 s, a comparator run at most 17.2 s against 10 s, and a first-comparison run 10.9 to 16.6 s. Benches that did not change took about twice the CPU time they took in the CI run of 30a5fbd, which ran on an earlier machine (the comparator bench 8.7 to 17.2 s a run against 4.6 to 9.2 s); on this machine the comparator bench at tt took 7.9 s when it ran alone.
 
 ## Running it
 
@@ -113,7 +114,7 @@ Other targets:
 | `make layout` | draws lna_core, cap_bank, bias, detector and comparator in Magic into build/layout/, extracts their capacitance and folds parallel fingers into build/layout/CELL.pex.spice |
 | `make pictures` | the layout PNGs in doc/ from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and one calibration at x_ff_hot_low; record in doc/records/crossings.txt |
-| `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's testbench, reset test and search-levels cases, the flow bench's report parsing) |
+| `make test` | the Python tests alone (RF measures against an RLC of known resonance, the finger folding of the extraction, the search logic's testbench, reset test and search-levels cases, the first-comparison bench's drives and readings, the flow bench's report parsing) |
 | `make flow` | tune_fsm through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/ (violations, setup and hold slack at the slow and fast Liberty corners) |
 | `make model-records` | long records on the Verilog-A model from the parameters fitted in the last whole signoff run: the tuning curve over every sample and corner, gain and S11 against frequency (doc/records/model_tuning.txt, model_frequency.txt) |
 | `make ramp20` | the calibration at lscale 1.0 with a 20 us supply ramp at tt, ss_cold and ff_cold, side by side; records in doc/records/ramp20_CORNER.txt |
