@@ -22,6 +22,10 @@ SOURCE_OHM = 300
 NEIGHBOUR_ABOVE = 0.015
 LEAST_HELD_MV = 10.0
 
+# drives of the comparator from tune_fsm, as first_step.sv prints them, and their edge time
+NAMES = ("trk1", "trk2", "swap", "strobe", "b0")
+EDGE = 100e-12
+
 
 def drives(env):
     """tune_fsm's drives of the comparator from power-up, from its run in Icarus."""
@@ -53,10 +57,6 @@ def waves_from(text):
     if not any(bit for _, bit in waves["strobe"]):
         raise BenchError("the search logic never raised strobe")
     return waves
-
-
-NAMES = ("trk1", "trk2", "swap", "strobe", "b0")
-EDGE = 100e-12
 
 
 def pwl(wave, vdd):
